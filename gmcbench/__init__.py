@@ -1,0 +1,1 @@
+"""Benches and measurements of the gm-C channel filter."""

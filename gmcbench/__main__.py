@@ -1,0 +1,14 @@
+"""Command-line entry of the macro benches."""
+
+import sys
+
+from .benches import BENCHES, main
+from .macro import SettingError
+from .spice import SimulationError
+
+if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+    sys.exit(f"usage: python3 -m gmcbench {{{','.join(BENCHES)}}}")
+try:
+    main(sys.argv[1])
+except (SimulationError, SettingError) as error:
+    sys.exit(f"[gmcbench] {error}")

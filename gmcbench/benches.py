@@ -1,0 +1,161 @@
+"""Command benches of the macro, one function each."""
+
+import os
+
+import numpy as np
+
+from . import measure
+from .macro import RELEASE, WINDOW, SettingError, find_setting, master_difference, settle, staircase
+from .spice import Corner, log, macro, run, table
+
+TOP_VTUNE = 1.8
+SETTLE = 5e-6
+STEP = 1.2e-6
+STAIRCASE_40 = [1.0, 1.15, 1.3, 1.45, 1.6, 1.8]
+STAIRCASE_25 = [0.8, 0.95, 1.1, 1.25, 1.4, 1.55]
+STAIRCASE_45 = [1.2, 1.35, 1.5, 1.65, 1.8]
+BOTTOM_STEPS = [1.2, 1.1, 1.0, 0.95, 0.9, 0.85, 0.8]
+BOTTOM_TARGET = 24.75e6
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def emit_all(prefix, figures, keys):
+    for key in keys:
+        if key in figures:
+            emit(prefix + key, figures[key])
+
+
+DIAGNOSTICS = ["vtune_v", "master_amplitude_v", "master_mhz", "vddm_minus_vddq_mv", "vdd_minus_vddm_mv",
+               "held_vdd_minus_vddm_mv", "hold_error_mv", "window_difference_mv", "vddm_v"]
+
+
+def tuning(corner):
+    """Edge and highest rail at the top of vtune, and the lowest edge the Q loop still holds."""
+    top = settle(corner, TOP_VTUNE, "top", SETTLE)
+    emit_all("top_", top.figures, DIAGNOSTICS)
+    if top.ok:
+        emit("edge_top_mhz", measure.edge_hz(top.ac["freq"], top.ac["gain_db"]) / 1e6)
+        emit("rail_max_v", max(top.figures[r] for r in ("vddm_mean_v", "vdd_mean_v", "vddq_mean_v")))
+    else:
+        log(f"{corner.name}: no top edge, because the settle failed ({top.reason})")
+
+    steps = staircase(corner, BOTTOM_STEPS, STEP, "bottom_staircase")
+    reason = "vtune reached 0.8 V"
+    chosen = None
+    for step in steps:
+        if not step.oscillating:
+            reason = f"master stopped at vtune {step.vtune:.2f} V"
+            break
+        if abs(step.drift_mv) > 1.0:
+            reason = f"vddm not settled at vtune {step.vtune:.2f} V"
+            break
+        chosen = step
+        if step.master_hz <= BOTTOM_TARGET:
+            reason = f"edge at or below 24.75 MHz at vtune {step.vtune:.2f} V"
+            break
+    log(f"{corner.name}: bottom search stopped: {reason}")
+    if chosen is None:
+        log(f"{corner.name}: no bottom edge, because no step kept the master oscillating")
+        return
+    bottom = settle(corner, chosen.vtune, "bottom", SETTLE)
+    emit_all("bottom_", bottom.figures, DIAGNOSTICS)
+    emit("bottom_vtune_v", chosen.vtune)
+    if bottom.ok:
+        emit("edge_bottom_mhz", measure.edge_hz(bottom.ac["freq"], bottom.ac["gain_db"]) / 1e6)
+    else:
+        log(f"{corner.name}: no bottom edge, because the settle failed ({bottom.reason})")
+
+
+def tuned40(corner):
+    """Ripple, stopband, noise, power and HD3 at the 40 MHz setting."""
+    target = 40e6
+    tone_hz = target / 3
+    tone_start = RELEASE + SETTLE
+    try:
+        result, _ = find_setting(corner, target, STAIRCASE_40, STEP, SETTLE, "tuned40",
+                                 tone=(tone_hz, 0.1, tone_start, 1.6e-6), noise_stop_hz=target)
+    except SettingError as error:
+        log(f"{corner.name}: no 40 MHz setting: {error}")
+        return
+    freq, gain = result.ac["freq"], result.ac["gain_db"]
+    edge = measure.edge_hz(freq, gain)
+    emit_all("", result.figures, DIAGNOSTICS + ["edge_mhz", "noise_uvrms", "power_mw"])
+    emit("ripple_db", measure.ripple_db(freq, gain, edge))
+    emit("stopband_db", measure.stopband_db(freq, gain, edge))
+    waves = result.waves
+    output = waves["v(outp)"] - waves["v(outn)"]
+    emit("hd3_dbc", measure.hd3_dbc(waves["time"], output, tone_hz, tone_start + 0.5e-6, tone_start + 1.6e-6))
+
+
+def mismatch(corner):
+    """Ripple of one mismatch sample at its own 25 MHz setting."""
+    try:
+        result, _ = find_setting(corner, 25e6, STAIRCASE_25, STEP, SETTLE, "mismatch25")
+    except SettingError as error:
+        log(f"{corner.name}: sample {corner.seed}: no 25 MHz setting: {error}")
+        emit("ripple_ok", 0)
+        return
+    freq, gain = result.ac["freq"], result.ac["gain_db"]
+    ripple = measure.ripple_db(freq, gain, measure.edge_hz(freq, gain))
+    emit_all("", result.figures, DIAGNOSTICS + ["edge_mhz"])
+    emit("ripple_db", ripple)
+    emit("ripple_ok", 1 if ripple <= 1.5 else 0)
+
+
+def wakeup(corner):
+    """Wake-up, master start and bias start at one edge setting, with a tone at the edge."""
+    edge_mhz = float(os.environ.get("SIGNOFF_EDGE_MHZ", "nan"))
+    if not np.isfinite(edge_mhz):
+        raise SettingError("SIGNOFF_EDGE_MHZ is not set")
+    target = edge_mhz * 1e6
+    levels = STAIRCASE_25 if edge_mhz < 35 else STAIRCASE_45
+    try:
+        setting, _ = find_setting(corner, target, levels, STEP, SETTLE, f"wakeup{edge_mhz:g}")
+    except SettingError as error:
+        log(f"{corner.name}: no {edge_mhz:g} MHz setting: {error}")
+        return
+    vtune = setting.figures["vtune_v"]
+    ac_gain = measure.gain_at(setting.ac["freq"], setting.ac["gain_db"], target)
+    length = 7e-6
+    result = settle(corner, vtune, f"wakeup{edge_mhz:g}_tone", length - RELEASE,
+                    tone=(target, 0.05, 0.0, length), analyses=False)
+    waves = result.waves
+    time = waves["time"]
+    output = waves["v(outp)"] - waves["v(outn)"]
+    # gain of the tone over sliding windows of four periods
+    period = 1 / target
+    starts = np.arange(RELEASE, length - 4 * period, period)
+    gains = np.array([20 * np.log10(max(measure.tone(time, output, target, s, s + 4 * period)[0], 1e-12) / 0.05)
+                      for s in starts])
+    final_gain = gains[-1]
+    emit("wakeup_us", 1e6 * (measure.settled_after(starts + 4 * period, gains, final_gain, 0.5) - RELEASE))
+    emit("tone_minus_ac_db", final_gain - ac_gain)
+
+    difference = master_difference(waves)
+    envelope_starts = np.arange(RELEASE, length - 2 * period, period)
+    envelope = np.array([measure.amplitude(time, difference, s, s + 2 * period) for s in envelope_starts])
+    final_amplitude = envelope[-1]
+    emit("vco_start_us",
+         1e6 * (measure.settled_after(envelope_starts + 2 * period, envelope, final_amplitude,
+                                      0.1 * final_amplitude) - RELEASE))
+    probe = -waves["i(vprobe)"]
+    emit("bias_start_us", 1e6 * (measure.settled_after(time, probe, probe[-1], 0.1 * abs(probe[-1])) - RELEASE))
+    vddm = waves["v(xdut.vddm)"]
+    final_vddm = measure.mean(time, vddm, length - WINDOW, length)
+    reached = np.nonzero(vddm >= final_vddm)[0]
+    if reached.size:
+        emit("seed_mv", 1e3 * abs(difference[reached[0]]))
+    emit("rail_peak_v", max(waves[r].max() for r in ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")))
+    emit("vtune_v", vtune)
+
+
+BENCHES = {"tuning": tuning, "tuned40": tuned40, "mismatch": mismatch, "wakeup": wakeup}
+
+
+def main(name):
+    corner = Corner.from_environment()
+    log(f"{corner.name}: bench {name} at vpp {corner.vpp} V, {corner.temp} C")
+    BENCHES[name](corner)

@@ -1,0 +1,192 @@
+"""Settings, settles and held analyses of the whole macro."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import measure
+from .spice import SimulationError, log, macro, run, table
+
+RELEASE = 50.5e-9
+WINDOW = 0.5e-6
+MASTER = ("v(xdut.osc_p)", "v(xdut.osc_n)")
+RAILS = ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")
+
+# bench devices: an ideal hold on vddm, open until altered, and one mirror of the bias line
+PROBES = """
+rhold xdut.vddm hold 1e12
+vhold hold 0 dc 0
+xprobe probe_drain xdut.ibias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vprobe probe_drain 0 1.5
+"""
+
+
+class SettingError(RuntimeError):
+    """A setting search or settle that cannot give a figure."""
+
+
+@dataclass
+class Step:
+    vtune: float
+    master_hz: float
+    amplitude: float
+    drift_mv: float
+    oscillating: bool
+
+
+@dataclass
+class Settle:
+    vtune: float
+    ok: bool
+    reason: str
+    figures: dict = field(default_factory=dict)
+    waves: dict = field(default_factory=dict)
+    ac: dict = field(default_factory=dict)
+
+
+def master_difference(waves):
+    return waves[MASTER[0]] - waves[MASTER[1]]
+
+
+def staircase(corner, levels, step_time, name="staircase"):
+    """One transient that steps vtune and reads the master's frequency on each step."""
+    points = [f"0 {levels[0]}"]
+    for k, level in enumerate(levels[1:], start=1):
+        edge = RELEASE + k * step_time
+        points += [f"{edge:.9g} {levels[k - 1]}", f"{edge + 10e-9:.9g} {level}"]
+    stop = RELEASE + len(levels) * step_time
+    body = macro(corner, f"vtune_source vtune_source 0 pwl({' '.join(points)})")
+    control = (f"save {' '.join(MASTER)} v(xdut.vddm)\n"
+               f"tran 0.2n {stop:.9g} 0 0.2n\n"
+               f"wrdata {name}.txt {' '.join(MASTER)} v(xdut.vddm)")
+    run(corner, name, body, control)
+    waves = table(corner.workdir / f"{name}.txt")
+    time = waves["time"]
+    difference = master_difference(waves)
+    steps = []
+    for k, level in enumerate(levels):
+        end = RELEASE + (k + 1) * step_time
+        try:
+            frequency = measure.frequency_hz(time, difference, end - WINDOW, end)
+            swing = measure.amplitude(time, difference, end - WINDOW, end)
+        except measure.MeasureError:
+            frequency, swing = float("nan"), 0.0
+        drift = 1e3 * (measure.mean(time, waves["v(xdut.vddm)"], end - WINDOW / 2, end)
+                       - measure.mean(time, waves["v(xdut.vddm)"], end - WINDOW, end - WINDOW / 2))
+        steps.append(Step(level, frequency, swing, drift, swing > 0.01 and np.isfinite(frequency)))
+        log(f"{corner.name}: vtune {level:.3f} V, master {frequency / 1e6:.2f} MHz, amplitude {swing:.3f} V")
+    return steps
+
+
+def interpolate_setting(steps, target_hz):
+    """vtune at which the master's frequency crosses the target, from neighbouring steps."""
+    usable = [s for s in steps if s.oscillating]
+    usable.sort(key=lambda s: s.vtune)
+    for low, high in zip(usable, usable[1:]):
+        if (low.master_hz - target_hz) * (high.master_hz - target_hz) <= 0 and low.master_hz != high.master_hz:
+            slope = (high.master_hz - low.master_hz) / (high.vtune - low.vtune)
+            return low.vtune + (target_hz - low.master_hz) / slope, slope
+    raise SettingError(f"no two oscillating steps bracket {target_hz / 1e6:.2f} MHz")
+
+
+def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, noise_stop_hz=None, held=None):
+    """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC."""
+    stop = RELEASE + settle_time
+    input_source = ""
+    if tone is not None:
+        frequency, amplitude, start, length = tone
+        input_source = f"sin(0 {amplitude} {frequency} {start})"
+        stop = max(stop, start + length)
+    body = macro(corner, f"vtune_source vtune_source 0 dc {vtune} ac 0", input_source, PROBES)
+    end = RELEASE + settle_time
+    control = [
+        f"save {' '.join(MASTER)} {' '.join(RAILS)} i(vpp) i(vccd) i(vtune_source) i(vprobe) v(outp) v(outn)",
+        f"tran 0.2n {stop:.9g} 0 0.2n",
+        f"wrdata {name}.txt {' '.join(MASTER)} {' '.join(RAILS)} i(vpp) i(vccd) i(vtune_source) i(vprobe)"
+        f" v(outp) v(outn)",
+        f"meas tran vddm_mean avg v(xdut.vddm) from={end - WINDOW:.9g} to={end:.9g}",
+    ]
+    if analyses:
+        control += [
+            "save all",
+            "alter vhold dc = vddm_mean",
+            "alter rhold = 1",
+            "op",
+            "let held_vddm = v(xdut.vddm)",
+            "let held_vdd = v(xdut.vdd)",
+            "let held_vddq = v(xdut.vddq)",
+            "print held_vddm held_vdd held_vddq",
+        ]
+        control += held or ["ac dec 100 0.5meg 1g", f"wrdata {name}_ac.txt vdb(outp,outn)"]
+        if noise_stop_hz:
+            control += [
+                f"noise v(outp,outn) vin dec 20 1meg {noise_stop_hz:.9g}",
+                "setplot noise2",
+                "print inoise_total",
+            ]
+    values = run(corner, name, body, "\n".join(control))
+    waves = table(corner.workdir / f"{name}.txt")
+    result = Settle(vtune, True, "settled", waves=waves)
+    time = waves["time"]
+    vddm = waves["v(xdut.vddm)"]
+    difference = master_difference(waves)
+    window_a = measure.mean(time, vddm, end - 2 * WINDOW, end - WINDOW)
+    window_b = measure.mean(time, vddm, end - WINDOW, end)
+    amplitude_a = measure.amplitude(time, difference, end - 2 * WINDOW, end - WINDOW)
+    amplitude_b = measure.amplitude(time, difference, end - WINDOW, end)
+    figures = result.figures
+    figures["window_difference_mv"] = 1e3 * (window_b - window_a)
+    figures["master_amplitude_v"] = amplitude_b
+    figures["vddm_v"] = window_b
+    for rail in RAILS:
+        figures[rail[7:-1] + "_mean_v"] = measure.mean(time, waves[rail], end - WINDOW, end)
+    figures["vddm_minus_vddq_mv"] = 1e3 * (figures["vddm_mean_v"] - figures["vddq_mean_v"])
+    figures["vdd_minus_vddm_mv"] = 1e3 * (figures["vdd_mean_v"] - figures["vddm_mean_v"])
+    try:
+        figures["master_mhz"] = measure.frequency_hz(time, difference, end - WINDOW, end) / 1e6
+    except measure.MeasureError:
+        figures["master_mhz"] = float("nan")
+    current = -(waves["i(vpp)"] * corner.vpp + waves["i(vccd)"] * corner.vccd + waves["i(vtune_source)"] * vtune)
+    figures["power_mw"] = 1e3 * measure.mean(time, current, end - WINDOW, end)
+    if abs(figures["window_difference_mv"]) > 1.0:
+        result.ok, result.reason = False, "vddm still moving"
+    elif amplitude_b < 0.01:
+        result.ok, result.reason = False, "master not oscillating"
+    elif abs(amplitude_a - amplitude_b) > 0.1 * amplitude_b:
+        result.ok, result.reason = False, "master amplitude still moving"
+    if analyses:
+        if not {"held_vddm", "held_vdd", "held_vddq"} <= values.keys():
+            raise SimulationError(f"{name}: the held operating point was not printed")
+        figures["hold_error_mv"] = 1e3 * (values["held_vddm"] - window_b)
+        figures["held_vdd_minus_vddm_mv"] = 1e3 * (values["held_vdd"] - values["held_vddm"])
+        if held is None:
+            ac = table(corner.workdir / f"{name}_ac.txt")
+            result.ac = {"freq": ac["frequency"], "gain_db": ac["vdb(outp,outn)"]}
+        if noise_stop_hz:
+            if "inoise_total" not in values:
+                raise SimulationError(f"{name}: noise total was not printed")
+            figures["noise_uvrms"] = 1e6 * values["inoise_total"]
+    log(f"{corner.name}: settle at vtune {vtune:.4f} V: {result.reason}, vddm {window_b:.4f} V, "
+        f"amplitude {amplitude_b:.3f} V, window difference {figures['window_difference_mv']:.2f} mV")
+    return result
+
+
+def find_setting(corner, target_hz, levels, step_time, settle_time, name, **settle_options):
+    """Staircase on the master, one confirming settle and at most one correction."""
+    steps = staircase(corner, levels, step_time, name + "_staircase")
+    vtune, slope = interpolate_setting(steps, target_hz)
+    master_to_edge = 1.0
+    for attempt in range(2):
+        result = settle(corner, vtune, f"{name}_settle{attempt}", settle_time, **settle_options)
+        if not result.ok:
+            raise SettingError(f"settle at vtune {vtune:.4f} V failed: {result.reason}")
+        edge = measure.edge_hz(result.ac["freq"], result.ac["gain_db"])
+        result.figures["edge_mhz"] = edge / 1e6
+        error = edge / target_hz - 1
+        log(f"{corner.name}: edge {edge / 1e6:.3f} MHz at vtune {vtune:.4f} V ({100 * error:+.2f}%)")
+        if abs(error) <= 0.01:
+            result.figures["vtune_v"] = vtune
+            return result, steps
+        master_to_edge = edge / (result.figures["master_mhz"] * 1e6)
+        vtune += (target_hz - edge) / (slope * master_to_edge)
+    raise SettingError(f"edge {edge / 1e6:.3f} MHz still more than 1% from {target_hz / 1e6:.1f} MHz")

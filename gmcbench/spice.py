@@ -1,0 +1,128 @@
+"""ngspice runs of the whole macro."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["ip/filter.spice", "ip/vco.spice", "ip/gmc_filter.spice"]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left out a result."""
+
+
+def log(message):
+    print(f"[gmcbench] {message}", file=sys.stderr, flush=True)
+
+
+@dataclass
+class Corner:
+    name: str
+    vpp: float
+    vccd: float
+    temp: float
+    header: str
+    netlist: str
+    workdir: Path
+    seed: str
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("missing environment: " + ", ".join(missing))
+        return cls(
+            name=os.environ.get("SIGNOFF_CORNER", "unknown"),
+            vpp=float(os.environ["SIGNOFF_VDD"]),
+            vccd=float(os.environ.get("SIGNOFF_VCCD", "1.8")),
+            temp=float(os.environ.get("SIGNOFF_TEMP", "27")),
+            header=os.environ["SIGNOFF_HEADER"],
+            netlist=os.environ["SIGNOFF_NETLIST"],
+            workdir=Path(os.environ["SIGNOFF_DIR"]),
+            seed=os.environ.get("SIGNOFF_SEED", ""),
+        )
+
+
+def includes(corner):
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    return "\n".join(lines)
+
+
+def macro(corner, vtune_source, input_source="", extra=""):
+    """Sources, loads and the macro as a user's chip connects them."""
+    return f"""
+* supplies
+vpp vpp 0 {corner.vpp}
+vccd vccd 0 {corner.vccd}
+
+* pd driver at vccd level, 1 ns edges
+vpd pd_drive 0 dc 0 pwl(0 {corner.vccd} 50n {corner.vccd} 51n 0)
+rpd pd_drive pd 50
+
+* vtune through 10 kOhm
+{vtune_source}
+rtune vtune_source vtune 10k
+
+* differential input, 100 Ohm per side, biased from vcm
+vin in_diff 0 dc 0 ac 1 {input_source}
+ein_p src_p vcm in_diff 0 0.5
+ein_n src_n vcm in_diff 0 -0.5
+rin_p src_p inp 100
+rin_n src_n inn 100
+
+* output load
+cout_p outp 0 100f
+cout_n outn 0 100f
+
+xdut vpp vccd 0 pd vtune inp inn outp outn vcm gmc_filter
+{extra}
+"""
+
+
+def run(corner, name, body, control, timeout_s=3000):
+    """Write a deck, run ngspice once and return its printed figures."""
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    deck = corner.workdir / f"{name}.spice"
+    deck.write_text(f"* {name}\n{includes(corner)}\n.option num_threads=1\n{body}\n.control\n"
+                    f"set wr_singlescale\nset wr_vecnames\noption numdgt=10\n{control}\n.endc\n.end\n")
+    log(f"{corner.name}: running {name}")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir, capture_output=True,
+                                text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from error
+    (corner.workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
+    for line in (result.stdout + result.stderr).splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "failed" in lowered:
+            raise SimulationError(f"{name}: {line.strip()}")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def table(path):
+    """Columns of a wrdata file with vector names, as a dict of arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path.name}: garbled table")
+    return {name.lower(): data[:, k] for k, name in enumerate(names)}

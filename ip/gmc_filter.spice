@@ -1,0 +1,44 @@
+* gmc_filter: tunable gm-C channel filter
+
+.subckt gmc_filter vpp vccd vss pd vtune inp inn outp outn vcm
+
+* power-down and bias
+xpd_shift vccd vpp vss pd en en_b pd_shift
+xbias vpp vss en ibias bias
+
+* vtune pull-down
+* About 0.1 uA from the bias line takes an open pin to the bottom of the range and drops
+* only 1 mV across a 10 kOhm source.
+xpull vtune ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Vdd' buffer B
+xbuffer_q vpp vss vtune vddq en en_b ibias supply_buffer
+
+* Q tuning and master
+xqbias vpp vddq vddm vss ibias en qbias
+xmaster vddm vddq vss osc_p osc_n vco
+
+* Vdd buffer A
+xbuffer_d vpp vss vddm vdd en en_b ibias supply_buffer
+
+* filter and common mode
+xfilter inp inn outp outn vdd vddq vss filter
+xvcm vdd vss vcm vcm_ref
+
+* rail decoupling, 75 pF each
+xcd1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+xcd2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+xcd3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+xcq1 vddq vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+xcq2 vddq vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+xcq3 vddq vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
+
+* estimated wire loads
+cw_vdd vdd vss 0.5p
+cw_vddq vddq vss 0.5p
+cw_vddm vddm vss 0.1p
+cw_en en vss 0.3p
+cw_en_b en_b vss 0.3p
+cw_ibias ibias vss 0.3p
+
+.ends gmc_filter

@@ -1,0 +1,31 @@
+* vco: master oscillator
+
+.subckt vco vddm vddq vss osc_p osc_n
+
+* two lossless integrators in a loop
+xa osc_p osc_n y_p y_n vddm vddq vss gm_cell
+xb y_p y_n osc_n osc_p vddm vddq vss gm_cell
+
+* node capacitors
+* 3.75 pF plus 0.23 pF of cell load makes gm_d / (2 pi C) the filter's edge frequency
+xc_osc_p osc_p vss sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc_osc_n osc_n vss sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc_y_p y_p vss sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+xc_y_n y_n vss sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+
+* supply capacitor Cdd
+* 5 pF keeps the damping of the amplitude loop near 0.5 over the tuning range
+xc_dd vddm vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+
+* seed
+* A permanent 20 fF from vddm into one node only starts the oscillation whenever vddm rises,
+* so the master also restarts after vtune comes back from below its range.
+xc_seed vddm osc_p sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+
+* estimated wire loads
+cw_osc_p osc_p vss 20f
+cw_osc_n osc_n vss 20f
+cw_y_p y_p vss 20f
+cw_y_n y_n vss 20f
+
+.ends vco
