@@ -152,7 +152,46 @@ def wakeup(corner):
     emit("vtune_v", vtune)
 
 
-BENCHES = {"tuning": tuning, "tuned40": tuned40, "mismatch": mismatch, "wakeup": wakeup}
+
+REPLICA = "v(xdut.xqbias.replica)"
+LOOP_VTUNE = [0.8, 1.8]
+
+
+def loop_gains(corner, vtune, name):
+    """Closed-loop responses of the three followers at a held point, turned into loop gains."""
+    def ratio(label, numerator, denominator):
+        return [f"let {label}_re = real({numerator} / {denominator})",
+                f"let {label}_im = imag({numerator} / {denominator})"]
+    held = ["alter vin acmag = 0", "alter vtune_source acmag = 1", "ac dec 40 1k 2g"]
+    held += ratio("buffer_q", "v(xdut.vddq)", "v(vtune)") + ratio("qbias", REPLICA, "v(xdut.vddq)")
+    held += [f"wrdata {name}_q.txt buffer_q_re buffer_q_im qbias_re qbias_im",
+             "alter vtune_source acmag = 0", "alter vhold acmag = 1", "ac dec 40 1k 2g"]
+    held += ratio("buffer_d", "v(xdut.vdd)", "v(xdut.vddm)")
+    held += [f"wrdata {name}_d.txt buffer_d_re buffer_d_im"]
+    result = settle(corner, vtune, name, SETTLE, held=held)
+    if not result.ok:
+        raise SettingError(f"settle at vtune {vtune} V failed: {result.reason}")
+    margins = {}
+    for suffix, labels in (("_q", ("buffer_q", "qbias")), ("_d", ("buffer_d",))):
+        waves = table(corner.workdir / f"{name}{suffix}.txt")
+        for label in labels:
+            closed = waves[label + "_re"] + 1j * waves[label + "_im"]
+            margins[label] = measure.phase_margin_deg(waves["frequency"], measure.loop_from_closed(closed))
+            log(f"{corner.name}: vtune {vtune} V, {label} phase margin {margins[label]:.1f} deg")
+    return margins
+
+
+def loop(corner):
+    """Phase margins of buffer A, buffer B and the qbias regulation, worst of both ends of vtune."""
+    results = [loop_gains(corner, vtune, f"loop{k}") for k, vtune in enumerate(LOOP_VTUNE)]
+    for label, figure in (("buffer_d", "pm_vdd_deg"), ("buffer_q", "pm_vddq_deg"), ("qbias", "pm_qbias_deg")):
+        for vtune, margins in zip(LOOP_VTUNE, results):
+            emit(f"{figure[:-4]}_{int(round(vtune * 10)):02d}_deg", margins[label])
+        emit(figure, measure.worst([m[label] for m in results], highest_is_worse=False))
+
+
+
+BENCHES = {"tuning": tuning, "tuned40": tuned40, "mismatch": mismatch, "wakeup": wakeup, "loop": loop}
 
 
 def main(name):

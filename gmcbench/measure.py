@@ -80,7 +80,7 @@ def uniform(time, value, start, stop, step):
 
 
 def tone(time, value, freq_hz, start, stop, points_per_period=64):
-    """Amplitude and phase of one tone over a whole number of its periods."""
+    """Amplitude and phase of one tone over a whole number of its periods, Hann-weighted."""
     periods = int(np.floor((stop - start) * freq_hz + 1e-9))
     if periods < 1:
         raise MeasureError("tone: window shorter than one period")
@@ -93,7 +93,11 @@ def tone(time, value, freq_hz, start, stop, points_per_period=64):
     if grid[0] < time[0] - slack or grid[-1] > time[-1] + slack:
         raise MeasureError("tone: window outside the transient")
     samples = np.interp(grid, time, value)
-    phasor = 2.0 * np.mean(samples * np.exp(-2j * np.pi * freq_hz * grid))
+    # remove a straight-line drift and taper the window, so that a slow settling tail of the
+    # rails does not leak into the harmonic bins
+    samples = samples - np.polyval(np.polyfit(grid - grid[0], samples, 1), grid - grid[0])
+    taper = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    phasor = 2.0 * np.sum(samples * taper * np.exp(-2j * np.pi * freq_hz * grid)) / np.sum(taper)
     return float(abs(phasor)), float(np.angle(phasor))
 
 

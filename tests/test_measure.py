@@ -95,6 +95,13 @@ def test_hd3_is_relative_to_the_fundamental():
     assert measure.hd3_dbc(TIME, signal, 10e6, 0.2e-6, 2e-6) == pytest.approx(-20.0, abs=0.05)
 
 
+def test_hd3_ignores_slow_drift():
+    third = 10 ** (-50.0 / 20)
+    signal = np.sin(2 * np.pi * 10e6 * TIME) + third * np.sin(2 * np.pi * 30e6 * TIME)
+    signal += 0.05 * np.exp(-TIME / 1e-6)
+    assert measure.hd3_dbc(TIME, signal, 10e6, 0.2e-6, 2e-6) == pytest.approx(-50.0, abs=0.3)
+
+
 def test_tone_window_outside_fails():
     with pytest.raises(MeasureError):
         measure.tone(TIME, np.sin(TIME), 10e6, 1.5e-6, 2.5e-6)

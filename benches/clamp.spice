@@ -1,0 +1,49 @@
+* clamp: rails with vtune above its range
+
+* macro levels
+.include ip/filter.spice
+.include ip/vco.spice
+.include ip/gmc_filter.spice
+
+.option num_threads=1
+
+* supplies
+vpp vpp 0 {vdd}
+vccd vccd 0 {vccd}
+
+* pd driver at vccd level, 1 ns edges
+vpd pd_drive 0 dc 0 pwl(0 {vccd} 50n {vccd} 51n 0)
+rpd pd_drive pd 50
+
+* vtune at 1.98 V through 10 kOhm, and a second macro pulled to vpp through 1 GOhm
+vtune vtune_source 0 dc 1.98
+rtune vtune_source vtune_high 10k
+rpull vpp vtune_pulled 1g
+
+* quiet inputs, 100 Ohm per side, biased from vcm
+rin_p1 vcm1 inp1 100
+rin_n1 vcm1 inn1 100
+rin_p2 vcm2 inp2 100
+rin_n2 vcm2 inn2 100
+
+* output loads
+cout_p1 outp1 0 100f
+cout_n1 outn1 0 100f
+cout_p2 outp2 0 100f
+cout_n2 outn2 0 100f
+
+xhigh vpp vccd 0 pd vtune_high inp1 inn1 outp1 outn1 vcm1 gmc_filter
+xpulled vpp vccd 0 pd vtune_pulled inp2 inn2 outp2 outn2 vcm2 gmc_filter
+
+.control
+save v(xhigh.vdd) v(xhigh.vddq) v(xhigh.vddm) v(xpulled.vdd) v(xpulled.vddq) v(xpulled.vddm) v(vtune_pulled)
+tran 0.5n 5u 0 0.5n
+let high = max(max(v(xhigh.vdd), v(xhigh.vddq)), v(xhigh.vddm))
+let pulled = max(max(v(xpulled.vdd), v(xpulled.vddq)), v(xpulled.vddm))
+meas tran rail_peak_198_v max high
+meas tran rail_settled_198_v max high from=4u to=5u
+meas tran rail_peak_pulled_v max pulled
+meas tran rail_settled_pulled_v max pulled from=4u to=5u
+meas tran vtune_pulled_v avg v(vtune_pulled) from=4u to=5u
+.endc
+.end
