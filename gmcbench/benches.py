@@ -5,7 +5,8 @@ import os
 import numpy as np
 
 from . import measure
-from .macro import RELEASE, WINDOW, SettingError, find_setting, master_difference, settle, staircase
+from .macro import (REPLICA, RELEASE, WINDOW, SettingError, find_setting, lossless_vdd, master_difference, settle,
+                    staircase)
 from .spice import Corner, log, macro, run, table
 
 TOP_VTUNE = 1.8
@@ -14,7 +15,7 @@ STEP = 1.2e-6
 STAIRCASE_40 = [1.0, 1.15, 1.3, 1.45, 1.6, 1.8]
 STAIRCASE_25 = [0.8, 0.95, 1.1, 1.25, 1.4, 1.55]
 STAIRCASE_45 = [1.2, 1.35, 1.5, 1.65, 1.8]
-BOTTOM_STEPS = [1.2, 1.1, 1.0, 0.95, 0.9, 0.85, 0.8]
+BOTTOM_STEPS = [1.5, 1.4, 1.3, 1.2, 1.1, 1.0, 0.9, 0.8]
 BOTTOM_TARGET = 24.75e6
 
 
@@ -29,6 +30,7 @@ def emit_all(prefix, figures, keys):
 
 
 DIAGNOSTICS = ["vtune_v", "master_amplitude_v", "master_mhz", "vddm_minus_vddq_mv", "vdd_minus_vddm_mv",
+               "replica_minus_vddq_mv",
                "held_vdd_minus_vddm_mv", "hold_error_mv", "window_difference_mv", "vddm_v"]
 
 
@@ -36,27 +38,33 @@ def tuning(corner):
     """Edge and highest rail at the top of vtune, and the lowest edge the Q loop still holds."""
     top = settle(corner, TOP_VTUNE, "top", SETTLE)
     emit_all("top_", top.figures, DIAGNOSTICS)
+    master_to_edge = 1.0
     if top.ok:
-        emit("edge_top_mhz", measure.edge_hz(top.ac["freq"], top.ac["gain_db"]) / 1e6)
+        edge_top = measure.edge_hz(top.ac["freq"], top.ac["gain_db"])
+        master_to_edge = edge_top / (1e6 * top.figures["master_mhz"])
+        emit("edge_top_mhz", edge_top / 1e6)
         emit("rail_max_v", max(top.figures[r] for r in ("vddm_mean_v", "vdd_mean_v", "vddq_mean_v")))
     else:
         log(f"{corner.name}: no top edge, because the settle failed ({top.reason})")
 
     steps = staircase(corner, BOTTOM_STEPS, STEP, "bottom_staircase")
     reason = "vtune reached 0.8 V"
+    code = 3
     chosen = None
     for step in steps:
         if not step.oscillating:
-            reason = f"master stopped at vtune {step.vtune:.2f} V"
+            reason, code = f"master stopped at vtune {step.vtune:.2f} V", 2
             break
         if abs(step.drift_mv) > 1.0:
-            reason = f"vddm not settled at vtune {step.vtune:.2f} V"
+            reason, code = f"vddm not settled at vtune {step.vtune:.2f} V", 4
             break
         chosen = step
-        if step.master_hz <= BOTTOM_TARGET:
-            reason = f"edge at or below 24.75 MHz at vtune {step.vtune:.2f} V"
+        # the staircase reads the master, so scale it by the edge-to-master ratio found at the top
+        if step.master_hz * master_to_edge <= BOTTOM_TARGET:
+            reason, code = f"edge at or below 24.75 MHz at vtune {step.vtune:.2f} V", 1
             break
-    log(f"{corner.name}: bottom search stopped: {reason}")
+    print(f"bottom search stopped because the {reason}", flush=True)
+    emit("bottom_stop_code", code)
     if chosen is None:
         log(f"{corner.name}: no bottom edge, because no step kept the master oscillating")
         return
@@ -118,6 +126,8 @@ def wakeup(corner):
         log(f"{corner.name}: no {edge_mhz:g} MHz setting: {error}")
         return
     vtune = setting.figures["vtune_v"]
+    lossless = lossless_vdd(corner, setting.figures["vddq_mean_v"], f"lossless{edge_mhz:g}")
+    emit("lossless_error_mv", 1e3 * (setting.figures["vddm_mean_v"] - lossless))
     ac_gain = measure.gain_at(setting.ac["freq"], setting.ac["gain_db"], target)
     length = 7e-6
     result = settle(corner, vtune, f"wakeup{edge_mhz:g}_tone", length - RELEASE,
@@ -153,7 +163,6 @@ def wakeup(corner):
 
 
 
-REPLICA = "v(xdut.xqbias.replica)"
 LOOP_VTUNE = [0.8, 1.8]
 
 

@@ -11,6 +11,7 @@ RELEASE = 50.5e-9
 WINDOW = 0.5e-6
 MASTER = ("v(xdut.osc_p)", "v(xdut.osc_n)")
 RAILS = ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")
+REPLICA = "v(xdut.xqbias.vrep)"
 
 # bench devices: an ideal hold on vddm, open until altered, and one mirror of the bias line
 PROBES = """
@@ -100,9 +101,9 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
     body = macro(corner, f"vtune_source vtune_source 0 dc {vtune} ac 0", input_source, PROBES)
     end = RELEASE + settle_time
     control = [
-        f"save {' '.join(MASTER)} {' '.join(RAILS)} i(vpp) i(vccd) i(vtune_source) i(vprobe) v(outp) v(outn)",
+        f"save {' '.join(MASTER)} {' '.join(RAILS)} {REPLICA} i(vpp) i(vccd) i(vtune_source) i(vprobe) v(outp) v(outn)",
         f"tran 0.2n {stop:.9g} 0 0.2n",
-        f"wrdata {name}.txt {' '.join(MASTER)} {' '.join(RAILS)} i(vpp) i(vccd) i(vtune_source) i(vprobe)"
+        f"wrdata {name}.txt {' '.join(MASTER)} {' '.join(RAILS)} {REPLICA} i(vpp) i(vccd) i(vtune_source) i(vprobe)"
         f" v(outp) v(outn)",
         f"meas tran vddm_mean avg v(xdut.vddm) from={end - WINDOW:.9g} to={end:.9g}",
     ]
@@ -142,6 +143,8 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
         figures[rail[7:-1] + "_mean_v"] = measure.mean(time, waves[rail], end - WINDOW, end)
     figures["vddm_minus_vddq_mv"] = 1e3 * (figures["vddm_mean_v"] - figures["vddq_mean_v"])
     figures["vdd_minus_vddm_mv"] = 1e3 * (figures["vdd_mean_v"] - figures["vddm_mean_v"])
+    figures["replica_minus_vddq_mv"] = 1e3 * (measure.mean(time, waves[REPLICA], end - WINDOW, end)
+                                              - figures["vddq_mean_v"])
     try:
         figures["master_mhz"] = measure.frequency_hz(time, difference, end - WINDOW, end) / 1e6
     except measure.MeasureError:
@@ -190,3 +193,33 @@ def find_setting(corner, target_hz, levels, step_time, settle_time, name, **sett
         master_to_edge = edge / (result.figures["master_mhz"] * 1e6)
         vtune += (target_hz - edge) / (slope * master_to_edge)
     raise SettingError(f"edge {edge / 1e6:.3f} MHz still more than 1% from {target_hz / 1e6:.1f} MHz")
+
+
+LOSSLESS_OFFSETS_MV = list(range(-60, 21, 5))
+
+
+def lossless_vdd(corner, vddq, name="lossless"):
+    """Small-signal lossless vdd of one filter cell at a given vddq, from its differential output conductance."""
+    body = f"""
+vq vddq 0 {vddq}
+vd vdd 0 {vddq}
+xvcm vdd 0 vc vcm_ref
+xcell vc vc outp outn vdd vddq 0 gm_cell
+itest outn outp dc 0 ac 1u
+"""
+    control = []
+    for k, offset in enumerate(LOSSLESS_OFFSETS_MV):
+        control += [f"alter vd dc = {vddq + offset / 1e3:.6f}", "ac lin 1 1k 1k",
+                    f"let g{k} = real(1u / (v(outp) - v(outn)))", f"print g{k}"]
+    values = run(corner, name, body, "\n".join(control))
+    offsets = np.array(LOSSLESS_OFFSETS_MV, dtype=float)
+    try:
+        conductance = np.array([values[f"g{k}"] for k in range(len(offsets))])
+    except KeyError as error:
+        raise SimulationError(f"{name}: conductance {error} was not printed") from error
+    falling = np.nonzero((conductance[:-1] > 0) & (conductance[1:] <= 0))[0]
+    if falling.size != 1:
+        raise SimulationError(f"{name}: no single lossless point between -60 and +20 mV")
+    k = falling[0]
+    offset = offsets[k] + conductance[k] / (conductance[k] - conductance[k + 1]) * (offsets[k + 1] - offsets[k])
+    return vddq + offset / 1e3

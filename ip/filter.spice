@@ -19,18 +19,19 @@ xg6 nlp nln outp outn vdd vddq vss gm_cell
 xg7 outp outn outn outp vdd vddq vss gm_cell
 
 * node 1, C1 = 1.2123 gm_d / (2 pi f_edge)
-* 4.03 pF of MIM plus four cell outputs, two cell inputs and wire
-xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=44.74 l=44.74
-xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=44.74 l=44.74
+* 2.31 pF of MIM plus 2.52 pF of four cell outputs, two cell inputs and wire
+xc1p n1p vss sky130_fd_pr__cap_mim_m3_1 w=33.81 l=33.81
+xc1n n1n vss sky130_fd_pr__cap_mim_m3_1 w=33.81 l=33.81
 
 * gyrator node, CL = 1.0283 gm_d / (2 pi f_edge)
-xclp nlp vss sky130_fd_pr__cap_mim_m3_1 w=42.28 l=42.28
-xcln nln vss sky130_fd_pr__cap_mim_m3_1 w=42.28 l=42.28
+* 2.55 pF of MIM plus 1.55 pF of cells and wire
+xclp nlp vss sky130_fd_pr__cap_mim_m3_1 w=35.53 l=35.53
+xcln nln vss sky130_fd_pr__cap_mim_m3_1 w=35.53 l=35.53
 
 * node 3, C3 = 1.2123 gm_d / (2 pi f_edge)
-* 4.23 pF of MIM leaves room for the 100 fF output load
-xc3p outp vss sky130_fd_pr__cap_mim_m3_1 w=45.84 l=45.84
-xc3n outn vss sky130_fd_pr__cap_mim_m3_1 w=45.84 l=45.84
+* 3.26 pF of MIM plus 1.47 pF of cells and wire leaves room for the 100 fF output load
+xc3p outp vss sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
+xc3n outn vss sky130_fd_pr__cap_mim_m3_1 w=40.2 l=40.2
 
 * notch capacitor C2 = 0.1242 gm_d / (2 pi f_edge)
 xc2p n1p outp sky130_fd_pr__cap_mim_m3_1 w=15.57 l=15.57

@@ -3,23 +3,25 @@
 .subckt gm_cell inp inn outp outn vdd vddq vss
 
 * V-I pair on vdd
-* 6/0.5 and 18/0.5 give gm_d near 1 mS at 1.35 V typical, 3x the nMOS width balances the lvt pMOS
-xn1 outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1 outn inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xn2 outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp2 outp inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* 12/1 and 36/1 give gm_d near 1 mS at 1.35 V typical, 3x the nMOS width balances the lvt pMOS.
+* L = 1 um keeps the pairs close to square law, which holds HD3 down and keeps the master's
+* lossless point at its amplitude close to the small-signal one.
+xn1 outn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp1 outn inp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xn2 outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp2 outp inn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * cross-coupled pair on vdd
-xn3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp3 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xn6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp6 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xn3 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp3 outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xn6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp6 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * shunt pair on vddq
-* 0.875 of the cross pair keeps the lossless vdd below vddq at ff, 85 C and 1.8 V, where output conductance is highest
-xn4 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=0.5 ad=1.52 as=1.52 pd=11.08 ps=11.08
-xp4 outp outp vddq vddq sky130_fd_pr__pfet_01v8_lvt w=15.75 l=0.5 ad=4.57 as=4.57 pd=32.08 ps=32.08
-xn5 outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=5.25 l=0.5 ad=1.52 as=1.52 pd=11.08 ps=11.08
-xp5 outn outn vddq vddq sky130_fd_pr__pfet_01v8_lvt w=15.75 l=0.5 ad=4.57 as=4.57 pd=32.08 ps=32.08
+* 0.92 of the cross pair puts the lossless vdd 8 to 30 mV below vddq, so vdd stays under 1.8 V at ff, 85 C
+xn4 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=11.04 l=1 ad=3.2 as=3.2 pd=22.66 ps=22.66
+xp4 outp outp vddq vddq sky130_fd_pr__pfet_01v8_lvt w=33.12 l=1 ad=9.6 as=9.6 pd=66.82 ps=66.82
+xn5 outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=11.04 l=1 ad=3.2 as=3.2 pd=22.66 ps=22.66
+xp5 outn outn vddq vddq sky130_fd_pr__pfet_01v8_lvt w=33.12 l=1 ad=9.6 as=9.6 pd=66.82 ps=66.82
 
 .ends gm_cell

@@ -7,11 +7,11 @@ xa osc_p osc_n y_p y_n vddm vddq vss gm_cell
 xb y_p y_n osc_n osc_p vddm vddq vss gm_cell
 
 * node capacitors
-* 3.75 pF plus 0.23 pF of cell load makes gm_d / (2 pi C) the filter's edge frequency
-xc_osc_p osc_p vss sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
-xc_osc_n osc_n vss sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
-xc_y_p y_p vss sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
-xc_y_n y_n vss sky130_fd_pr__cap_mim_m3_1 w=43.15 l=43.15
+* 3.19 pF plus 0.79 pF of cells and wire makes gm_d / (2 pi C) the filter's edge frequency
+xc_osc_p osc_p vss sky130_fd_pr__cap_mim_m3_1 w=39.79 l=39.79
+xc_osc_n osc_n vss sky130_fd_pr__cap_mim_m3_1 w=39.79 l=39.79
+xc_y_p y_p vss sky130_fd_pr__cap_mim_m3_1 w=39.79 l=39.79
+xc_y_n y_n vss sky130_fd_pr__cap_mim_m3_1 w=39.79 l=39.79
 
 * supply capacitor Cdd
 * 5 pF keeps the damping of the amplitude loop near 0.5 over the tuning range
