@@ -1,13 +1,14 @@
 """Command benches of the macro, one function each."""
 
 import os
+from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .macro import (REPLICA, RELEASE, WINDOW, SettingError, find_setting, lossless_vdd, master_difference, settle,
+from .macro import (RELEASE, WINDOW, SettingError, find_setting, lossless_vdd, master_difference, settle,
                     staircase)
-from .spice import Corner, log, macro, run, table
+from .spice import ROOT, Corner, break_at_gate, log, open_top, table
 
 TOP_VTUNE = 1.8
 SETTLE = 5e-6
@@ -164,40 +165,65 @@ def wakeup(corner):
 
 
 LOOP_VTUNE = [0.8, 1.8]
+# each loop is broken at the gate of its amplifier's feedback input
+LOOPS = {"xbuffer_d": ("supply_buffer", "xin_fb", "pm_vdd_deg"),
+         "xbuffer_q": ("supply_buffer", "xin_fb", "pm_vddq_deg"),
+         "xqbias": ("qbias", "xn_in_fb", "pm_qbias_deg")}
 
 
-def loop_gains(corner, vtune, name):
-    """Closed-loop responses of the three followers at a held point, turned into loop gains."""
-    def ratio(label, numerator, denominator):
-        return [f"let {label}_re = real({numerator} / {denominator})",
-                f"let {label}_im = imag({numerator} / {denominator})"]
-    held = ["alter vin acmag = 0", "alter vtune_source acmag = 1", "ac dec 40 1k 2g"]
-    held += ratio("buffer_q", "v(xdut.vddq)", "v(vtune)") + ratio("qbias", REPLICA, "v(xdut.vddq)")
-    held += [f"wrdata {name}_q.txt buffer_q_re buffer_q_im qbias_re qbias_im",
-             "alter vtune_source acmag = 0", "alter vhold acmag = 1", "ac dec 40 1k 2g"]
-    held += ratio("buffer_d", "v(xdut.vdd)", "v(xdut.vddm)")
-    held += [f"wrdata {name}_d.txt buffer_d_re buffer_d_im"]
-    result = settle(corner, vtune, name, SETTLE, held=held)
+def opened_netlist(corner):
+    """Opened copies of the loop blocks and of the top level, written beside the run."""
+    cells = Path(corner.netlist).read_text()
+    blocks = {block: break_at_gate(cells, block, device) for block, device, _ in LOOPS.values()}
+    top, ports = open_top((ROOT / "ip/gmc_filter.spice").read_text(), list(LOOPS), "gmc_filter_loop")
+    path = corner.workdir / "loop_open.spice"
+    corner.workdir.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n\n".join(list(blocks.values()) + [top]) + "\n")
+    return path, ports
+
+
+def loop_margins(corner, vtune, name, path, ports):
+    """Middlebrook injections into each opened loop at one held point."""
+    sources = [f".include {path}"]
+    for instance in LOOPS:
+        sources += [f"vinj_{instance} {instance}_in {instance}_return dc 0 ac 0",
+                    f"iinj_{instance} 0 {instance}_return dc 0 ac 0"]
+    held = ["alter vin acmag = 0"]
+    for instance in LOOPS:
+        for kind, source in (("v", f"vinj_{instance}"), ("i", f"iinj_{instance}")):
+            held += [f"alter {source} acmag = 1", "ac dec 40 1k 2g",
+                     f"let ret_re = real(v({instance}_return))", f"let ret_im = imag(v({instance}_return))",
+                     f"let in_re = real(v({instance}_in))", f"let in_im = imag(v({instance}_in))",
+                     f"let src_re = real(i(vinj_{instance}))", f"let src_im = imag(i(vinj_{instance}))",
+                     f"wrdata {name}_{instance}_{kind}.txt ret_re ret_im in_re in_im src_re src_im",
+                     f"alter {source} acmag = 0"]
+    result = settle(corner, vtune, name, SETTLE, held=held, extra="\n".join(sources), top="gmc_filter_loop",
+                    extra_nodes=" ".join(ports), replica="v(xqbias_return)")
     if not result.ok:
-        raise SettingError(f"settle at vtune {vtune} V failed: {result.reason}")
+        # the margins need a held point only, so a master still growing at the bottom of vtune is noted
+        log(f"{corner.name}: held point at vtune {vtune} V taken with the {result.reason}")
     margins = {}
-    for suffix, labels in (("_q", ("buffer_q", "qbias")), ("_d", ("buffer_d",))):
-        waves = table(corner.workdir / f"{name}{suffix}.txt")
-        for label in labels:
-            closed = waves[label + "_re"] + 1j * waves[label + "_im"]
-            margins[label] = measure.phase_margin_deg(waves["frequency"], measure.loop_from_closed(closed))
-            log(f"{corner.name}: vtune {vtune} V, {label} phase margin {margins[label]:.1f} deg")
+    for instance, (_, _, figure) in LOOPS.items():
+        voltage = table(corner.workdir / f"{name}_{instance}_v.txt")
+        current = table(corner.workdir / f"{name}_{instance}_i.txt")
+        # i(vinj) runs from the input side through the source to the return side
+        into_input = -(current["src_re"] + 1j * current["src_im"])
+        loop_gain = measure.double_injection(voltage["ret_re"] + 1j * voltage["ret_im"],
+                                             voltage["in_re"] + 1j * voltage["in_im"],
+                                             1 - into_input, into_input)
+        margins[figure] = measure.phase_margin_deg(voltage["frequency"], loop_gain)
+        log(f"{corner.name}: vtune {vtune} V, {instance} phase margin {margins[figure]:.1f} deg")
     return margins
 
 
 def loop(corner):
-    """Phase margins of buffer A, buffer B and the qbias regulation, worst of both ends of vtune."""
-    results = [loop_gains(corner, vtune, f"loop{k}") for k, vtune in enumerate(LOOP_VTUNE)]
-    for label, figure in (("buffer_d", "pm_vdd_deg"), ("buffer_q", "pm_vddq_deg"), ("qbias", "pm_qbias_deg")):
+    """Phase margins of buffer A, buffer B and the qbias regulation at both ends of vtune, worst printed."""
+    path, ports = opened_netlist(corner)
+    results = [loop_margins(corner, vtune, f"loop{k}", path, ports) for k, vtune in enumerate(LOOP_VTUNE)]
+    for _, _, figure in LOOPS.values():
         for vtune, margins in zip(LOOP_VTUNE, results):
-            emit(f"{figure[:-4]}_{int(round(vtune * 10)):02d}_deg", margins[label])
-        emit(figure, measure.worst([m[label] for m in results], highest_is_worse=False))
-
+            emit(f"{figure[:-4]}_at_{int(round(vtune * 10)):02d}_deg", margins[figure])
+        emit(figure, measure.worst([m[figure] for m in results], highest_is_worse=False))
 
 
 BENCHES = {"tuning": tuning, "tuned40": tuned40, "mismatch": mismatch, "wakeup": wakeup, "loop": loop}

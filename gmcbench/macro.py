@@ -90,7 +90,8 @@ def interpolate_setting(steps, target_hz):
     raise SettingError(f"no two oscillating steps bracket {target_hz / 1e6:.2f} MHz")
 
 
-def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, noise_stop_hz=None, held=None):
+def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, noise_stop_hz=None, held=None,
+           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA):
     """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC."""
     stop = RELEASE + settle_time
     input_source = ""
@@ -98,12 +99,13 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
         frequency, amplitude, start, length = tone
         input_source = f"sin(0 {amplitude} {frequency} {start})"
         stop = max(stop, start + length)
-    body = macro(corner, f"vtune_source vtune_source 0 dc {vtune} ac 0", input_source, PROBES)
+    body = macro(corner, f"vtune_source vtune_source 0 dc {vtune} ac 0", input_source, PROBES + extra, top,
+                 extra_nodes)
     end = RELEASE + settle_time
     control = [
-        f"save {' '.join(MASTER)} {' '.join(RAILS)} {REPLICA} i(vpp) i(vccd) i(vtune_source) i(vprobe) v(outp) v(outn)",
+        f"save {' '.join(MASTER)} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source) i(vprobe) v(outp) v(outn)",
         f"tran 0.2n {stop:.9g} 0 0.2n",
-        f"wrdata {name}.txt {' '.join(MASTER)} {' '.join(RAILS)} {REPLICA} i(vpp) i(vccd) i(vtune_source) i(vprobe)"
+        f"wrdata {name}.txt {' '.join(MASTER)} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source) i(vprobe)"
         f" v(outp) v(outn)",
         f"meas tran vddm_mean avg v(xdut.vddm) from={end - WINDOW:.9g} to={end:.9g}",
     ]
@@ -143,7 +145,7 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
         figures[rail[7:-1] + "_mean_v"] = measure.mean(time, waves[rail], end - WINDOW, end)
     figures["vddm_minus_vddq_mv"] = 1e3 * (figures["vddm_mean_v"] - figures["vddq_mean_v"])
     figures["vdd_minus_vddm_mv"] = 1e3 * (figures["vdd_mean_v"] - figures["vddm_mean_v"])
-    figures["replica_minus_vddq_mv"] = 1e3 * (measure.mean(time, waves[REPLICA], end - WINDOW, end)
+    figures["replica_minus_vddq_mv"] = 1e3 * (measure.mean(time, waves[replica], end - WINDOW, end)
                                               - figures["vddq_mean_v"])
     try:
         figures["master_mhz"] = measure.frequency_hz(time, difference, end - WINDOW, end) / 1e6

@@ -177,10 +177,16 @@ def phase_margin_deg(freq, loop_gain):
     return float((margin + 180.0) % 360.0 - 180.0)
 
 
-def loop_from_closed(closed):
-    """Loop gain A of a unity-gain follower from its closed-loop response A / (1 + A)."""
-    closed = np.asarray(closed, dtype=complex)
-    return closed / (1.0 - closed)
+def double_injection(return_voltage, input_voltage, return_current, input_current):
+    """Loop gain from Middlebrook's voltage and current injections at one break point.
+
+    The voltage run gives the voltages on the return side (the driving network) and on the input side
+    (the amplifier input) of the injecting source. The current run injects into the return side and
+    gives the currents that flow into the return network and on into the amplifier input.
+    """
+    voltage_ratio = -np.asarray(return_voltage, dtype=complex) / np.asarray(input_voltage, dtype=complex)
+    current_ratio = np.asarray(return_current, dtype=complex) / np.asarray(input_current, dtype=complex)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
 def worst(values, highest_is_worse):

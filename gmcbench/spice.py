@@ -57,7 +57,7 @@ def includes(corner):
     return "\n".join(lines)
 
 
-def macro(corner, vtune_source, input_source="", extra=""):
+def macro(corner, vtune_source, input_source="", extra="", top="gmc_filter", extra_nodes=""):
     """Sources, loads and the macro as a user's chip connects them."""
     return f"""
 * supplies
@@ -83,7 +83,7 @@ rin_n src_n inn 100
 cout_p outp 0 100f
 cout_n outn 0 100f
 
-xdut vpp vccd 0 pd vtune inp inn outp outn vcm gmc_filter
+xdut vpp vccd 0 pd vtune inp inn outp outn vcm {extra_nodes} {top}
 {extra}
 """
 
@@ -126,3 +126,47 @@ def table(path):
     if data.shape[0] < 2 or data.shape[1] != len(names):
         raise SimulationError(f"{path.name}: garbled table")
     return {name.lower(): data[:, k] for k, name in enumerate(names)}
+
+
+def subcircuit(text, name):
+    """The lines of one subcircuit definition in a netlist."""
+    lines = text.splitlines()
+    start = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(start) != 1:
+        raise SimulationError(f"subcircuit {name} found {len(start)} times")
+    end = next((k for k in range(start[0], len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise SimulationError(f"subcircuit {name} has no .ends")
+    return lines[start[0]:end + 1]
+
+
+def break_at_gate(text, name, device):
+    """A copy of a subcircuit whose device gate is cut from its net, with both sides brought out."""
+    lines = subcircuit(text, name)
+    hits = [k for k, line in enumerate(lines) if line.split() and line.split()[0].lower() == device.lower()]
+    if len(hits) != 1:
+        raise SimulationError(f"{name}: device {device} found {len(hits)} times")
+    fields = lines[hits[0]].split()
+    net = fields[2]
+    fields[2] = "loop_in"
+    lines[hits[0]] = " ".join(fields)
+    lines[0] = " ".join(lines[0].split()[:1] + [f"{name}_open"] + lines[0].split()[2:] + ["loop_in", net])
+    lines[-1] = f".ends {name}_open"
+    return "\n".join(lines)
+
+
+def open_top(text, instances, name):
+    """A copy of the top level with the named instances replaced by their opened versions."""
+    lines = subcircuit(text, "gmc_filter")
+    ports = []
+    for instance in instances:
+        hits = [k for k, line in enumerate(lines) if line.split() and line.split()[0].lower() == instance]
+        if len(hits) != 1:
+            raise SimulationError(f"gmc_filter: instance {instance} found {len(hits)} times")
+        fields = lines[hits[0]].split()
+        nets = [f"{instance}_in", f"{instance}_return"]
+        lines[hits[0]] = " ".join(fields[:-1] + nets + [fields[-1] + "_open"])
+        ports += nets
+    lines[0] = " ".join(lines[0].split()[:1] + [name] + lines[0].split()[2:] + ports)
+    lines[-1] = f".ends {name}"
+    return "\n".join(lines), ports

@@ -156,11 +156,45 @@ def test_phase_margin_falls_with_a_closer_pole():
     assert wide > 80 > 40 > close
 
 
-def test_loop_from_closed_inverts_follower():
-    freq = np.logspace(3, 9, 301)
-    loop = two_pole_loop(freq, 300.0, 1e4, 3e7)
-    closed = loop / (1 + loop)
-    assert np.allclose(measure.loop_from_closed(closed), loop)
+def injected_loop(freq):
+    """An inverting transconductor whose input is driven back through 47 kOhm, broken at its input.
+
+    Returns the true loop gain and the four quantities of the two injection runs, from nodal analysis.
+    """
+    s = 2j * np.pi * freq
+    gm, r_out, c_out, r_feedback = 10e-3, 10e3, 1e-12, 47e3
+    z_input = 1 / (1 / 100e3 + s * 1e-12)
+    z_output = 1 / (1 / r_out + s * c_out)
+    true = gm * (1 / (1 / z_output + 1 / (r_feedback + z_input))) * z_input / (r_feedback + z_input)
+    results = []
+    for vinj, iinj in ((1.0, 0.0), (0.0, 1.0)):
+        ret, inp, out = [], [], []
+        for k, f in enumerate(freq):
+            # unknowns: v_out, v_return, v_input, i_source (return -> input through the source)
+            a = np.array([[1 / z_output[k] + 1 / r_feedback, -1 / r_feedback, gm, 0],
+                          [-1 / r_feedback, 1 / r_feedback, 0, 1],
+                          [0, 0, 1 / z_input[k], -1],
+                          [0, -1, 1, 0]], dtype=complex)
+            v_out, v_return, v_input, i_source = np.linalg.solve(a, np.array([0, iinj, 0, vinj], dtype=complex))
+            ret.append(v_return)
+            inp.append(v_input)
+            out.append(i_source)
+        results.append((np.array(ret), np.array(inp), np.array(out)))
+    (ret_v, inp_v, _), (_, _, i_input) = results
+    return true, ret_v, inp_v, 1 - i_input, i_input
+
+
+def test_double_injection_gives_true_loop_gain():
+    freq = np.logspace(3, 10, 141)
+    true, ret_v, inp_v, ret_i, inp_i = injected_loop(freq)
+    assert np.allclose(measure.double_injection(ret_v, inp_v, ret_i, inp_i), true, rtol=1e-9)
+
+
+def test_double_injection_sees_what_voltage_alone_misses():
+    freq = np.logspace(3, 10, 141)
+    true, ret_v, inp_v, _, _ = injected_loop(freq)
+    voltage_only = -ret_v / inp_v
+    assert np.max(abs(voltage_only - true) / abs(true)) > 0.3
 
 
 def test_phase_margin_without_crossing_fails():

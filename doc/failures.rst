@@ -1,0 +1,56 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. Figures come from schematic simulations at the
+corner named.
+
+Master settled away from the filter's lossless point
+----------------------------------------------------
+
+With 0.5 um cells and Vb at 0.2 of the overdrive sum, the master oscillated at 0.36 to 0.54 V
+differential and settled 12 mV (tt, vddq 1.35 V) to 27 mV (ff, 85 C, vddq 1.8 V) above the filter
+cell's small-signal lossless vdd. At ff, 85 C this put vddm at 1.831 V with vtune at 1.8 V, and at
+tt the ripple read 0.68 dB on its own. The cause is the cells' departure from square law at a large
+amplitude. The cells were lengthened to 1 um (widths doubled), Vb was halved to one ladder unit and
+the shunt pair was set to 0.92 of the cross pair. The error then stayed between -7 and +8 mV over the
+four corners at vddq 1.35 and 1.8 V, and vddm at ff, 85 C fell to 1.787 V.
+
+HD3 read through a settling tail
+--------------------------------
+
+The first HD3 measurement took a plain DFT over whole periods of the tone and read -38 dBc, with an
+apparent second harmonic at -35 dBc that a balanced filter cannot make. The rails were still settling
+from the tone's turn-on, and that slow tail leaked into the harmonic bins. The measurement now removes
+a straight-line drift and applies a Hann window over whole periods, and reads -47 dBc on the same
+waveform.
+
+Held operating point in power-down
+----------------------------------
+
+The AC analysis after the settle first ran at the power-down operating point, because an ``op`` takes
+the time-zero value of the ``pd`` driver's PWL. The driver now has a DC value of 0 V (operating), which
+``op`` uses, while the transient still starts in power-down.
+
+qbias regulation loop
+---------------------
+
+* A symmetrical amplifier with long pMOS mirrors gave 26 to 49 degrees of phase margin at vddq 0.8 V,
+  because its mirror poles sat near 10 MHz, and 7 mV of systematic offset. A five-transistor amplifier
+  whose mirror runs at the pass device's current density replaced it (1.5 mV offset or less).
+* A Miller capacitor alone left a right-half-plane zero near crossover at light load (27 degrees at
+  ss, -40 C, vddq 0.8 V). A 15 kOhm series resistor moved it into the left half plane.
+* With 3 pF of Miller capacitance, vddm ran ahead of the replica supply at wake-up and reached 1.18 V
+  with vddq at 0.8 V. The capacitor was cut to 1.2 pF, about a quarter of Cdd, so vddm follows.
+* Mirrors of 0.5 um into a ladder tied to vc made Vb 11% asymmetric. A ladder that copies the
+  string's own voltage, with 1 um mirrors, fixed it.
+* Unit string diodes of 2 um length collapsed Vb in weak inversion. Wide 1 um diodes and 11 string
+  units fixed it.
+* With 100 um pass devices the native input pair was left 0.15 V of drain-source voltage at ss,
+  85 C and vddq 1.8 V. The pass devices were widened to 150 um.
+* A 10 uA minimum load on the replica supply gave a 2.2% copy error at vddq 0.8 V. It was halved.
+
+Bias reference spread
+---------------------
+
+A first pair of W/L = 4 units spread the output current by -25.6% and +22.6% over the corners.
+Units of W/L = 8, closer to weak inversion, and a shorter resistor gave -22% and +23%.

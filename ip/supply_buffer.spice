@@ -1,0 +1,110 @@
+* supply_buffer: rail follower
+
+.subckt supply_buffer vpp vss ref out en en_b ibias
+
+* supply switch
+* 800/0.5 drops about 80 mV at 10 mA with vpp at 3.0 V and leaks under 1 nA when open
+xsw1 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+xsw2 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+xsw3 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+xsw4 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+
+* amplifier supply switch
+* The native input pair conducts at zero gate drive, so the amplifier and clamp supply
+* is cut in power-down to stop a path from vpp through the pair into the grounded gate.
+xsw_amp vpp_amp en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* follower
+* 2000/1 needs 2.46 V of gate for 1.8 V out at 10 mA, ss and -40 C (body effect included)
+xf1 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf2 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf3 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf4 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf5 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf6 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf7 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf8 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf9 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf10 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf11 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf12 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf13 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf14 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf15 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf16 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf17 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf18 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf19 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xf20 drain gate out vss sky130_fd_pr__nfet_05v0_nvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+
+* error amplifier
+* 40/5 native pair leaves the tail at 0.42 V with ref at 0.8 V, ss and -40 C. The usual
+* 0.6 V is out of reach there because of the native Vgs with body effect. 200 um2 per side
+* gives 0.6 to 0.7 mV of offset sigma.
+xin_ref mirror ref tail vss sky130_fd_pr__nfet_05v0_nvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xin_fb gate feedback tail vss sky130_fd_pr__nfet_05v0_nvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 24/6 mirror sits 0.13 V above the follower gate at tt with ref 1.35 V. Exact centring
+* needs W/L near 2, which puts the output device near triode at 3.0 V with ref 1.8 V.
+xld_diode mirror mirror vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xld_out gate mirror vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 20 uA tail sets the gate slew for start-up within 0.3 us
+xtail1 tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* compensation
+* 1.8 pF dominant pole, with about 2 pF of follower gate capacitance in parallel
+xcc gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* feedback lead
+* The amplifier senses out through 50 kOhm at low frequency and the follower gate through
+* 0.4 pF above about 8 MHz, which bypasses the output pole of the 75 pF rail at light load.
+xrf out feedback vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcf gate feedback sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* bleeder
+* 80 uA sets the lightest load for the phase margin at ref 0.8 V and lets the rail follow ref down
+xbl_en out en bleed vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbl1 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbl2 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbl3 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbl4 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbl5 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbl6 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbl7 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbl8 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down pull-downs
+xpd_gate gate en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd_out out en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* clamp reference
+* vlim is the ibias diode voltage less a native Vgs at the same 10 uA. Both thresholds
+* move together over process and temperature, so vlim stays within 0.65 V +-9 mV.
+xcl_bias pbias pbias vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl_ref pbias ibias vlim vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcl_ref_sink vlim ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* clamp comparator
+* 20 uA pair in weak inversion compares out/2.9 with vlim
+xcl_tail ctail pbias vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcl_sense sensed tap ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* sense-side diode holds that drain near the limit-side drain to keep the pair balanced
+xcl_sense_load sensed sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl_limit excess vlim ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* Only the part of the limit-side current above 10 uA reaches the diode, so the clamp
+* draws nothing below its threshold and cannot add offset in normal operation.
+xcl_offset excess ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1:16 copy onto the follower gate. Short devices keep the excess node fast enough for
+* the clamp loop to settle without ringing.
+xcl_diode excess excess vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcl_pull gate excess vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* clamp divider
+* 117/60 puts the clamp threshold near 1.9 V of out, 11 uA at that level
+xr_top out tap vss sky130_fd_pr__res_high_po w=0.35 l=117
+xr_bottom tap vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+* 0.29 pF across the top resistor lets the tap lead out, so a fast rise of the gate is
+* caught before out passes 1.98 V (2.05 V peak at tt without it)
+xc_top out tap sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+.ends supply_buffer
