@@ -7,9 +7,9 @@ xpd_shift vccd vpp vss pd en en_b pd_shift
 xbias vpp vss en ibias bias
 
 * vtune pull-down
-* About 0.1 uA from the bias line takes an open pin to the bottom of the range and drops
-* only 1 mV across a 10 kOhm source.
-xpull vtune ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* About 1 uA from the bias line takes an open or leaky pin to the bottom of the range within a few us,
+* and drops 10 mV across a 10 kOhm source, which the setting search absorbs.
+xpull vtune ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Vdd' buffer B
 xbuffer_q vpp vss vtune vddq en en_b ibias supply_buffer

@@ -7,11 +7,12 @@ xa osc_p osc_n y_p y_n vddm vddq vss gm_cell
 xb y_p y_n osc_n osc_p vddm vddq vss gm_cell
 
 * node capacitors
-* 3.19 pF plus 0.79 pF of cells and wire makes gm_d / (2 pi C) the filter's edge frequency
-xc_osc_p osc_p vss sky130_fd_pr__cap_mim_m3_1 w=39.79 l=39.79
-xc_osc_n osc_n vss sky130_fd_pr__cap_mim_m3_1 w=39.79 l=39.79
-xc_y_p y_p vss sky130_fd_pr__cap_mim_m3_1 w=39.79 l=39.79
-xc_y_n y_n vss sky130_fd_pr__cap_mim_m3_1 w=39.79 l=39.79
+* 3.15 pF plus 0.79 pF of cells and wire. With 3.19 pF the filter's edge sat 1% above the master's
+* frequency at tt, so the master's capacitors are 1% smaller.
+xc_osc_p osc_p vss sky130_fd_pr__cap_mim_m3_1 w=39.54 l=39.54
+xc_osc_n osc_n vss sky130_fd_pr__cap_mim_m3_1 w=39.54 l=39.54
+xc_y_p y_p vss sky130_fd_pr__cap_mim_m3_1 w=39.54 l=39.54
+xc_y_n y_n vss sky130_fd_pr__cap_mim_m3_1 w=39.54 l=39.54
 
 * supply capacitor Cdd
 * 5 pF keeps the damping of the amplitude loop near 0.5 over the tuning range

@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the requirements and the plan,
+and again later by reading the plan and the specification. Each finding that held is kept here with its
+failing case, its severity, the fix and the test or run that covers it. Rows named in the last column
+are judged by ``signoff run signoff/gmc_filter.toml`` at tt, ss_cold, ss_hot and ff_hot unless the row
+says otherwise. A row that is not met stands in ``signoff/pending`` with its best figure.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - A fixed Vb of 0.1 V leaves the master 3 to 5% of Io for its amplitude at the top of the range,
+       so a 5% copy error or 20 mV of vddm above vddq stops it; at the bottom Va cuts the devices off.
+     - Vb from a replica ladder on vddq, a fixed share of the overdrive sum. The cells are lossless with
+       vddm below vddq, which adds to the amplitude, so the share is 0.1 (see DR3). The x4 copy has
+       matched drain voltages.
+     - The tuning bench prints the master amplitude and vddm minus vddq at ``vtune`` 1.8 V and at the
+       bottom setting. A run outside CI with the copy 5% low still oscillated at tt and ff, 85 C
+       (block bench of qbias, before Vb was halved; not repeated since).
+   * - DR2
+     - high
+     - A five-transistor amplifier's systematic offset puts vdd 16 to 24 mV above vddm at ff, 85 C.
+     - 46 dB or more of loop gain, mirror level near the follower gate at tt and 40 MHz.
+     - Rows ``tracking_40``, ``tracking_top`` and ``tracking_mismatch`` (vdd minus vddm at the held
+       point within 5 mV).
+   * - DR3
+     - high
+     - The master settles where its cells are lossless at its amplitude, several mV above the filter
+       cell's small-signal lossless vdd, which adds ripple.
+     - Cells of 1 um length, Vb of 0.1 of the overdrive sum and a shunt pair of 0.92 of the cross pair
+       (see the design failures).
+     - Row ``lossless_error`` (settled vddm minus the small-signal lossless vdd of one filter cell at
+       the same vddq, at the 25 and 45 MHz settings). Row ``ripple_40``.
+   * - DR4
+     - high
+     - A search that stops anywhere within 1% of 25 MHz can read 25.2 MHz when ``vtune`` could go lower.
+     - ``vtune`` stepped down until the edge is 24.75 MHz or less with the master oscillating and vddm
+       settled.
+     - Row ``edge_bottom``; the tuning bench prints the ``vtune`` reached and the stop reason.
+   * - DR5
+     - high
+     - vdd above 1.8 V at ``vtune`` 1.8 V; an open or vpp-driven ``vtune`` puts 2.5 to 3 V on the
+       thin-oxide rails.
+     - Lossless vdd below vddq at every corner, follower gate clamps, a 1 uA pull-down on ``vtune``.
+     - Row ``rail_top``. Rows ``rail_peak_198``, ``rail_settled_198``, ``rail_peak_pulled``,
+       ``rail_settled_pulled`` and ``rail_peak_wakeup``.
+   * - DR6
+     - high
+     - A hold applied before the master has settled misreads the ripple.
+     - A settle counts only if two half-microsecond means of vddm agree within 1 mV and the amplitude is
+       within 10% of its last value; otherwise no figure is printed.
+     - The benches print the window difference, the amplitude and the hold error. The comparison of
+       the 20 ss_cold samples with a 2 us and a 5 us settle has not been run.
+   * - DR7
+     - high
+     - At ``vtune`` 0.8 V the rails carry microamps, the follower pole drops to kHz and the buffers
+       ring; a follower cannot pull a rail down.
+     - 80 uA bleeder on each rail, 75 pF of rail decoupling, a feedback lead in each buffer.
+     - Rows ``pm_vdd``, ``pm_vddq``, ``pm_qbias`` at ``vtune`` 0.8 and 1.8 V. Row ``vtune_step``.
+   * - DR8
+     - high
+     - The benches' CPU time exceeds the 30 minute target.
+     - One staircase and one confirming settle per setting, 3 us settles, the tone merged into the
+       tuned40 settle.
+     - The wall time of the whole run is recorded in the README.
+   * - DR9
+     - high
+     - A pMOS diode cannot hold the replica pair at Vdd'; a supply 10 to 30 mV low moves vddm.
+     - Pass device and error amplifier hold the replica supply, with a x4 copy.
+     - Row ``pm_qbias``; the benches print the replica supply minus vddq.
+   * - DR10
+     - medium
+     - Before the amplitude builds, buffer A copies a high vddm and the filter bursts at wake-up.
+     - Vb as a share of the overdrive sum; vddm starts from below its settled value.
+     - Not covered yet: the wake-up run with the tone off is listed as pending.
+   * - DR11
+     - medium
+     - A kick from ``en`` is spent before the master has a supply, and nothing restarts the master.
+     - A permanent 20 fF seed capacitor from vddm into one master node.
+     - Row ``seed`` (master differential voltage when vddm first reaches its final value, 1 mV or more).
+       The restart run after ``vtune`` drops to 0.5 V is listed as pending.
+   * - DR12
+     - medium
+     - A hold switch of a few hundred Ohm moves vddm by tens of mV.
+     - An ideal bench resistor of 1 Ohm switched by ``alter``, outside the macro.
+     - Rows ``hold_error`` and ``tone_against_ac``.
+   * - DR13
+     - medium
+     - HD3 is worst at ff, 85 C, where the 40 MHz point has the least overdrive.
+     - Cells of 1 um length.
+     - Row ``hd3_40``.
+   * - DR14
+     - low
+     - f_3dB/f_edge of the prototype is 1.2218.
+     - Factor corrected.
+     - ``tests/test_measure.py`` finds the design edge on the ideal prototype's response.
+   * - DR15
+     - low
+     - An amplitude window is not a sign of the Q loop in control.
+     - The bottom search stops on a master that no longer oscillates or a vddm that still moves.
+     - The tuning bench prints its stop reason.
+   * - DR16
+     - low
+     - A dc-gain budget of 50 at 3 sigma needs 12 times the gate area.
+     - Per-inverter gm sigma and buffer A offset budgets.
+     - Row ``mismatch_ripple_25`` with the first-cut cell.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - SR1
+     - high
+     - The macro has no oscillator output, so the later frequency loop has nothing to compare with its
+       reference. Adding a buffer later changes the master's loading and its Q tuning.
+     - Not built yet. A buffered output pin with equal loading on all four master nodes and a defined
+       level in power-down is needed before the core is drawn.
+     - Listed as pending (``osc_output``).
+   * - SR2
+     - high
+     - vddm has no follower and could overshoot at wake-up, while ``rail_max_v`` reads settled rails
+       only.
+     - The qbias Miller capacitor is a quarter of Cdd, so vddm follows the replica supply at release.
+     - Rows ``rail_peak_wakeup`` and ``rail_peak_198`` judge the peak of vdd, vddq and vddm.
+   * - SR3
+     - high
+     - The rows are judged on the schematic; drawn wires can move the edge and the ripple.
+     - Not built yet. Once the core is drawn, a configuration of kind analog runs the macro benches
+       with the freshly extracted core, and its CPU time enters the budget.
+     - Listed as pending (``layout``).
+   * - SR4
+     - high
+     - A clamp must pass 1.80 V and stop before 1.98 V over every corner, which no threshold stack does.
+     - The buffer clamp compares out/2.9 with a bias-derived level (ibias diode less a native Vgs),
+       which moves 17 mV over corners, but its level still follows the bias current.
+     - Rows ``rail_peak_pulled``, ``rail_settled_pulled``, ``rail_peak_198`` and ``rail_settled_198``
+       at every corner.
