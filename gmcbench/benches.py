@@ -159,7 +159,10 @@ def wakeup(corner):
     final_vddm = measure.mean(time, vddm, length - WINDOW, length)
     reached = np.nonzero(vddm >= final_vddm)[0]
     if reached.size:
-        emit("seed_mv", 1e3 * abs(difference[reached[0]]))
+        # envelope over one period either side, because the master may pass through zero just then
+        moment = time[reached[0]]
+        around = (time >= moment - period) & (time <= moment + period)
+        emit("seed_mv", 1e3 * np.max(np.abs(difference[around])))
     emit("rail_peak_v", max(waves[r].max() for r in ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")))
     emit("vtune_v", vtune)
 

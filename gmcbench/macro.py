@@ -49,24 +49,25 @@ def master_difference(waves):
     return waves[MASTER[0]] - waves[MASTER[1]]
 
 
-def staircase(corner, levels, step_time, name="staircase"):
-    """One transient that steps vtune and reads the master's frequency on each step."""
+def staircase(corner, levels, step_time, name="staircase", wake_time=1.5e-6):
+    """One transient that steps vtune and reads the master's frequency on each step.
+
+    The first step is longer by wake_time, because it also holds the wake-up from power-down.
+    """
+    ends = RELEASE + wake_time + step_time * np.arange(1, len(levels) + 1)
     points = [f"0 {levels[0]}"]
-    for k, level in enumerate(levels[1:], start=1):
-        edge = RELEASE + k * step_time
-        points += [f"{edge:.9g} {levels[k - 1]}", f"{edge + 10e-9:.9g} {level}"]
-    stop = RELEASE + len(levels) * step_time
+    for k in range(1, len(levels)):
+        points += [f"{ends[k - 1]:.9g} {levels[k - 1]}", f"{ends[k - 1] + 10e-9:.9g} {levels[k]}"]
     body = macro(corner, f"vtune_source vtune_source 0 pwl({' '.join(points)})")
     control = (f"save {' '.join(MASTER)} v(xdut.vddm)\n"
-               f"tran 0.2n {stop:.9g} 0 0.2n\n"
+               f"tran 0.2n {ends[-1]:.9g} 0 0.2n\n"
                f"wrdata {name}.txt {' '.join(MASTER)} v(xdut.vddm)")
     run(corner, name, body, control)
     waves = table(corner.workdir / f"{name}.txt")
     time = waves["time"]
     difference = master_difference(waves)
     steps = []
-    for k, level in enumerate(levels):
-        end = RELEASE + (k + 1) * step_time
+    for level, end in zip(levels, ends):
         try:
             frequency = measure.frequency_hz(time, difference, end - WINDOW, end)
             swing = measure.amplitude(time, difference, end - WINDOW, end)
@@ -75,7 +76,8 @@ def staircase(corner, levels, step_time, name="staircase"):
         drift = 1e3 * (measure.mean(time, waves["v(xdut.vddm)"], end - WINDOW / 2, end)
                        - measure.mean(time, waves["v(xdut.vddm)"], end - WINDOW, end - WINDOW / 2))
         steps.append(Step(level, frequency, swing, drift, swing > 0.01 and np.isfinite(frequency)))
-        log(f"{corner.name}: vtune {level:.3f} V, master {frequency / 1e6:.2f} MHz, amplitude {swing:.3f} V")
+        log(f"{corner.name}: vtune {level:.3f} V, master {frequency / 1e6:.2f} MHz, amplitude {swing:.3f} V, "
+            f"vddm drift {drift:.2f} mV")
     return steps
 
 

@@ -18,6 +18,11 @@ xbuffer_q vpp vss vtune vddq en en_b ibias supply_buffer
 xqbias vpp vddq vddm vss ibias en qbias
 xmaster vddm vddq vss osc_p osc_n vco
 
+* master seed
+* About 0.1 uA drawn from one master node holds a few mV of differential offset while the cells are
+* lossy, so the master starts from it at every wake-up and after vtune returns from below its range.
+xseed osc_p ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * Vdd buffer A
 xbuffer_d vpp vss vddm vdd en en_b ibias supply_buffer
 

@@ -15,13 +15,8 @@ xc_y_p y_p vss sky130_fd_pr__cap_mim_m3_1 w=39.54 l=39.54
 xc_y_n y_n vss sky130_fd_pr__cap_mim_m3_1 w=39.54 l=39.54
 
 * supply capacitor Cdd
-* 5 pF keeps the damping of the amplitude loop near 0.5 over the tuning range
+* 5 pF, within the 10 pF that the amplitude loop allows for a damping factor of 0.5
 xc_dd vddm vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-
-* seed
-* A permanent 20 fF from vddm into one node only starts the oscillation whenever vddm rises,
-* so the master also restarts after vtune comes back from below its range.
-xc_seed vddm osc_p sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
 
 * estimated wire loads
 cw_osc_p osc_p vss 20f
