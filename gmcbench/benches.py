@@ -12,6 +12,8 @@ from .spice import ROOT, Corner, break_at_gate, log, open_top, table
 
 TOP_VTUNE = 1.8
 SETTLE = 3e-6
+# The Q loop settles slowest at ss, -40 C near 25 MHz, where 3 us left one mismatch sample's vddm moving.
+SETTLE_MISMATCH = 5e-6
 STEP = 1.0e-6
 STAIRCASE_40 = [1.1, 1.25, 1.4, 1.55, 1.7]
 STAIRCASE_25 = [0.95, 1.1, 1.25, 1.4, 1.55]
@@ -104,7 +106,7 @@ def tuned40(corner):
 def mismatch(corner):
     """Ripple of one mismatch sample at its own 25 MHz setting."""
     try:
-        result, _ = find_setting(corner, 25e6, STAIRCASE_MISMATCH, STEP, SETTLE, "mismatch25")
+        result, _ = find_setting(corner, 25e6, STAIRCASE_MISMATCH, STEP, SETTLE_MISMATCH, "mismatch25")
     except SettingError as error:
         log(f"{corner.name}: sample {corner.seed}: no 25 MHz setting, so no ripple is printed: {error}")
         return
