@@ -72,7 +72,8 @@ First review
    * - DR8
      - high
      - The benches' CPU time exceeds the 30 minute target.
-     - One staircase and one confirming settle per setting, 3 us settles, the tone merged into the
+     - One staircase and one confirming settle per setting, 3 us settles (5 us for the mismatch
+       samples), the tone merged into the
        tuned40 settle.
      - The wall time of the whole run is recorded in the README.
    * - DR9
@@ -88,8 +89,10 @@ First review
    * - DR11
      - medium
      - A kick from ``en`` is spent before the master has a supply, and nothing restarts the master.
-     - A permanent 20 fF seed capacitor from vddm into one master node.
-     - Row ``seed`` (master differential voltage when vddm first reaches its final value, 1 mV or more).
+     - A permanent 0.1 uA sink from the bias line on one master node (a 20 fF capacitor from vddm was
+       tried first, see the design failures).
+     - Row ``seed`` (master differential voltage when vddm first reaches its final value, 1 mV or more),
+       not met yet and listed as pending.
        The restart run after ``vtune`` drops to 0.5 V is listed as pending.
    * - DR12
      - medium

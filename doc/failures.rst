@@ -31,6 +31,48 @@ The AC analysis after the settle first ran at the power-down operating point, be
 the time-zero value of the ``pd`` driver's PWL. The driver now has a DC value of 0 V (operating), which
 ``op`` uses, while the transient still starts in power-down.
 
+Master seed too small
+---------------------
+
+A 20 fF capacitor from vddm into one master node left only 2 uV of differential voltage when vddm first
+reached its final value (tt, 45 MHz setting), because the kick arrived while the cells were still
+lossy and decayed. It was replaced by a 0.1 uA sink from the bias line on one master node, which is
+permanent and so also restarts the master after vtune returns from below its range. It still gives only
+4 to 23 uV at that moment at tt, against the 1 mV that the review asks for. The master starts from it
+within 1.5 us. This stays open in the pending list.
+
+vtune pin pulled above vpp
+--------------------------
+
+With vtune pulled to vpp through 1 GOhm, the pin rose to 4.37 V at tt, because charge coupled from
+buffer B's input pair at wake-up had nowhere to go, and the 0.1 uA pull-down needed about 40 us to
+remove it. The pull-down was raised to about 1 uA, which holds the pin at the bottom of the range
+within a few us. The rails still rise to 1.98 to 2.05 V for a moment at wake-up in that case, because
+the buffer clamp level follows the bias current (see the second review, SR4).
+
+Loop margins from the closed-loop response
+------------------------------------------
+
+The first loop bench took the loop gain A of each follower from its closed-loop response T as
+T / (1 - T). That holds only for unity feedback, and the buffers feed back through a lead network, so
+it misstates the margin near crossover. The loop bench now opens each loop at the gate of its
+amplifier's feedback input in a copy of the netlists made at run time, and takes the loop gain from
+Middlebrook's voltage and current injections.
+
+Mismatch sample without a figure
+--------------------------------
+
+With 3 us settles, one of the 20 ss_cold mismatch samples ended its settle with the two vddm windows
+6.2 mV apart, so it printed no ripple and the yield row went unmeasured. The Q loop is slowest at
+ss, -40 C near 25 MHz, where the master starts in up to 2 us. The mismatch samples now settle for
+5 us, and all 20 gave a figure.
+
+Staircase step that still held the wake-up
+------------------------------------------
+
+The bottom search stopped at its first step with "vddm not settled", because that step also held the
+wake-up from power-down. Every staircase now gives its first step 1.5 us more.
+
 qbias regulation loop
 ---------------------
 

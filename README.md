@@ -44,10 +44,10 @@ The `vtune` voltage sets vddq through buffer B. The master oscillator runs from 
 a constant current Idd = 4 Io from qbias. Io is the supply current of a replica inverter pair held at
 vddq, with its inputs at Vc plus and minus Vb, and Vb is about 0.1 of the overdrive sum from a
 resistor-ladder replica. The master therefore settles vddm where its cells are lossless, and buffer A
-copies vddm onto the filter's vdd rail. A permanent 20 fF seed capacitor from vddm into one master node
-starts the oscillation whenever vddm rises. Both buffers are native 5 V followers behind thick-oxide
-switches, each driven by a five-transistor amplifier with a native input pair, and each has a gate
-clamp and a bleeder.
+copies vddm onto the filter's vdd rail. A permanent 0.1 uA sink from the bias line on one master
+node seeds the oscillation at every wake-up and after `vtune` returns from below its range. Both
+buffers are native 5 V followers behind thick-oxide switches, each driven by a five-transistor
+amplifier with a native input pair, and each has a gate clamp and a bleeder.
 
 In power-down (`pd` high) the level shifter drives `en` low, the switches open and every bias stops.
 Without `vccd` the level shifter selects power-down.
@@ -57,6 +57,43 @@ master's own frequency, one confirming settle, and at most one correction. A set
 half-microsecond means of vddm agree within 1 mV and the master's amplitude is within 10% of its last
 value. AC and noise analyses run at a held point, where an ideal bench resistor of 1 Ohm holds vddm at
 its transient mean. That hold is a measuring device of the bench, not part of the macro.
+
+## Key parameters
+
+The table gives the least and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
+-40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the figure at tt. It was printed by
+`scripts/key_parameters.py` from the `values.csv` of `signoff run signoff/gmc_filter.toml` on the
+schematic of commit 16fbe3b. The mismatch row comes from `signoff sim signoff/gmc_filter.toml mismatch
+--corner ss_cold` of commit b92a399, after the mismatch settle was lengthened to 5 us. Power is
+judged at tt only, and the mismatch row at ss_cold only.
+
+| Parameter | Min | Typ | Max | Unit | Conditions |
+|---|---|---|---|---|---|
+| Passband edge, vtune 1.8 V | 62.22 | 80.23 | 89.26 | MHz | Q loop settled |
+| Lowest passband edge | 20.11 | 23.24 | 23.35 | MHz | vtune stepped down, master oscillating |
+| Highest settled rail, vtune 1.8 V | 1.779 | 1.787 | 1.792 | V | vdd, vddq, vddm |
+| Passband ripple | 0.2814 | 0.3674 | 0.6679 | dB | 40 MHz setting |
+| HD3, 200 mVpp at edge/3 | -51.47 | -49.12 | -45.48 | dBc | 40 MHz setting |
+| Stopband beyond 2.5 x edge (stretch) | 32.58 | 33.64 | 34.9 | dB | 40 MHz setting |
+| Input noise, 1 MHz to edge (stretch) | 97.74 | 116.9 | 132.7 | uV | 40 MHz setting, from .noise |
+| Power from all supplies | 13.29 | 13.29 | 13.29 | mW | 40 MHz setting |
+| Power-down current | 9.48e-05 | 0.0001293 | 0.00249 | uA | pd high, vtune 1.8 V |
+| Wake-up to 0.5 dB at the edge | 1.244 | 1.64 | 2.12 | us | 25 and 45 MHz settings |
+| Master start to 10% of amplitude | 1.156 | 1.48 | 1.96 | us | 25 and 45 MHz settings |
+| Bias start to 10% | 0.168 | 0.2079 | 0.2681 | us | 25 and 45 MHz settings |
+| Gain 5 MHz less gain 200 MHz | 33.01 | 34.55 | 40.97 | dB | vtune 1.5 V |
+| Phase margin, buffer A | 54.17 | 59.35 | 69.89 | deg | vtune 0.8 and 1.8 V |
+| Phase margin, buffer B | 53.86 | 56.15 | 65.99 | deg | vtune 0.8 and 1.8 V |
+| Phase margin, qbias regulation | 59.18 | 76.4 | 93.89 | deg | vtune 0.8 and 1.8 V |
+| Mismatch samples with ripple within 1.5 dB | | 20 of 20 | | | ss, -40 C, 3.0 V, 25 MHz, fixed seeds; ripple 0.27 to 0.63 dB |
+
+Rows met at every corner in that run: function, edge_top, rail_top, edge_bottom, ripple_40, hd3_40,
+wakeup, pd_current, power, pm_vdd, pm_vddq, pm_qbias, bias_start and vco_start, the two stretch rows,
+and the project's own rows tracking_40, tracking_top, hold_error, tone_against_ac, rail_peak_wakeup,
+rail_peak_198, rail_settled_198 and rail_settled_pulled. In that run one mismatch sample gave no figure,
+because its 3 us settle ended with vddm still moving. With a 5 us settle, mismatch_ripple_25 and
+tracking_mismatch were met (vdd minus vddm from -1.9 to +0.6 mV). The rows that are not met stand in
+`signoff/pending` with their best figures, and the known issues below explain them.
 
 ## Signal interface
 
@@ -70,10 +107,6 @@ its transient mean. That hold is a measuring device of the bench, not part of th
 | inp, inn | input | common mode at `vcm`, 200 mVpp differential full scale | filter input |
 | outp, outn | output | load up to 100 fF per side | filter output |
 | vcm | output | about vdd/2, drives 20 kOhm or more | common-mode level for the stage that drives the input |
-
-## Key parameters
-
-RESULTS
 
 ## Testbenches
 
@@ -107,8 +140,41 @@ specification. The last line of `signoff run` is its verdict, and only `SIGNOFF 
 
 `.ci/run` installs the Python packages and calls `make test`.
 
-CPUTIME
+## Simulation time
+
+The whole `signoff run` took 28 minutes of wall time on 8 cores (commit 16fbe3b, 1689 s for the
+specification check). The CPU time of each bench, taken from its run folders in that run, is below.
+The mismatch settle has since grown from 3 to 5 us, which adds roughly 15 CPU-minutes.
+
+| Bench | Runs | CPU minutes | Per run |
+|---|---|---|---|
+| function | 4 | 11.8 | 3.0 |
+| tuning | 4 | 21.0 | 5.2 |
+| tuned40 | 4 | 21.1 | 5.3 |
+| wakeup | 8 | 55.9 | 7.0 |
+| loop | 4 | 11.2 | 2.8 |
+| clamp | 4 | 10.5 | 2.6 |
+| vtune_step | 4 | 4.1 | 1.0 |
+| powerdown | 4 | 0.5 | 0.1 |
+| mismatch | 20 | 84.6 | 4.2 |
+| total | | 221 | |
+
+On a machine with 2 cores the same run needs close to 2 hours, which is at the limit of CI's time.
 
 ## Known issues
 
-ISSUES
+- The Verilog-A model, the layout of the core and the planted faults are not built yet, so
+  `model_gain` is not measured and no figure comes from an extracted layout.
+- The master settles within 5 mV of the filter cell's small-signal lossless vdd at every corner but
+  one: -5.0 mV at tt and the 45 MHz setting (row `lossless_error`).
+- The master's seed current leaves only 2 to 47 uV of differential voltage when vddm first reaches
+  its final value, against the 1 mV that the review asks for (row `seed`). The master still starts
+  from it in under 2 us at every corner.
+- With `vtune` pulled to vpp through 1 GOhm, the rails reach 2.05 V (ff_hot) and 1.98 V (tt) for a
+  moment at wake-up, before the pull-down takes the pin to the bottom (row `rail_peak_pulled`). The
+  buffer clamp level follows the bias current, which spreads by about 20% over corners.
+- vddq takes 1.02 us to follow a `vtune` step from 1.4 to 0.9 V at ss_cold (row `vtune_step`,
+  limit 1 us). The bleeder current follows the bias current, which is lowest there.
+- The macro has no oscillator output yet, which the later frequency loop needs.
+- The wake-up run with the tone off (filter burst), the restart run after `vtune` drops below its range,
+  and the comparison of 2 us and 5 us settles are not built yet.
