@@ -169,7 +169,6 @@ def wakeup(corner):
     emit("vtune_v", vtune)
 
 
-
 LOOP_VTUNE = [0.8, 1.8]
 # each loop is broken at the gate of its amplifier's feedback input
 LOOPS = {"xbuffer_d": ("supply_buffer", "xin_fb", "pm_vdd_deg"),

@@ -182,7 +182,6 @@ def find_setting(corner, target_hz, levels, step_time, settle_time, name, **sett
     """Staircase on the master, one confirming settle and at most one correction."""
     steps = staircase(corner, levels, step_time, name + "_staircase")
     vtune, slope = interpolate_setting(steps, target_hz)
-    master_to_edge = 1.0
     for attempt in range(2):
         result = settle(corner, vtune, f"{name}_settle{attempt}", settle_time, **settle_options)
         if not result.ok:
