@@ -63,9 +63,9 @@ its transient mean. That hold is a measuring device of the bench, not part of th
 The table gives the least and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
 -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the figure at tt. It was printed by
 `scripts/key_parameters.py` from the `values.csv` of `signoff run signoff/gmc_filter.toml` on the
-schematic of commit 16fbe3b. The mismatch row comes from `signoff sim signoff/gmc_filter.toml mismatch
---corner ss_cold` of commit b92a399, after the mismatch settle was lengthened to 5 us. Power is
-judged at tt only, and the mismatch row at ss_cold only.
+schematic of commit 284f5da, the run of `.ci/run` on a clean clone. Power is judged at tt only, and the
+mismatch share (20 fixed-seed samples) at ss_cold only, where the samples' ripple spans 0.27 to
+0.63 dB.
 
 | Parameter | Min | Typ | Max | Unit | Conditions |
 |---|---|---|---|---|---|
@@ -85,15 +85,14 @@ judged at tt only, and the mismatch row at ss_cold only.
 | Phase margin, buffer A | 54.17 | 59.35 | 69.89 | deg | vtune 0.8 and 1.8 V |
 | Phase margin, buffer B | 53.86 | 56.15 | 65.99 | deg | vtune 0.8 and 1.8 V |
 | Phase margin, qbias regulation | 59.18 | 76.4 | 93.89 | deg | vtune 0.8 and 1.8 V |
-| Mismatch samples with ripple within 1.5 dB | | 20 of 20 | | | ss, -40 C, 3.0 V, 25 MHz, fixed seeds; ripple 0.27 to 0.63 dB |
+| Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz |
 
 Rows met at every corner in that run: function, edge_top, rail_top, edge_bottom, ripple_40, hd3_40,
-wakeup, pd_current, power, pm_vdd, pm_vddq, pm_qbias, bias_start and vco_start, the two stretch rows,
-and the project's own rows tracking_40, tracking_top, hold_error, tone_against_ac, rail_peak_wakeup,
-rail_peak_198, rail_settled_198 and rail_settled_pulled. In that run one mismatch sample gave no figure,
-because its 3 us settle ended with vddm still moving. With a 5 us settle, mismatch_ripple_25 and
-tracking_mismatch were met (vdd minus vddm from -1.9 to +0.6 mV). The rows that are not met stand in
-`signoff/pending` with their best figures, and the known issues below explain them.
+mismatch_ripple_25, wakeup, pd_current, power, pm_vdd, pm_vddq, pm_qbias, bias_start and vco_start,
+the two stretch rows, and the project's own rows tracking_40, tracking_top, tracking_mismatch,
+hold_error, tone_against_ac, rail_peak_wakeup, rail_peak_198, rail_settled_198 and
+rail_settled_pulled. The rows that are not met stand in `signoff/pending` with their best figures, and
+the known issues below explain them.
 
 ## Signal interface
 
@@ -142,24 +141,21 @@ specification. The last line of `signoff run` is its verdict, and only `SIGNOFF 
 
 ## Simulation time
 
-The whole `signoff run` took 28 minutes of wall time on 8 cores (commit 16fbe3b, 1689 s for the
+The whole `signoff run` took 32 minutes of wall time on 8 cores (commit 284f5da, 1921 s for the
 specification check). The CPU time of each bench, taken from its run folders in that run, is below.
-The mismatch settle has since grown from 3 to 5 us, which adds roughly 15 CPU-minutes.
 
 | Bench | Runs | CPU minutes | Per run |
 |---|---|---|---|
-| function | 4 | 11.8 | 3.0 |
-| tuning | 4 | 21.0 | 5.2 |
-| tuned40 | 4 | 21.1 | 5.3 |
-| wakeup | 8 | 55.9 | 7.0 |
-| loop | 4 | 11.2 | 2.8 |
-| clamp | 4 | 10.5 | 2.6 |
-| vtune_step | 4 | 4.1 | 1.0 |
-| powerdown | 4 | 0.5 | 0.1 |
-| mismatch | 20 | 84.6 | 4.2 |
-| total | | 221 | |
-
-On a machine with 2 cores the same run needs close to 2 hours, which is at the limit of CI's time.
+| function | 4 | 12.5 | 3.1 |
+| tuning | 4 | 21.5 | 5.4 |
+| tuned40 | 4 | 19.4 | 4.9 |
+| wakeup | 8 | 64.2 | 8.0 |
+| loop | 4 | 15.2 | 3.8 |
+| clamp | 4 | 13.6 | 3.4 |
+| vtune_step | 4 | 5.4 | 1.4 |
+| powerdown | 4 | 0.6 | 0.2 |
+| mismatch | 20 | 98.7 | 4.9 |
+| total | | 251 | |
 
 ## Known issues
 
@@ -178,3 +174,5 @@ On a machine with 2 cores the same run needs close to 2 hours, which is at the l
 - The macro has no oscillator output yet, which the later frequency loop needs.
 - The wake-up run with the tone off (filter burst), the restart run after `vtune` drops below its range,
   and the comparison of 2 us and 5 us settles are not built yet.
+- The whole run takes about 251 CPU-minutes. On a machine with 2 cores that is about 2 hours, above
+  CI's 120-minute limit, so the benches must get shorter before CI runs on such a machine.
