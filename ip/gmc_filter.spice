@@ -19,8 +19,9 @@ xqbias vpp vddq vddm vss ibias en qbias
 xmaster vddm vddq vss osc_p osc_n vco
 
 * master seed
-* About 0.1 uA drawn from one master node holds a few mV of differential offset while the cells are
-* lossy, so the master starts from it at every wake-up and after vtune returns from below its range.
+* About 0.1 uA drawn from one master node is a permanent asymmetry, so the master starts at every
+* wake-up and after vtune returns from below its range. It leaves only 2 to 47 uV when vddm first
+* settles, short of the 1 mV the seed row asks for.
 xseed osc_p ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Vdd buffer A
