@@ -3,6 +3,7 @@
 * macro levels
 .include ip/filter.spice
 .include ip/vco.spice
+.include ip/gmc_core.spice
 .include ip/gmc_filter.spice
 
 .option num_threads=1

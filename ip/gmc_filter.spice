@@ -16,7 +16,6 @@ xbuffer_q vpp vss vtune vddq en en_b ibias supply_buffer
 
 * Q tuning and master
 xqbias vpp vddq vddm vss ibias en qbias
-xmaster vddm vddq vss osc_p osc_n vco
 
 * master seed
 * About 0.1 uA drawn from one master node is a permanent asymmetry, so the master starts at every
@@ -27,8 +26,10 @@ xseed osc_p ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.
 * Vdd buffer A
 xbuffer_d vpp vss vddm vdd en en_b ibias supply_buffer
 
-* filter and common mode
-xfilter inp inn outp outn vdd vddq vss filter
+* filter and master
+xcore inp inn outp outn osc_p osc_n y_p y_n vdd vddq vddm vss gmc_core
+
+* common mode
 xvcm vdd vss vcm vcm_ref
 
 * rail decoupling, 75 pF each

@@ -1,6 +1,6 @@
 * vco: master oscillator
 
-.subckt vco vddm vddq vss osc_p osc_n
+.subckt vco vddm vddq vss osc_p osc_n y_p y_n
 
 * two lossless integrators in a loop
 xa osc_p osc_n y_p y_n vddm vddq vss gm_cell
