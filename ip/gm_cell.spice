@@ -18,10 +18,11 @@ xn6 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24
 xp6 outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * shunt pair on vddq
-* 0.92 of the cross pair puts the lossless vdd 8 to 30 mV below vddq, so vdd stays under 1.8 V at ff, 85 C
-xn4 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=11.04 l=1 ad=3.2 as=3.2 pd=22.66 ps=22.66
-xp4 outp outp vddq vddq sky130_fd_pr__pfet_01v8_lvt w=33.12 l=1 ad=9.6 as=9.6 pd=66.82 ps=66.82
-xn5 outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=11.04 l=1 ad=3.2 as=3.2 pd=22.66 ps=22.66
-xp5 outn outn vddq vddq sky130_fd_pr__pfet_01v8_lvt w=33.12 l=1 ad=9.6 as=9.6 pd=66.82 ps=66.82
+* 0.95 of the cross pair puts the lossless vdd below vddq at every corner, so vdd stays under 1.8 V.
+* A ratio closer to 1 lowers the master's amplitude (see gm_cell_master).
+xn4 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=11.4 l=1 ad=3.31 as=3.31 pd=23.38 ps=23.38
+xp4 outp outp vddq vddq sky130_fd_pr__pfet_01v8_lvt w=34.2 l=1 ad=9.92 as=9.92 pd=68.98 ps=68.98
+xn5 outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=11.4 l=1 ad=3.31 as=3.31 pd=23.38 ps=23.38
+xp5 outn outn vddq vddq sky130_fd_pr__pfet_01v8_lvt w=34.2 l=1 ad=9.92 as=9.92 pd=68.98 ps=68.98
 
 .ends gm_cell

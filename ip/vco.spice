@@ -3,8 +3,8 @@
 .subckt vco vddm vddq vss osc_p osc_n y_p y_n
 
 * two lossless integrators in a loop
-xa osc_p osc_n y_p y_n vddm vddq vss gm_cell
-xb y_p y_n osc_n osc_p vddm vddq vss gm_cell
+xa osc_p osc_n y_p y_n vddm vddq vss gm_cell_master
+xb y_p y_n osc_n osc_p vddm vddq vss gm_cell_master
 
 * node capacitors
 * 3.15 pF plus 0.79 pF of cells and wire. With 3.19 pF the filter's edge sat 1% above the master's
