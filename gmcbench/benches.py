@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .macro import (RELEASE, WINDOW, SettingError, find_setting, lossless_vdd, master_difference, settle,
-                    staircase)
+from .macro import (RELEASE, WINDOW, SettingError, bottom_search, edge_to_master, find_setting, lossless_vdd,
+                    master_difference, settle, staircase)
 from .spice import ROOT, Corner, break_at_gate, log, open_top, table
 
 TOP_VTUNE = 1.8
@@ -46,40 +46,34 @@ def tuning(corner):
     master_to_edge = 1.0
     if top.ok:
         edge_top = measure.edge_hz(top.ac["freq"], top.ac["gain_db"])
-        master_to_edge = edge_top / (1e6 * top.figures["master_mhz"])
+        master_to_edge = edge_to_master(edge_top, top)
         emit("edge_top_mhz", edge_top / 1e6)
         emit("rail_max_v", max(top.figures[r] for r in ("vddm_mean_v", "vdd_mean_v", "vddq_mean_v")))
     else:
         log(f"{corner.name}: no top edge, because the settle failed ({top.reason})")
 
     steps = staircase(corner, BOTTOM_STEPS, STEP, "bottom_staircase")
-    reason = "vtune reached 0.8 V"
-    code = 3
-    chosen = None
-    for step in steps:
-        if not step.oscillating:
-            reason, code = f"master stopped at vtune {step.vtune:.2f} V", 2
-            break
-        if abs(step.drift_mv) > 1.0:
-            reason, code = f"vddm not settled at vtune {step.vtune:.2f} V", 4
-            break
-        chosen = step
-        # the staircase reads the master, so scale it by the edge-to-master ratio found at the top
-        if step.master_hz * master_to_edge <= BOTTOM_TARGET:
-            reason, code = f"edge at or below 24.75 MHz at vtune {step.vtune:.2f} V", 1
-            break
-    print(f"bottom search stopped because the {reason}", flush=True)
-    emit("bottom_stop_code", code)
-    if chosen is None:
-        log(f"{corner.name}: no bottom edge, because no step kept the master oscillating")
+    search = bottom_search(steps, master_to_edge, BOTTOM_TARGET, lambda step: confirm_bottom(corner, step, len(steps)))
+    print(f"bottom search stopped because the {search.reason}", flush=True)
+    emit("bottom_stop_code", search.code)
+    if search.step is None:
+        log(f"{corner.name}: no bottom edge, because no step kept the master oscillating and settled")
         return
-    bottom = settle(corner, chosen.vtune, "bottom", SETTLE)
-    emit_all("bottom_", bottom.figures, DIAGNOSTICS)
-    emit("bottom_vtune_v", chosen.vtune)
-    if bottom.ok:
-        emit("edge_bottom_mhz", measure.edge_hz(bottom.ac["freq"], bottom.ac["gain_db"]) / 1e6)
-    else:
-        log(f"{corner.name}: no bottom edge, because the settle failed ({bottom.reason})")
+    emit_all("bottom_", search.result.figures, DIAGNOSTICS)
+    emit("bottom_vtune_v", search.step.vtune)
+    emit("edge_bottom_mhz", search.edge_hz / 1e6)
+
+
+def confirm_bottom(corner, step, count):
+    """Settle at one step of the bottom staircase, giving the AC edge and the settle, or None."""
+    index = BOTTOM_STEPS.index(step.vtune)
+    result = settle(corner, step.vtune, f"bottom{index}", SETTLE)
+    if not result.ok:
+        log(f"{corner.name}: settle at vtune {step.vtune:.2f} V failed ({result.reason})")
+        return None
+    edge = measure.edge_hz(result.ac["freq"], result.ac["gain_db"])
+    log(f"{corner.name}: bottom step {index + 1} of {count}, vtune {step.vtune:.2f} V, edge {edge / 1e6:.3f} MHz")
+    return edge, result
 
 
 def tuned40(corner):

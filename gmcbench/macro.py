@@ -81,6 +81,11 @@ def staircase(corner, levels, step_time, name="staircase", wake_time=1.5e-6):
     return steps
 
 
+def edge_to_master(edge_hz, result):
+    """Ratio of the filter's edge to the master's frequency in one settle."""
+    return edge_hz / (1e6 * result.figures["master_mhz"])
+
+
 def interpolate_setting(steps, target_hz):
     """vtune at which the master's frequency crosses the target, from neighbouring steps."""
     usable = [s for s in steps if s.oscillating]
@@ -178,6 +183,50 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
     return result
 
 
+@dataclass
+class BottomSearch:
+    reason: str
+    code: int
+    step: Step = None
+    edge_hz: float = float("nan")
+    result: Settle = None
+
+
+def bottom_search(steps, master_to_edge, target_hz, confirm):
+    """Walk a falling vtune staircase to the lowest edge that the Q loop holds.
+
+    A step whose master frequency, scaled by master_to_edge, is above the target is passed without a
+    settle. Every other step is confirmed by confirm(step), which gives (edge_hz, settle) or None, and
+    the walk goes on while the confirmed edge is above the target and the master oscillates and settles.
+    The lowest good step is confirmed at the end if no settle has read it yet.
+    """
+    search = BottomSearch("vtune reached the end of the staircase", 3)
+    lowest = None
+    for step in steps:
+        if not step.oscillating:
+            search.reason, search.code = f"master stopped at vtune {step.vtune:.2f} V", 2
+            break
+        if abs(step.drift_mv) > 1.0:
+            search.reason, search.code = f"vddm not settled at vtune {step.vtune:.2f} V", 4
+            break
+        lowest = step
+        if step.master_hz * master_to_edge > target_hz:
+            continue
+        confirmed = confirm(step)
+        if confirmed is None:
+            search.reason, search.code = f"settle failed at vtune {step.vtune:.2f} V", 5
+            return search
+        search.step, (search.edge_hz, search.result) = step, confirmed
+        if search.edge_hz <= target_hz:
+            search.reason, search.code = f"edge at or below {target_hz / 1e6:g} MHz at vtune {step.vtune:.2f} V", 1
+            return search
+    if lowest is not None and search.step is not lowest:
+        confirmed = confirm(lowest)
+        if confirmed is not None:
+            search.step, (search.edge_hz, search.result) = lowest, confirmed
+    return search
+
+
 def find_setting(corner, target_hz, levels, step_time, settle_time, name, **settle_options):
     """Staircase on the master, one confirming settle and at most one correction."""
     steps = staircase(corner, levels, step_time, name + "_staircase")
@@ -193,8 +242,7 @@ def find_setting(corner, target_hz, levels, step_time, settle_time, name, **sett
         if abs(error) <= 0.01:
             result.figures["vtune_v"] = vtune
             return result, steps
-        master_to_edge = edge / (result.figures["master_mhz"] * 1e6)
-        vtune += (target_hz - edge) / (slope * master_to_edge)
+        vtune += (target_hz - edge) / (slope * edge_to_master(edge, result))
     raise SettingError(f"edge {edge / 1e6:.3f} MHz still more than 1% from {target_hz / 1e6:.1f} MHz")
 
 
