@@ -7,8 +7,9 @@ senses its own amplitude (B. Nauta, "A CMOS Transconductance-C Filter Technique 
 Frequencies", IEEE Journal of Solid-State Circuits, vol. 27, no. 2, 1992, Section IV). The macro powers
 down between bursts and wakes to a tuned response within a few microseconds.
 
-The design is a first cut at transistor level. Every figure below comes from schematic simulation in
-ngspice with the kit's models, junction areas and estimated wire loads. Nothing is drawn yet.
+The design is a first cut at transistor level. The core, which holds the filter and the master with all
+their capacitors, is drawn (see Layout). Every figure of the macro below still comes from schematic
+simulation in ngspice with the kit's models, junction areas and estimated wire loads.
 
 ## Design
 
@@ -125,6 +126,57 @@ The command benches are `python3 -m gmcbench BENCH`. They build their decks from
 `signoff` supplies, run ngspice and print their figures. Their measurements (`gmcbench/measure.py`)
 have known-answer tests in `tests/`.
 
+## Layout
+
+The core `gmc_core` is drawn by `layout/gmc_core.tcl`, a Magic script that places the kit's device
+generators and draws its own straight wires. `make layout` writes `build/layout/gmc_core.gds`, which is
+not committed.
+
+![Layout of the core](doc/gmc_core.png)
+
+The gm cell is drawn once, with one finger per device, and placed thirteen times in one row, all in the
+same orientation: a dummy, G1a to G7, a dummy, the master's two cells and a dummy. Every pin and rail of
+a dummy is tied to vss, so LVS drops its devices. The six inverter columns of a cell run V-I, cross,
+shunt, shunt, cross, V-I, so that the cross and shunt pairs share one centroid. The shunt pMOS sit in an
+n-well of their own on vddq, the others in n-wells on the cell's vdd (vddm in the master).
+
+A channel of metal3 tracks under the row carries each differential node as a pair of equal length, with
+a vss shield track between pairs. The node capacitors lie under the channel as columns of equal MIM
+units on a metal3 plane at vss, each column strapped to its node's track. The filter and the master use
+the same unit. The master's tracks and capacitors start beyond the middle dummy, a grounded strap
+separates the two capacitor fields, and no master net crosses a filter net. The halves of the notch
+capacitor have opposite plate orientation, so that their bottom-plate parasitic loads node 1 and node 3
+alike.
+
+| Capacitor | Units | Unit w by l (um) | MIM capacitance (pF) |
+|---|---|---|---|
+| C1, each side | 19 | 7.62 by 7.62 | 2.302 |
+| CL, each side | 21 | 7.62 by 7.62 | 2.544 |
+| C3, each side | 27 | 7.62 by 7.62 | 3.271 |
+| C2, each side | 2 halves | 5.2 by 22.91 | 0.495 |
+| Master node, each | 26 | 7.62 by 7.62 | 3.150 |
+| Cdd | 4 | 24.84 by 24.84 | 5.002 |
+
+`signoff run signoff/gmc_core.toml` holds the core alone to DRC, LVS and the row `core_function`. The
+bench `core` applies the rails directly: vddq at 1.5 V, and vdd and vddm 40 mV below it, so that every
+cell is lossy and the core is stable without the Q loop. The extracted netlist has 402 devices (156
+transistors, 36 of them the dummies', and 246 MIM units) and 3.97 pF of wiring capacitance.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Gain at 5 MHz less gain at 200 MHz | 33.85 | 31.22 | 38.66 | dB |
+
+| Node | MIM to vss | Extracted wiring to vss | Unit |
+|---|---|---|---|
+| Node 1 (n1p, n1n) | 2302 | 198, 199 | fF |
+| Node L (nlp, nln) | 2544 | 178, 182 | fF |
+| Node 3 (outp, outn) | 3271 | 235, 231 | fF |
+| Master (osc_p, osc_n, y_p, y_n) | 3150 | 206, 210, 211, 212 | fF |
+
+Magic finds no coupling between a master net and a filter net. The whole run of
+`signoff/gmc_core.toml` took 1.6 minutes of wall time and 3.3 CPU-minutes (user and system time of
+all its processes) on 8 cores.
+
 ## Running
 
 The project needs ngspice, Python 3 with NumPy and pytest, the SKY130 kit under `$PDK_ROOT`, and the
@@ -135,7 +187,9 @@ specification. The last line of `signoff run` is its verdict, and only `SIGNOFF 
 | Command | What it does |
 |---|---|
 | `make sim` | function and tuned40 benches at the typical corner (`CORNER=ss_cold` for another) |
-| `make test` | unit tests, then `signoff run` whole on every configuration in `signoff/` |
+| `make layout` | draws the core into `build/layout/gmc_core.gds` |
+| `make png` | redraws `doc/gmc_core.png` from that layout |
+| `make test` | unit tests, the core's layout, then `signoff run` whole on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages and calls `make test`.
 
@@ -159,8 +213,16 @@ specification check). The CPU time of each bench, taken from its run folders in 
 
 ## Known issues
 
-- The Verilog-A model, the layout of the core and the planted faults are not built yet, so
-  `model_gain` is not measured and no figure comes from an extracted layout.
+- The Verilog-A model and the planted circuit faults are not built yet, so `model_gain` is not
+  measured. The core is drawn, but `signoff/gmc_filter.toml` does not take its layout yet, so no row
+  of the macro is judged after extraction.
+- Extraction puts 178 to 235 fF of wiring on each node of the core to vss, where the schematic had
+  estimated 20 to 30 fF. About 6 fF of it for each MIM unit is Magic's overlap and fringe of the unit's
+  metal4 top plate over its metal3 bottom plate. The master's nodes gain a little more than the
+  filter's (about 4.8% against 3.5 to 4.3% of the node), so the master's capacitors need a new trim
+  once the macro is simulated on the extracted core.
+- The dummy cells' 36 shorted transistors stay in the extracted netlist, where they take about a
+  quarter of the core bench's ngspice time (26 s against 19 s without them, ss_cold).
 - The master settles within 5 mV of the filter cell's small-signal lossless vdd at every corner but
   one: -5.0 mV at tt and the 45 MHz setting (row `lossless_error`).
 - The master's seed current leaves only 2 to 47 uV of differential voltage when vddm first reaches
