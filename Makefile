@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 GDS := build/layout/gmc_core.gds
 
-.PHONY: sim test unit signoff pending layout png clean
+.PHONY: sim test unit signoff pending layout png crossings clean
 
 # function and 40 MHz setting at one corner
 sim:
@@ -35,6 +35,19 @@ layout:
 # picture of the drawn core
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gmc_core.png
+
+# shortest benches once at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_3v6_cold ff_3v0_hot ss_rc_low ff_rc_high sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := function powerdown clamp vtune_step loop wakeup
+crossings: layout
+	mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do \
+		echo "crossing $$crossing"; \
+		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --at edge_mhz=45 \
+			--samples 0 -j 8 --out build/crossings/$$crossing > build/crossings.$$crossing.log 2>&1 \
+			|| echo "crossing $$crossing: signoff sim exited with an error, see build/crossings.$$crossing.log"; \
+	done
+	python3 scripts/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,9 +1,6 @@
 * function: 5 MHz passed, 200 MHz rejected
 
 * macro levels
-.include ip/filter.spice
-.include ip/vco.spice
-.include ip/gmc_core.spice
 .include ip/gmc_filter.spice
 
 .option num_threads=1

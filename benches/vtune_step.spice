@@ -1,9 +1,6 @@
 * vtune_step: vddq follows vtune down
 
 * macro levels
-.include ip/filter.spice
-.include ip/vco.spice
-.include ip/gmc_core.spice
 .include ip/gmc_filter.spice
 
 .option num_threads=1

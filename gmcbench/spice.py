@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["ip/filter.spice", "ip/vco.spice", "ip/gmc_core.spice", "ip/gmc_filter.spice"]
+LEVELS = ["ip/gmc_filter.spice"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 

@@ -18,10 +18,12 @@ xbuffer_q vpp vss vtune vddq en en_b ibias supply_buffer
 xqbias vpp vddq vddm vss ibias en qbias
 
 * master seed
-* About 0.1 uA drawn from one master node is a permanent asymmetry, so the master starts at every
-* wake-up and after vtune returns from below its range. It leaves only 2 to 47 uV when vddm first
-* settles, short of the 1 mV the seed row asks for.
-xseed osc_p ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* About 3 uA drawn from y_p is a permanent asymmetry, so the master starts at every wake-up and
+* after vtune returns from below its range. The master's loop turns it into a few mV of offset
+* between osc_p and osc_n, from which the oscillation grows. An equal device held off on y_n
+* balances the drain loading of the pair.
+xseed y_p ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xseed_dummy y_n vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 * Vdd buffer A
 xbuffer_d vpp vss vddm vdd en en_b ibias supply_buffer

@@ -1,13 +1,23 @@
 # gmc_core layout
 
 # gm_cell columns, one inverter each: gate, drain, pMOS rail, nMOS and pMOS width (um, L = 1 um)
-# The cross pair (outer) and the shunt pair (inner) share one centroid, so their 0.92 ratio holds
+# The cross pair (outer) and the shunt pair (inner) share one centroid, so their 0.95 ratio holds
 # under a gradient.
 set columns {
     inp  outn vdd  12    36
     outn outp vdd  12    36
-    outp outp vddq 11.04 33.12
-    outn outn vddq 11.04 33.12
+    outp outp vddq 11.4  34.2
+    outn outn vddq 11.4  34.2
+    outp outn vdd  12    36
+    inn  outp vdd  12    36
+}
+
+# gm_cell_master, the same cell with its shunt pair at 0.94
+set master_cell_columns {
+    inp  outn vdd  12    36
+    outn outp vdd  12    36
+    outp outp vddq 11.28 33.84
+    outn outn vddq 11.28 33.84
     outp outn vdd  12    36
     inn  outp vdd  12    36
 }
@@ -137,73 +147,77 @@ set drops [list \
     outp outp 7.0 \
     outn outn [expr {$cell_width - 7.0}]]
 
-puts "Drawing gm_cell, [format %.2f $cell_width] by [format %.2f $cell_height] um"
-foreach {gate drain rail n_width p_width} $columns {
+# make every device cell before the first gm cell, because the generator draws into the open cell
+foreach {gate drain rail n_width p_width} [concat $columns $master_cell_columns] {
     set nfet($n_width) [device nfet $n_width]
     set pfet($p_width) [device pfet $p_width]
 }
-new_cell gm_cell
 
-# draw the vss rail
-rect metal1 0 0.1 $cell_width 0.7
+foreach {cell_name cell_columns} [list gm_cell $columns gm_cell_master $master_cell_columns] {
+    puts "Drawing $cell_name, [format %.2f $cell_width] by [format %.2f $cell_height] um"
+    new_cell $cell_name
 
-foreach {gate drain rail n_width p_width} $columns xc $column_x {
-    # place the nMOS, tie its source to the ring and rail
-    set yn [expr {$n_top - $n_width / 2.0 - 0.895}]
-    place $nfet($n_width) $xc $yn n_$gate$drain
-    rect metal1 [expr {$xc + 0.53}] [expr {$n_top - $n_width - 1.45}] [expr {$xc + 0.76}] [expr {$n_top - $n_width - 1.0}]
-    rect metal1 [expr {$xc - 1.19}] 0.1 [expr {$xc + 1.19}] [expr {$n_top - $n_width - 1.41}]
+    # draw the vss rail
+    rect metal1 0 0.1 $cell_width 0.7
 
-    # place the pMOS, tie its source to the ring
-    set yp [expr {$p_bottom + $p_width / 2.0 + 0.92}]
-    place $pfet($p_width) $xc $yp p_$gate$drain
-    rect metal1 [expr {$xc + 0.53}] [expr {$p_bottom + $p_width + 1.0}] [expr {$xc + 0.76}] [expr {$p_bottom + $p_width + 1.5}]
+    foreach {gate drain rail n_width p_width} $cell_columns xc $column_x {
+        # place the nMOS, tie its source to the ring and rail
+        set yn [expr {$n_top - $n_width / 2.0 - 0.895}]
+        place $nfet($n_width) $xc $yn n_$gate$drain
+        rect metal1 [expr {$xc + 0.53}] [expr {$n_top - $n_width - 1.45}] [expr {$xc + 0.76}] [expr {$n_top - $n_width - 1.0}]
+        rect metal1 [expr {$xc - 1.19}] 0.1 [expr {$xc + 1.19}] [expr {$n_top - $n_width - 1.41}]
 
-    # tie the ring to its own rail
-    lassign [set ${rail}_rail] low high
-    rect metal1 [expr {$xc - 1.19}] [expr {$p_bottom + $p_width + 1.46}] [expr {$xc + 1.19}] [expr {$high + 0.03}]
-    rect via1 [expr {$xc - 1.0}] [expr {$low + 0.15}] [expr {$xc + 1.0}] [expr {$high - 0.15}]
+        # place the pMOS, tie its source to the ring
+        set yp [expr {$p_bottom + $p_width / 2.0 + 0.92}]
+        place $pfet($p_width) $xc $yp p_$gate$drain
+        rect metal1 [expr {$xc + 0.53}] [expr {$p_bottom + $p_width + 1.0}] [expr {$xc + 0.76}] [expr {$p_bottom + $p_width + 1.5}]
 
-    # join the two gate contacts
-    rect metal1 [expr {$xc - 0.15}] [expr {$n_top - 0.89}] [expr {$xc + 0.15}] [expr {$p_bottom + 0.895}]
+        # tie the ring to its own rail
+        lassign [set ${rail}_rail] low high
+        rect metal1 [expr {$xc - 1.19}] [expr {$p_bottom + $p_width + 1.46}] [expr {$xc + 1.19}] [expr {$high + 0.03}]
+        rect via1 [expr {$xc - 1.0}] [expr {$low + 0.15}] [expr {$xc + 1.0}] [expr {$high - 0.15}]
 
-    # join the drains on metal2
-    set xd [expr {$xc - 0.87}]
-    rect metal1 [expr {$xc - 1.0}] [expr {$n_top - 1.58}] [expr {$xc - 0.53}] [expr {$n_top - 1.26}]
-    rect metal1 [expr {$xc - 1.0}] [expr {$p_bottom + 1.32}] [expr {$xc - 0.53}] [expr {$p_bottom + 1.64}]
-    via via1 $xd [expr {$n_top - 1.42}] 0.26 0.26
-    via via1 $xd [expr {$p_bottom + 1.48}] 0.26 0.26
-    rect metal2 [expr {$xd - 0.13}] [expr {$n_top - 1.58}] [expr {$xd + 0.13}] [expr {$p_bottom + 1.64}]
+        # join the two gate contacts
+        rect metal1 [expr {$xc - 0.15}] [expr {$n_top - 0.89}] [expr {$xc + 0.15}] [expr {$p_bottom + 0.895}]
 
-    # connect gate and drain to their tracks
-    set yg $track($gate)
-    via via1 $xc $yg 0.26 0.26
-    via metal2 $xc $yg 0.28 0.37
-    via via2 $xc $yg 0.28 0.28
-    via metal2 $xd $track($drain) 0.28 0.37
-    via via2 $xd $track($drain) 0.28 0.28
-}
+        # join the drains on metal2
+        set xd [expr {$xc - 0.87}]
+        rect metal1 [expr {$xc - 1.0}] [expr {$n_top - 1.58}] [expr {$xc - 0.53}] [expr {$n_top - 1.26}]
+        rect metal1 [expr {$xc - 1.0}] [expr {$p_bottom + 1.32}] [expr {$xc - 0.53}] [expr {$p_bottom + 1.64}]
+        via via1 $xd [expr {$n_top - 1.42}] 0.26 0.26
+        via via1 $xd [expr {$p_bottom + 1.48}] 0.26 0.26
+        rect metal2 [expr {$xd - 0.13}] [expr {$n_top - 1.58}] [expr {$xd + 0.13}] [expr {$p_bottom + 1.64}]
 
-# run the outputs across the cell, the inputs as short stubs
-foreach net {outp outn} {
-    rect metal3 0.3 [expr {$track($net) - 0.2}] [expr {$cell_width - 0.3}] [expr {$track($net) + 0.2}]
-}
-set x0 [lindex $column_x 0]
-set x5 [lindex $column_x 5]
-rect metal3 [expr {$x0 - 0.9}] [expr {$track(inp) - 0.2}] [expr {$x0 + 0.35}] [expr {$track(inp) + 0.2}]
-rect metal3 [expr {$x5 - 0.35}] [expr {$track(inn) - 0.2}] [expr {$x5 + 0.9}] [expr {$track(inn) + 0.2}]
+        # connect gate and drain to their tracks
+        set yg $track($gate)
+        via via1 $xc $yg 0.26 0.26
+        via metal2 $xc $yg 0.28 0.37
+        via via2 $xc $yg 0.28 0.28
+        via metal2 $xd $track($drain) 0.28 0.37
+        via via2 $xd $track($drain) 0.28 0.28
+    }
 
-# stop the supply rails short of the cell edge, so that each unit's rails stay apart
-foreach name {vdd vddq} {
-    lassign [set ${name}_rail] low high
-    rect metal2 0.3 $low [expr {$cell_width - 0.3}] $high
-}
+    # run the outputs across the cell, the inputs as short stubs
+    foreach net {outp outn} {
+        rect metal3 0.3 [expr {$track($net) - 0.2}] [expr {$cell_width - 0.3}] [expr {$track($net) + 0.2}]
+    }
+    set x0 [lindex $column_x 0]
+    set x5 [lindex $column_x 5]
+    rect metal3 [expr {$x0 - 0.9}] [expr {$track(inp) - 0.2}] [expr {$x0 + 0.35}] [expr {$track(inp) + 0.2}]
+    rect metal3 [expr {$x5 - 0.35}] [expr {$track(inn) - 0.2}] [expr {$x5 + 0.9}] [expr {$track(inn) + 0.2}]
 
-# draw one n-well for each rail group
-foreach {first last} {0 1 2 3 4 5} {
-    set p_width [lindex $columns [expr {$first * 5 + 4}]]
-    rect nwell [expr {[lindex $column_x $first] - 1.48}] $p_bottom \
-        [expr {[lindex $column_x $last] + 1.48}] [expr {$p_bottom + $p_width + 1.84}]
+    # stop the supply rails short of the cell edge, so that each unit's rails stay apart
+    foreach name {vdd vddq} {
+        lassign [set ${name}_rail] low high
+        rect metal2 0.3 $low [expr {$cell_width - 0.3}] $high
+    }
+
+    # draw one n-well for each rail group
+    foreach {first last} {0 1 2 3 4 5} {
+        set p_width [lindex $cell_columns [expr {$first * 5 + 4}]]
+        rect nwell [expr {[lindex $column_x $first] - 1.48}] $p_bottom \
+            [expr {[lindex $column_x $last] + 1.48}] [expr {$p_bottom + $p_width + 1.84}]
+    }
 }
 
 # draw the capacitor units
@@ -235,7 +249,7 @@ foreach {name pins} $row {
         place gm_cell $x0 0 dummy$index
         lappend dummies $x0
     } else {
-        place gm_cell $x0 0 $name
+        place [expr {[string match x* $name] ? "gm_cell_master" : "gm_cell"}] $x0 0 $name
         set origin($name) $x0
     }
     incr index
