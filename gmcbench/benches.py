@@ -22,6 +22,8 @@ STAIRCASE_MISMATCH = [1.3, 1.4, 1.5, 1.6]
 STAIRCASE_45 = [1.2, 1.35, 1.5, 1.65, 1.8]
 BOTTOM_STEPS = [1.5, 1.4, 1.3, 1.2, 1.1, 1.0, 0.9, 0.8]
 BOTTOM_TARGET = 24.75e6
+# 200 mVpp differential full scale
+TONE_PEAK = 0.1
 
 
 def emit(name, value):
@@ -83,7 +85,7 @@ def tuned40(corner):
     tone_start = RELEASE + SETTLE
     try:
         result, _ = find_setting(corner, target, STAIRCASE_40, STEP, SETTLE, "tuned40",
-                                 tone=(tone_hz, 0.1, tone_start, 1.6e-6), noise_stop_hz=target)
+                                 tone=(tone_hz, TONE_PEAK, tone_start, 1.6e-6), noise_stop_hz=target)
     except SettingError as error:
         log(f"{corner.name}: no 40 MHz setting: {error}")
         return
@@ -95,6 +97,10 @@ def tuned40(corner):
     waves = result.waves
     output = waves["v(outp)"] - waves["v(outn)"]
     emit("hd3_dbc", measure.hd3_dbc(waves["time"], output, tone_hz, tone_start + 0.5e-6, tone_start + 1.6e-6))
+
+    # read the master's leak into the output while the input is still quiet
+    spur, _ = measure.tone(waves["time"], output, 1e6 * result.figures["master_mhz"], tone_start - 1e-6, tone_start)
+    emit("master_spur_db", 20 * np.log10(max(spur, 1e-12) / TONE_PEAK))
 
 
 def mismatch(corner):
