@@ -96,3 +96,50 @@ Bias reference spread
 
 A first pair of W/L = 4 units spread the output current by -25.6% and +22.6% over the corners.
 Units of W/L = 8, closer to weak inversion, and a shorter resistor gave -22% and +23%.
+
+Filter peaking at ff, 85 C
+--------------------------
+
+At ff, 85 C and the 40 MHz setting the response rose 0.46 dB above the ideal Cauer shape near 0.9 of
+the edge, and ripple_40 read 0.67 dB (tuned40 bench on the schematic before the drawn core). A fit of
+the measured response to the ladder matched it within 0.03 dB with one phase error of 1.2 degrees in
+every integrator at the edge, and not with capacitor ratio errors. Two effects make that error:
+
+* The filter cell's integrator has about 1.2 degrees of excess phase at the edge (86 ps at ff, 85 C),
+  from the channel charge of the 1 um devices. The master has the same excess phase, and its Q loop
+  takes it out by settling a few mV below the small-signal lossless point.
+* At its amplitude the master's cells are lossless above their small-signal point, by about
+  150 mV/V^2 times the square of the differential amplitude at ff, 85 C and 30 to 60 mV/V^2 at the
+  other corners. At 0.28 V this was 12 mV at ff, 85 C, which cancelled the excess-phase correction.
+
+Holding vddm away from its settled value showed the flattest response 12 mV below it at ff, 85 C,
+5 mV below at ss, 85 C, 3 mV below at tt and at the settled value at ss, -40 C. The amplitude is set
+mostly by vddm standing below vddq (the shunt pair's deficit), not by Vb. The shunt pair was moved
+from 0.92 to 0.95 of the cross pair, which cut the amplitude at ff, 85 C from 0.28 to 0.24 V, and the
+master's cells got a shunt pair of 0.94, which makes the master settle about 5 mV lower than the
+filter's lossless point. The tuned40 bench on the schematic then read 0.41 dB at ss, -40 C, 0.32 dB
+at ss, 85 C, 0.32 dB at tt and 0.34 dB at ff, 85 C. The remaining spread of the best point, from
+-3 to +6 mV about the settled vddm, cannot be taken out by a fixed offset.
+
+Master seed too small, second attempt
+-------------------------------------
+
+The 0.1 uA sink on osc_p gave 2 to 47 uV on osc_p - osc_n when vddm first reached its final value.
+A sink on a master node turns into an offset on the other integrator's nodes, so the offset appeared
+on y_p - y_n and the osc pair stayed near zero. The seed now draws about 3 uA from y_p, which leaves
+a few mV between osc_p and osc_n, and an equal device held off on y_n balances the loading. The
+wakeup bench on the extracted core read 2.4 to 8.7 mV at tt and ff, 85 C at the 25 and 45 MHz
+settings (``signoff sim signoff/gmc_filter.toml wakeup --corner tt,ff_hot``).
+
+Lossless error, second attempt
+------------------------------
+
+Row lossless_error compares the settled vddm with the filter cell's small-signal lossless vdd, and
+the first cut read -5.0 mV at tt and the 45 MHz setting. The analysis above shows that this point is
+not where the filter is flattest: the cell's excess phase puts the integrator's zero-phase point 2 to
+14 mV below the small-signal lossless point, more at the higher settings, and the Q loop places vddm
+near the zero-phase point on purpose. With the master's shunt pair at 0.94, the wakeup bench on the
+extracted core read -6.3 to -11.5 mV at tt and ff, 85 C, worst at tt and the 45 MHz setting, while
+ripple_40 improved. The row stays open. Meeting it would need less excess phase in the cell (shorter
+devices, which the first cut left because of their larger amplitude error) together with a smaller
+master amplitude.
