@@ -127,6 +127,18 @@ def frequency_hz(time, value, start, stop):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
+def duty_cycle(time, value, threshold, start, stop):
+    """Share of whole periods, between the first and last rising crossings, spent above threshold."""
+    time, value = _curve(time, value, "duty_cycle")
+    inside = (time >= start) & (time <= stop)
+    shifted = value[inside] - threshold
+    edges = crossings(time[inside], shifted)
+    if edges.size < 3:
+        raise MeasureError("duty cycle: fewer than three rising crossings")
+    grid, samples = uniform(time, value - threshold, edges[0], edges[-1], (edges[-1] - edges[0]) / 20000)
+    return float(np.mean(samples > 0))
+
+
 def amplitude(time, value, start, stop):
     """Half the peak-to-peak value between start and stop."""
     time, value = _curve(time, value, "amplitude")

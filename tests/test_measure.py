@@ -213,3 +213,34 @@ def test_worst_in_any_order(values):
 def test_worst_of_garbled_list_fails(values):
     with pytest.raises(MeasureError):
         measure.worst(values, highest_is_worse=True)
+
+
+def square(duty, freq=40e6, periods=20, points=400, low=0.0, high=1.8):
+    time = np.arange(periods * points) / (points * freq)
+    phase = (time * freq) % 1.0
+    return time, np.where(phase < duty, high, low)
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.62])
+def test_duty_cycle_of_a_square_wave(duty):
+    time, value = square(duty)
+    assert measure.duty_cycle(time, value, 0.9, 0, time[-1]) == pytest.approx(duty, abs=0.01)
+
+
+def test_duty_cycle_sees_an_inverted_wave():
+    time, value = square(0.3)
+    assert measure.duty_cycle(time, 1.8 - value, 0.9, 0, time[-1]) == pytest.approx(0.7, abs=0.01)
+
+
+def test_duty_cycle_of_a_sine_at_its_mean_is_half():
+    time = np.linspace(0, 1e-6, 20001)
+    value = 0.2 * np.sin(2 * np.pi * 25e6 * time + 0.3)
+    assert measure.duty_cycle(time, value, 0.0, 0, 1e-6) == pytest.approx(0.5, abs=0.005)
+
+
+def test_duty_cycle_needs_edges():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.duty_cycle(time, np.zeros_like(time), 0.9, 0, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.duty_cycle(time, np.full_like(time, np.nan), 0.9, 0, 1e-6)
