@@ -32,9 +32,11 @@ cout_p1 outp1 0 100f
 cout_n1 outn1 0 100f
 cout_p2 outp2 0 100f
 cout_n2 outn2 0 100f
+cout_osc1 osc_out1 0 100f
+cout_osc2 osc_out2 0 100f
 
-xhigh vpp vccd 0 pd vtune_high inp1 inn1 outp1 outn1 vcm1 gmc_filter
-xpulled vpp vccd 0 pd vtune_pulled inp2 inn2 outp2 outn2 vcm2 gmc_filter
+xhigh vpp vccd 0 pd vtune_high inp1 inn1 outp1 outn1 vcm1 osc_out1 gmc_filter
+xpulled vpp vccd 0 pd vtune_pulled inp2 inn2 outp2 outn2 vcm2 osc_out2 gmc_filter
 
 .control
 save v(xhigh.vdd) v(xhigh.vddq) v(xhigh.vddm) v(xpulled.vdd) v(xpulled.vddq) v(xpulled.vddm) v(vtune_pulled)

@@ -27,8 +27,9 @@ rin_n vcm inn 100
 * output load
 cout_p outp 0 100f
 cout_n outn 0 100f
+cout_osc osc_out 0 100f
 
-xdut vpp vccd 0 pd vtune inp inn outp outn vcm gmc_filter
+xdut vpp vccd 0 pd vtune inp inn outp outn vcm osc_out gmc_filter
 
 .control
 save i(vpp) i(vccd) i(vtune)

@@ -82,8 +82,9 @@ rin_n src_n inn 100
 * output load
 cout_p outp 0 100f
 cout_n outn 0 100f
+cout_osc osc_out 0 100f
 
-xdut vpp vccd 0 pd vtune inp inn outp outn vcm {extra_nodes} {top}
+xdut vpp vccd 0 pd vtune inp inn outp outn vcm osc_out {extra_nodes} {top}
 {extra}
 """
 

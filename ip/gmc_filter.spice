@@ -1,6 +1,6 @@
 * gmc_filter: tunable gm-C channel filter
 
-.subckt gmc_filter vpp vccd vss pd vtune inp inn outp outn vcm
+.subckt gmc_filter vpp vccd vss pd vtune inp inn outp outn vcm osc_out
 
 * power-down and bias
 xpd_shift vccd vpp vss pd en en_b pd_shift
@@ -32,6 +32,9 @@ xcore inp inn outp outn osc_p osc_n y_p y_n vdd vddq vddm vss gmc_core
 * common mode
 xvcm vdd vss vcm vcm_ref
 
+* oscillator output
+xosc_buffer osc_p osc_n y_p y_n vccd vss ibias pd osc_out osc_buffer
+
 * rail decoupling, 75 pF each
 xcd1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 xcd2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
@@ -47,5 +50,10 @@ cw_vddm vddm vss 0.1p
 cw_en en vss 0.3p
 cw_en_b en_b vss 0.3p
 cw_ibias ibias vss 0.3p
+cw_route_osc_p osc_p vss 10f
+cw_route_osc_n osc_n vss 10f
+cw_route_y_p y_p vss 10f
+cw_route_y_n y_n vss 10f
+cw_osc_out osc_out vss 20f
 
 .ends gmc_filter

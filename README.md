@@ -30,6 +30,7 @@ ngspice with the kit's models, junction areas and estimated wire loads. Nothing 
                                                                             |         |
  inp,inn -->[filter: G1a,G1b, G2..G7, C1, C2, C3, CL] -- vdd, vddq ---------+---------+--> outp,outn
                                                     [vcm_ref on vdd] --> vcm
+ osc_p,osc_n (y_p,y_n as dummies) -->[osc_buffer on vccd] --> osc_out
 ```
 
 The filter is a doubly terminated Cauer ladder (0.25 dB ripple, 34 dB stopband from 2.45 times the
@@ -49,8 +50,15 @@ node seeds the oscillation at every wake-up and after `vtune` returns from below
 buffers are native 5 V followers behind thick-oxide switches, each driven by a five-transistor
 amplifier with a native input pair, and each has a gate clamp and a bleeder.
 
+The master's frequency leaves the macro on `osc_out`, a vccd logic square wave for the later
+frequency loop. A continuous-time comparator with a native input pair senses osc_p against osc_n, and
+a copy of its input stage and mirrors sits on y_p and y_n, so the four master nodes carry the same
+gate load within 0.05 fF (2.6 to 3.0 fF each). Its bias is a 10 uA copy of the bias line, and it draws
+46 to 112 uA from vccd.
+
 In power-down (`pd` high) the level shifter drives `en` low, the switches open and every bias stops.
-Without `vccd` the level shifter selects power-down.
+The oscillator output is held low and its comparators are cut from vccd. Without `vccd` the level
+shifter selects power-down.
 
 The benches find a setting the way the later frequency loop will: one `vtune` staircase on the
 master's own frequency, one confirming settle, and at most one correction. A settle counts only if two
@@ -99,13 +107,14 @@ the known issues below explain them.
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | vpp | supply | 3.0 to 3.6 V | buffers, bias, Q-tuning current |
-| vccd | supply | 1.62 to 1.98 V | logic level of `pd` |
+| vccd | supply | 1.62 to 1.98 V | logic level of `pd`, supply of the oscillator output |
 | vss | ground | 0 V | common ground and substrate |
 | pd | input | vccd logic | high selects power-down |
 | vtune | input | 0.8 to 1.8 V | Vdd' of the filter, sets the edge; a 1 uA pull-down selects the bottom when open |
 | inp, inn | input | common mode at `vcm`, 200 mVpp differential full scale | filter input |
 | outp, outn | output | load up to 100 fF per side | filter output |
 | vcm | output | about vdd/2, drives 20 kOhm or more | common-mode level for the stage that drives the input |
+| osc_out | output | vccd logic, load up to 100 fF | the master's frequency as a square wave; low in power-down |
 
 ## Testbenches
 
@@ -120,6 +129,7 @@ the known issues below explain them.
 | loop | command | phase margins of buffer A, buffer B and the qbias regulation, each loop broken at its amplifier's feedback gate by Middlebrook's double injection, at `vtune` 0.8 and 1.8 V |
 | clamp | deck | highest rail with `vtune` at 1.98 V, and with `vtune` pulled to vpp through 1 GOhm |
 | vtune_step | deck | vddq follows a `vtune` step from 1.4 to 0.9 V |
+| osc_buffer | deck | the oscillator output on the master alone: cycles missed over a `vddq` ramp from 0.8 to 1.8 V, then frequency error, duty cycle, input capacitance of each master node and vccd current at the 25 and 45 MHz settings, and the output level and current in power-down |
 
 The command benches are `python3 -m gmcbench BENCH`. They build their decks from the netlists that
 `signoff` supplies, run ngspice and print their figures. Their measurements (`gmcbench/measure.py`)
@@ -171,8 +181,11 @@ specification check). The CPU time of each bench, taken from its run folders in 
   buffer clamp level follows the bias current, which spreads by about 20% over corners.
 - vddq takes 1.02 us to follow a `vtune` step from 1.4 to 0.9 V at ss_cold (row `vtune_step`,
   limit 1 us). The bleeder current follows the bias current, which is lowest there.
-- The macro has no oscillator output yet, which the later frequency loop needs.
 - The wake-up run with the tone off (filter burst), the restart run after `vtune` drops below its range,
   and the comparison of 2 us and 5 us settles are not built yet.
+- The oscillator output raised the CPU time of the function bench at tt from 112 s to 194 s, measured
+  side by side on the same machine. Its timepoints grew by 2% and its Newton iterations by 47%,
+  because the buffer's input pairs switch at the master's frequency. The simulation time table above
+  was taken before the buffer was added.
 - The whole run takes about 251 CPU-minutes. On a machine with 2 cores that is about 2 hours, above
   CI's 120-minute limit, so the benches must get shorter before CI runs on such a machine.
