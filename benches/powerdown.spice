@@ -29,12 +29,13 @@ cout_osc osc_out 0 100f
 xdut vpp vccd 0 pd vtune inp inn outp outn vcm osc_out gmc_filter
 
 .control
-save i(vpp) i(vccd) i(vtune)
+save i(vpp) i(vccd) i(vtune) v(osc_out)
 tran 1n 3u 0 2n
 meas tran ivpp avg i(vpp) from=1u to=3u
 meas tran ivccd avg i(vccd) from=1u to=3u
 meas tran ivtune avg i(vtune) from=1u to=3u
 let ipd_ua = 1e6 * (abs(ivpp) + abs(ivccd) + abs(ivtune))
+meas tran osc_out_pd_v max v(osc_out) from=1u to=3u
 print ipd_ua
 .endc
 .end

@@ -130,6 +130,7 @@ def wakeup(corner):
         log(f"{corner.name}: no {edge_mhz:g} MHz setting: {error}")
         return
     vtune = setting.figures["vtune_v"]
+    emit_all("", setting.figures, ["osc_out_error_pct", "osc_out_duty_pct"])
     lossless = lossless_vdd(corner, setting.figures["vddq_mean_v"], f"lossless{edge_mhz:g}")
     emit("lossless_error_mv", 1e3 * (setting.figures["vddm_mean_v"] - lossless))
     ac_gain = measure.gain_at(setting.ac["freq"], setting.ac["gain_db"], target)

@@ -10,6 +10,7 @@ from .spice import SimulationError, log, macro, run, table
 RELEASE = 50.5e-9
 WINDOW = 0.5e-6
 MASTER = ("v(xdut.osc_p)", "v(xdut.osc_n)")
+OUTPUT = "v(osc_out)"
 RAILS = ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")
 REPLICA = "v(xdut.xqbias.vrep)"
 
@@ -50,7 +51,7 @@ def master_difference(waves):
 
 
 def staircase(corner, levels, step_time, name="staircase", wake_time=1.5e-6):
-    """One transient that steps vtune and reads the master's frequency on each step.
+    """One transient that steps vtune and reads the master's frequency at osc_out on each step.
 
     The first step is longer by wake_time, because it also holds the wake-up from power-down.
     """
@@ -59,17 +60,18 @@ def staircase(corner, levels, step_time, name="staircase", wake_time=1.5e-6):
     for k in range(1, len(levels)):
         points += [f"{ends[k - 1]:.9g} {levels[k - 1]}", f"{ends[k - 1] + 10e-9:.9g} {levels[k]}"]
     body = macro(corner, f"vtune_source vtune_source 0 pwl({' '.join(points)})")
-    control = (f"save {' '.join(MASTER)} v(xdut.vddm)\n"
+    control = (f"save {' '.join(MASTER)} {OUTPUT} v(xdut.vddm)\n"
                f"tran 0.2n {ends[-1]:.9g} 0 0.2n\n"
-               f"wrdata {name}.txt {' '.join(MASTER)} v(xdut.vddm)")
+               f"wrdata {name}.txt {' '.join(MASTER)} {OUTPUT} v(xdut.vddm)")
     run(corner, name, body, control)
     waves = table(corner.workdir / f"{name}.txt")
     time = waves["time"]
     difference = master_difference(waves)
+    output = waves[OUTPUT] - corner.vccd / 2
     steps = []
     for level, end in zip(levels, ends):
         try:
-            frequency = measure.frequency_hz(time, difference, end - WINDOW, end)
+            frequency = measure.frequency_hz(time, output, end - WINDOW, end)
             swing = measure.amplitude(time, difference, end - WINDOW, end)
         except measure.MeasureError:
             frequency, swing = float("nan"), 0.0
@@ -110,10 +112,11 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
                  extra_nodes)
     end = RELEASE + settle_time
     control = [
-        f"save {' '.join(MASTER)} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source) i(vprobe) v(outp) v(outn)",
-        f"tran 0.2n {stop:.9g} 0 0.2n",
-        f"wrdata {name}.txt {' '.join(MASTER)} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source) i(vprobe)"
+        f"save {' '.join(MASTER)} {OUTPUT} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source) i(vprobe)"
         f" v(outp) v(outn)",
+        f"tran 0.2n {stop:.9g} 0 0.2n",
+        f"wrdata {name}.txt {' '.join(MASTER)} {OUTPUT} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source)"
+        f" i(vprobe) v(outp) v(outn)",
         f"meas tran vddm_mean avg v(xdut.vddm) from={end - WINDOW:.9g} to={end:.9g}",
     ]
     if analyses:
@@ -158,6 +161,13 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
         figures["master_mhz"] = measure.frequency_hz(time, difference, end - WINDOW, end) / 1e6
     except measure.MeasureError:
         figures["master_mhz"] = float("nan")
+    output = waves[OUTPUT] - corner.vccd / 2
+    try:
+        figures["osc_out_error_pct"] = 100 * (measure.frequency_hz(time, output, end - WINDOW, end)
+                                             / (1e6 * figures["master_mhz"]) - 1)
+        figures["osc_out_duty_pct"] = 100 * measure.duty_cycle(time, output, 0.0, end - WINDOW, end)
+    except measure.MeasureError:
+        log(f"{corner.name}: osc_out gave no frequency or duty cycle in {name}")
     current = -(waves["i(vpp)"] * corner.vpp + waves["i(vccd)"] * corner.vccd + waves["i(vtune_source)"] * vtune)
     figures["power_mw"] = 1e3 * measure.mean(time, current, end - WINDOW, end)
     if abs(figures["window_difference_mv"]) > 1.0:
