@@ -34,7 +34,7 @@ xdut vpp vccd 0 pd vtune inp inn outp outn vcm osc_out gmc_filter
 
 .control
 save v(outp) v(outn) v(high)
-tran 0.1n 5u 0 0.1n
+tran 0.25n 5u 0 0.25n
 linearize v(outp) v(outn) v(high)
 let out = v(outp) - v(outn)
 let source = v(high)
