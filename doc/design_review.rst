@@ -158,3 +158,66 @@ Second review
        which moves 17 mV over corners, but its level still follows the bias current.
      - Rows ``rail_peak_pulled``, ``rail_settled_pulled``, ``rail_peak_198`` and ``rail_settled_198``
        at every corner.
+
+Review of the changes for the drawn core
+----------------------------------------
+
+The oscillator output, the clamp reference, the drawn core and the simulation budget were added to
+the plan after the first cut, and reviewed by reading and hand calculation against the first cut's
+netlists and figures. The last row is a case found while the corners were being closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - CR1
+     - high
+     - An oscillator buffer supplied from vddm takes its current outside the x4 copy, which can stop the
+       master (its amplitude current is only 40 to 130 uA), and its output high level is then below a
+       vccd inverter's trip point at the bottom of the range.
+     - ``osc_buffer`` runs from vccd with a bias copied from ibias, and draws nothing from vddm or the
+       master's nodes; a copy of its input stage loads y_p and y_n.
+     - Rows ``osc_out_frequency`` and ``osc_out_duty`` at the 25 and 45 MHz settings, and
+       ``osc_out_powerdown``. Rows ``lossless_error``, ``tracking_40``, ``tracking_top`` and
+       ``tracking_mismatch`` with the buffer in place. The block bench ``osc_buffer`` at the crossings.
+   * - CR2
+     - medium
+     - With ``vtune`` at vpp and buffer B limited at the clamp level, vddm stands 85 to 95 mV above
+       lossless until the master's amplitude builds, so the master's devices see up to 2.02 V.
+     - Buffer B's input is limited near 1.80 to 1.85 V against vref; the clamps keep their own level.
+     - Rows of the highest of vdd, vddq and vddm at wake-up and settled, with ``vtune`` at vpp through
+       10 kOhm and through 1 GOhm (bench ``clamp``).
+   * - CR3
+     - medium
+     - A reference that starts from the bias current starts after it, and the clamps then hold the
+       rails down for about 1 us more of wake-up.
+     - vref has its own start-up from en; the clamps do not act on a reference that is still starting.
+     - The wakeup bench prints vref's start time; rows ``wakeup``, ``bias_start`` and ``vco_start``.
+   * - CR4
+     - medium
+     - The HD3 tone's third harmonic lies within 1% of the master's frequency, so 6 fF of unbalanced
+       coupling from a master node into a filter node reads as HD3 at the limit.
+     - The master units sit at one end of the row behind a grounded dummy unit, master nets run apart
+       from filter nets with vss shields, and the two capacitor fields are separated by a vss strap.
+     - Row ``master_spur`` on the extracted core (output at the master's frequency with the input quiet,
+       at least 60 dB below a 100 mV peak tone, 40 MHz setting). Magic extracts no master-to-filter
+       coupling.
+   * - CR5
+     - medium
+     - An extraction with one device per gate finger multiplies the core's transistors and the CPU
+       time of every macro bench.
+     - One finger per device; one bench at one corner measured on the extracted core before the budget
+       was set.
+     - The CPU time of the whole ``.ci/run`` from process accounting, recorded in the README.
+   * - XC1
+     - medium
+     - The four sign-off corners do not hold the crossings of the specification's ranges (slow devices
+       at 3.6 V and -40 C, fast devices at 3.0 V and 85 C, passives against transistors, sf and fs at
+       both temperature ends), where a block may stop working.
+     - Each block's shortest bench is run once at eight crossings outside CI.
+     - ``make crossings`` writes ``doc/crossings.rst``, failures included.
