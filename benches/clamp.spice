@@ -16,9 +16,10 @@ vccd vccd 0 {vccd}
 vpd pd_drive 0 dc 0 pwl(0 {vccd} 50n {vccd} 51n 0)
 rpd pd_drive pd 50
 
-* vtune at 1.98 V through 10 kOhm, and a second macro pulled to vpp through 1 GOhm
+* vtune at 1.98 V through 10 kOhm, and tied to vpp through 10 kOhm and through 1 GOhm
 vtune vtune_source 0 dc 1.98
 rtune vtune_source vtune_high 10k
+rtied vpp vtune_tied 10k
 rpull vpp vtune_pulled 1g
 
 * quiet inputs, 100 Ohm per side, biased from vcm
@@ -26,25 +27,45 @@ rin_p1 vcm1 inp1 100
 rin_n1 vcm1 inn1 100
 rin_p2 vcm2 inp2 100
 rin_n2 vcm2 inn2 100
+rin_p3 vcm3 inp3 100
+rin_n3 vcm3 inn3 100
 
 * output loads
 cout_p1 outp1 0 100f
 cout_n1 outn1 0 100f
 cout_p2 outp2 0 100f
 cout_n2 outn2 0 100f
+cout_p3 outp3 0 100f
+cout_n3 outn3 0 100f
 
 xhigh vpp vccd 0 pd vtune_high inp1 inn1 outp1 outn1 vcm1 gmc_filter
 xpulled vpp vccd 0 pd vtune_pulled inp2 inn2 outp2 outn2 vcm2 gmc_filter
+xtied vpp vccd 0 pd vtune_tied inp3 inn3 outp3 outn3 vcm3 gmc_filter
 
 .control
-save v(xhigh.vdd) v(xhigh.vddq) v(xhigh.vddm) v(xpulled.vdd) v(xpulled.vddq) v(xpulled.vddm) v(vtune_pulled)
+save v(xhigh.vdd) v(xhigh.vddq) v(xhigh.vddm) v(xhigh.vref)
+save v(xpulled.vdd) v(xpulled.vddq) v(xpulled.vddm) v(vtune_pulled)
+save v(xtied.vdd) v(xtied.vddq) v(xtied.vddm) v(xtied.vtune_limited)
 tran 0.5n 5u 0 0.5n
+
+* highest rail of each macro
 let high = max(max(v(xhigh.vdd), v(xhigh.vddq)), v(xhigh.vddm))
 let pulled = max(max(v(xpulled.vdd), v(xpulled.vddq)), v(xpulled.vddm))
+let tied = max(max(v(xtied.vdd), v(xtied.vddq)), v(xtied.vddm))
 meas tran rail_peak_198_v max high
 meas tran rail_settled_198_v max high from=4u to=5u
 meas tran rail_peak_pulled_v max pulled
 meas tran rail_settled_pulled_v max pulled from=4u to=5u
 meas tran vtune_pulled_v avg v(vtune_pulled) from=4u to=5u
+meas tran rail_peak_pulled_10k_v max tied
+meas tran rail_settled_pulled_10k_v max tied from=4u to=5u
+meas tran vtune_limited_10k_v avg v(xtied.vtune_limited) from=4u to=5u
+
+* vref start, from pd release until vref stays within 1%
+meas tran vref_v avg v(xhigh.vref) from=4u to=5u
+let vref_band = abs(v(xhigh.vref) - vref_v) / vref_v
+meas tran vref_settled when vref_band=0.01 fall=last
+let vref_start_us = (vref_settled - 51n) * 1e6
+print vref_start_us
 .endc
 .end

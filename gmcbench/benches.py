@@ -11,6 +11,7 @@ from .macro import (RELEASE, WINDOW, SettingError, find_setting, lossless_vdd, m
 from .spice import ROOT, Corner, break_at_gate, log, open_top, table
 
 TOP_VTUNE = 1.8
+VREF = "v(xdut.vref)"
 SETTLE = 3e-6
 # The Q loop settles slowest at ss, -40 C near 25 MHz, where 3 us left one mismatch sample's vddm moving.
 SETTLE_MISMATCH = 5e-6
@@ -135,7 +136,7 @@ def wakeup(corner):
     ac_gain = measure.gain_at(setting.ac["freq"], setting.ac["gain_db"], target)
     length = 5e-6
     result = settle(corner, vtune, f"wakeup{edge_mhz:g}_tone", length - RELEASE,
-                    tone=(target, 0.05, 0.0, length), analyses=False)
+                    tone=(target, 0.05, 0.0, length), analyses=False, probes=[VREF])
     waves = result.waves
     time = waves["time"]
     output = waves["v(outp)"] - waves["v(outn)"]
@@ -157,6 +158,9 @@ def wakeup(corner):
                                       0.1 * final_amplitude) - RELEASE))
     probe = -waves["i(vprobe)"]
     emit("bias_start_us", 1e6 * (measure.settled_after(time, probe, probe[-1], 0.1 * abs(probe[-1])) - RELEASE))
+    vref = waves[VREF]
+    final_vref = measure.mean(time, vref, length - WINDOW, length)
+    emit("vref_start_us", 1e6 * (measure.settled_after(time, vref, final_vref, 0.01 * final_vref) - RELEASE))
     vddm = waves["v(xdut.vddm)"]
     final_vddm = measure.mean(time, vddm, length - WINDOW, length)
     reached = np.nonzero(vddm >= final_vddm)[0]

@@ -93,7 +93,7 @@ def interpolate_setting(steps, target_hz):
 
 
 def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, noise_stop_hz=None, held=None,
-           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA):
+           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, probes=()):
     """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC."""
     stop = RELEASE + settle_time
     input_source = ""
@@ -104,11 +104,13 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
     body = macro(corner, f"vtune_source vtune_source 0 dc {vtune} ac 0", input_source, PROBES + extra, top,
                  extra_nodes)
     end = RELEASE + settle_time
+    nodes = " ".join(probes)
     control = [
-        f"save {' '.join(MASTER)} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source) i(vprobe) v(outp) v(outn)",
+        f"save {' '.join(MASTER)} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source) i(vprobe) v(outp) v(outn)"
+        f" {nodes}",
         f"tran 0.2n {stop:.9g} 0 0.2n",
         f"wrdata {name}.txt {' '.join(MASTER)} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source) i(vprobe)"
-        f" v(outp) v(outn)",
+        f" v(outp) v(outn) {nodes}",
         f"meas tran vddm_mean avg v(xdut.vddm) from={end - WINDOW:.9g} to={end:.9g}",
     ]
     if analyses:

@@ -5,6 +5,7 @@
 * power-down and bias
 xpd_shift vccd vpp vss pd en en_b pd_shift
 xbias vpp vss en ibias bias
+xvref vpp vss en vref vref
 
 * vtune pull-down
 * About 1 uA from the bias line takes an open or leaky pin to the bottom of the range within a few us,
@@ -12,7 +13,8 @@ xbias vpp vss en ibias bias
 xpull vtune ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Vdd' buffer B
-xbuffer_q vpp vss vtune vddq en en_b ibias supply_buffer
+xlimit vpp vss en en_b ibias vref vtune vtune_limited vtune_limit
+xbuffer_q vpp vss vtune_limited vddq en en_b ibias vref supply_buffer
 
 * Q tuning and master
 xqbias vpp vddq vddm vss ibias en qbias
@@ -24,7 +26,7 @@ xqbias vpp vddq vddm vss ibias en qbias
 xseed osc_p ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Vdd buffer A
-xbuffer_d vpp vss vddm vdd en en_b ibias supply_buffer
+xbuffer_d vpp vss vddm vdd en en_b ibias vref supply_buffer
 
 * filter and master
 xcore inp inn outp outn osc_p osc_n y_p y_n vdd vddq vddm vss gmc_core
@@ -47,5 +49,6 @@ cw_vddm vddm vss 0.1p
 cw_en en vss 0.3p
 cw_en_b en_b vss 0.3p
 cw_ibias ibias vss 0.3p
+cw_vref vref vss 0.2p
 
 .ends gmc_filter

@@ -1,6 +1,6 @@
 * supply_buffer: rail follower
 
-.subckt supply_buffer vpp vss ref out en en_b ibias
+.subckt supply_buffer vpp vss ref out en en_b ibias vref
 
 * supply switch
 * 800/0.5 drops about 80 mV at 10 mA with vpp at 3.0 V and leaks under 1 nA when open
@@ -77,21 +77,17 @@ xbl8 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd
 xpd_gate gate en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd_out out en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* clamp reference
-* vlim is the ibias diode voltage less a native Vgs at the same 10 uA. Both thresholds
-* move together over process and temperature, so vlim stays within 0.65 V +-9 mV.
-xcl_bias pbias pbias vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl_ref pbias ibias vlim vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcl_ref_sink vlim ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * clamp comparator
-* 20 uA pair in weak inversion compares out/2.9 with vlim
-xcl_tail ctail pbias vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcl_sense sensed tap ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* sense-side diode holds that drain near the limit-side drain to keep the pair balanced
-xcl_sense_load sensed sensed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl_limit excess vlim ctail ctail sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* Only the part of the limit-side current above 10 uA reaches the diode, so the clamp
+* 20 uA pair in weak inversion compares the tap with vref. Both drains sit one pMOS diode below
+* vpp_amp, so the pair is balanced at the threshold.
+xcl_tail1 ctail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl_tail2 ctail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl_sense sensed tap ctail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcl_ref refd vref ctail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcl_sense_load sensed sensed vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl_ref_load refd refd vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl_copy excess sensed vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Only the part of the sense-side current above 10 uA reaches the diode, so the clamp
 * draws nothing below its threshold and cannot add offset in normal operation.
 xcl_offset excess ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1:16 copy onto the follower gate. Short devices keep the excess node fast enough for
@@ -100,11 +96,8 @@ xcl_diode excess excess vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.14
 xcl_pull gate excess vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * clamp divider
-* 117/60 puts the clamp threshold near 1.9 V of out, 11 uA at that level
-xr_top out tap vss sky130_fd_pr__res_high_po w=0.35 l=117
-xr_bottom tap vss vss sky130_fd_pr__res_high_po w=0.35 l=60
-* 0.29 pF across the top resistor lets the tap lead out, so a fast rise of the gate is
-* caught before out passes 1.98 V (2.05 V peak at tt without it)
-xc_top out tap sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* The tap is 0.966 of out, which puts the threshold near 1.90 V with vref at 1.835 V, 12 uA at that level.
+xr_top out tap vss sky130_fd_pr__res_high_po w=0.35 l=5
+xr_bottom tap vss vss sky130_fd_pr__res_high_po w=0.35 l=171
 
 .ends supply_buffer

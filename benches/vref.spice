@@ -1,0 +1,34 @@
+* vref: level, start and leakage of the clamp reference
+
+.option num_threads=1
+
+* supply and enable at vpp level, 1 ns edge
+vpp vpp 0 {vdd}
+ven en 0 dc {vdd} pwl(0 0 50n 0 51n {vdd})
+
+* comparator gates and wiring
+cload vref 0 0.3p
+
+xdut vpp 0 en vref vref
+
+* a second copy held in power-down, on its own supply
+vpp_off vpp_off 0 {vdd}
+xoff vpp_off 0 0 vref_off vref
+
+.control
+save v(vref) i(vpp) i(vpp_off)
+
+* start from power-down, and leakage of the copy
+tran 0.2n 2u 0 0.5n
+meas tran vref_v avg v(vref) from=1.5u to=2u
+meas tran supply avg i(vpp) from=1.5u to=2u
+meas tran leak avg i(vpp_off) from=1u to=2u
+meas tran vref_peak_v max v(vref)
+let band = abs(v(vref) - vref_v) / vref_v
+meas tran settled when band=0.01 fall=last
+let vref_start_us = (settled - 51n) * 1e6
+let vref_supply_ua = -1e6 * supply
+let vref_leak_na = -1e9 * leak
+print vref_start_us vref_supply_ua vref_leak_na
+.endc
+.end

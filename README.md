@@ -16,8 +16,10 @@ ngspice with the kit's models, junction areas and estimated wire loads. Nothing 
  vccd  pd                  vpp (3.0 to 3.6 V)
    |   |                    |
  [pd_shift]--en,en_b---->[bias]--ibias--+-------------+---------------+
+            |                           |             |               |
+            +----------->[vref]--vref--> clamps of both buffers, vtune_limit
                                         |             |               |
- vtune --(pull-down)----------------->[supply_buffer B]--> vddq rail --+--------------+
+ vtune --(pull-down)--[vtune_limit]-->[supply_buffer B]--> vddq rail --+--------------+
                                         |                              |              |
                                      [qbias: replica pair held at vddq, x4 copy]      |
                                         | Idd = 4 Io                   |              |
@@ -48,6 +50,24 @@ copies vddm onto the filter's vdd rail. A permanent 0.1 uA sink from the bias li
 node seeds the oscillation at every wake-up and after `vtune` returns from below its range. Both
 buffers are native 5 V followers behind thick-oxide switches, each driven by a five-transistor
 amplifier with a native input pair, and each has a gate clamp and a bleeder.
+
+The clamps and the input limit compare against `vref`, a 1.835 V reference from the kit's vertical
+pnp on vpp. It is a current-mode bandgap (Banba): a pMOS mirror feeds two branches that each hold a
+pnp and a resistor to vss in parallel, one pnp against eight, and an amplifier with a native input
+pair makes the two branch voltages equal, so the branch current is a sum of a PTAT part and a Vbe
+part. One more copy of that current into a resistor gives `vref`. The series resistor of branch a is
+4 kOhm longer than that of branch b, which leaves the amplifier no balanced state with both pnps off,
+and a start-up device pulls the mirror gate down from `en` until the amplifier has current, so the
+reference starts beside the bias in about 0.3 us. It draws about 39 uA and holds 1.825 to 1.837 V
+over process, supply and temperature.
+
+Each buffer's clamp compares 0.966 of its output with `vref` and pulls the follower gate down by the
+excess above a 10 uA offset, so it draws nothing below its threshold of about 1.90 V. `vtune_limit`
+sits between the `vtune` pin and buffer B: a 20 kOhm series resistor, and a pMOS follower clamp whose
+gate an amplifier sets so that the buffer input cannot rise above `vref`. Its switch is open in
+power-down with the clamp gate low, so at release the clamp starts fully on and the buffer input rises
+with `vref`, whatever the pin does. vddq therefore stays below 1.85 V, and vddm, which stands up to
+90 mV above vddq until the master's amplitude builds, stays below 1.98 V.
 
 In power-down (`pd` high) the level shifter drives `en` low, the switches open and every bias stops.
 Without `vccd` the level shifter selects power-down.
@@ -115,10 +135,11 @@ the known issues below explain them.
 | tuning | command | edge and highest settled rail at `vtune` 1.8 V; `vtune` stepped down until the edge is 24.75 MHz or less with the master oscillating and vddm settled, with the stop reason |
 | tuned40 | command | 40 MHz search, ripple, stopband, input noise, power, HD3 of a 200 mVpp tone at a third of the edge, hold error, vdd minus vddm |
 | mismatch | command | 20 seeded samples at ss, -40 C, each with its own 25 MHz search: ripple within 1.5 dB |
-| wakeup | command | at the 25 and 45 MHz settings: time from `pd` release until the gain of a tone at the edge stays within 0.5 dB, master and bias start times, seed level, peak rail, tone against AC gain, master vddm against the filter cell's small-signal lossless vdd |
+| wakeup | command | at the 25 and 45 MHz settings: time from `pd` release until the gain of a tone at the edge stays within 0.5 dB, master, bias and `vref` start times, seed level, peak rail, tone against AC gain, master vddm against the filter cell's small-signal lossless vdd |
 | powerdown | deck | current from all supplies with `pd` high, from a transient |
 | loop | command | phase margins of buffer A, buffer B and the qbias regulation, each loop broken at its amplifier's feedback gate by Middlebrook's double injection, at `vtune` 0.8 and 1.8 V |
-| clamp | deck | highest rail with `vtune` at 1.98 V, and with `vtune` pulled to vpp through 1 GOhm |
+| clamp | deck | highest rail at wake-up and settled with `vtune` at 1.98 V through 10 kOhm, and with `vtune` tied to vpp through 10 kOhm and through 1 GOhm; start of `vref` |
+| vref | deck | `vref` alone: level, start from `en`, supply current, leakage in power-down |
 | vtune_step | deck | vddq follows a `vtune` step from 1.4 to 0.9 V |
 
 The command benches are `python3 -m gmcbench BENCH`. They build their decks from the netlists that
@@ -166,9 +187,6 @@ specification check). The CPU time of each bench, taken from its run folders in 
 - The master's seed current leaves only 2 to 47 uV of differential voltage when vddm first reaches
   its final value, against the 1 mV that the review asks for (row `seed`). The master still starts
   from it in under 2 us at every corner.
-- With `vtune` pulled to vpp through 1 GOhm, the rails reach 2.05 V (ff_hot) and 1.98 V (tt) for a
-  moment at wake-up, before the pull-down takes the pin to the bottom (row `rail_peak_pulled`). The
-  buffer clamp level follows the bias current, which spreads by about 20% over corners.
 - vddq takes 1.02 us to follow a `vtune` step from 1.4 to 0.9 V at ss_cold (row `vtune_step`,
   limit 1 us). The bleeder current follows the bias current, which is lowest there.
 - The macro has no oscillator output yet, which the later frequency loop needs.
