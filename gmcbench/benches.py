@@ -6,12 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .macro import (RELEASE, WINDOW, SettingError, find_setting, lossless_vdd, master_difference, settle,
-                    staircase)
+from .macro import (REFERENCE, RELEASE, WINDOW, SettingError, find_setting, lossless_vdd, master_difference,
+                    settle, staircase)
 from .spice import ROOT, Corner, break_at_gate, log, open_top, table
 
 TOP_VTUNE = 1.8
-VREF = "v(xdut.vref)"
 SETTLE = 3e-6
 # The Q loop settles slowest at ss, -40 C near 25 MHz, where 3 us left one mismatch sample's vddm moving.
 SETTLE_MISMATCH = 5e-6
@@ -136,7 +135,7 @@ def wakeup(corner):
     ac_gain = measure.gain_at(setting.ac["freq"], setting.ac["gain_db"], target)
     length = 5e-6
     result = settle(corner, vtune, f"wakeup{edge_mhz:g}_tone", length - RELEASE,
-                    tone=(target, 0.05, 0.0, length), analyses=False, probes=[VREF])
+                    tone=(target, 0.05, 0.0, length), analyses=False)
     waves = result.waves
     time = waves["time"]
     output = waves["v(outp)"] - waves["v(outn)"]
@@ -158,7 +157,7 @@ def wakeup(corner):
                                       0.1 * final_amplitude) - RELEASE))
     probe = -waves["i(vprobe)"]
     emit("bias_start_us", 1e6 * (measure.settled_after(time, probe, probe[-1], 0.1 * abs(probe[-1])) - RELEASE))
-    vref = waves[VREF]
+    vref = waves[REFERENCE]
     final_vref = measure.mean(time, vref, length - WINDOW, length)
     emit("vref_start_us", 1e6 * (measure.settled_after(time, vref, final_vref, 0.01 * final_vref) - RELEASE))
     vddm = waves["v(xdut.vddm)"]

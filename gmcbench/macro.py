@@ -12,6 +12,7 @@ WINDOW = 0.5e-6
 MASTER = ("v(xdut.osc_p)", "v(xdut.osc_n)")
 RAILS = ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")
 REPLICA = "v(xdut.xqbias.vrep)"
+REFERENCE = "v(xdut.vref)"
 
 # bench devices: an ideal hold on vddm, open until altered, and one mirror of the bias line
 PROBES = """
@@ -93,7 +94,7 @@ def interpolate_setting(steps, target_hz):
 
 
 def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, noise_stop_hz=None, held=None,
-           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, probes=()):
+           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA):
     """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC."""
     stop = RELEASE + settle_time
     input_source = ""
@@ -104,13 +105,12 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
     body = macro(corner, f"vtune_source vtune_source 0 dc {vtune} ac 0", input_source, PROBES + extra, top,
                  extra_nodes)
     end = RELEASE + settle_time
-    nodes = " ".join(probes)
     control = [
-        f"save {' '.join(MASTER)} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source) i(vprobe) v(outp) v(outn)"
-        f" {nodes}",
+        f"save {' '.join(MASTER)} {' '.join(RAILS)} {replica} {REFERENCE} i(vpp) i(vccd) i(vtune_source) i(vprobe)"
+        f" v(outp) v(outn)",
         f"tran 0.2n {stop:.9g} 0 0.2n",
-        f"wrdata {name}.txt {' '.join(MASTER)} {' '.join(RAILS)} {replica} i(vpp) i(vccd) i(vtune_source) i(vprobe)"
-        f" v(outp) v(outn) {nodes}",
+        f"wrdata {name}.txt {' '.join(MASTER)} {' '.join(RAILS)} {replica} {REFERENCE} i(vpp) i(vccd)"
+        f" i(vtune_source) i(vprobe) v(outp) v(outn)",
         f"meas tran vddm_mean avg v(xdut.vddm) from={end - WINDOW:.9g} to={end:.9g}",
     ]
     if analyses:
@@ -122,7 +122,8 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
             "let held_vddm = v(xdut.vddm)",
             "let held_vdd = v(xdut.vdd)",
             "let held_vddq = v(xdut.vddq)",
-            "print held_vddm held_vdd held_vddq",
+            f"let held_vref = {REFERENCE}",
+            "print held_vddm held_vdd held_vddq held_vref",
         ]
         control += held or ["ac dec 100 0.5meg 1g", f"wrdata {name}_ac.txt vdb(outp,outn)"]
         if noise_stop_hz:
@@ -164,8 +165,13 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
     elif abs(amplitude_a - amplitude_b) > 0.1 * amplitude_b:
         result.ok, result.reason = False, "master amplitude still moving"
     if analyses:
-        if not {"held_vddm", "held_vdd", "held_vddq"} <= values.keys():
+        if not {"held_vddm", "held_vdd", "held_vddq", "held_vref"} <= values.keys():
             raise SimulationError(f"{name}: the held operating point was not printed")
+        # the operating point starts from nothing, so check that it found vref where the transient left it
+        vref_mean = measure.mean(time, waves[REFERENCE], end - WINDOW, end)
+        if abs(values["held_vref"] - vref_mean) > 0.005:
+            raise SimulationError(f"{name}: the held point has vref at {values['held_vref']:.4f} V, "
+                                  f"the transient at {vref_mean:.4f} V")
         figures["hold_error_mv"] = 1e3 * (values["held_vddm"] - window_b)
         figures["held_vdd_minus_vddm_mv"] = 1e3 * (values["held_vdd"] - values["held_vddm"])
         if held is None:

@@ -105,6 +105,9 @@ def run(corner, name, body, control, timeout_s=3000):
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
     for line in (result.stdout + result.stderr).splitlines():
         lowered = line.lower()
+        # ngspice falls back to true gmin stepping and says so if that fails too
+        if lowered.startswith("warning: dynamic gmin stepping failed"):
+            continue
         if lowered.startswith("error") or "fatal" in lowered or "failed" in lowered:
             raise SimulationError(f"{name}: {line.strip()}")
     values = {}

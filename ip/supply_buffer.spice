@@ -90,14 +90,14 @@ xcl_copy excess sensed vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1
 * Only the part of the sense-side current above 10 uA reaches the diode, so the clamp
 * draws nothing below its threshold and cannot add offset in normal operation.
 xcl_offset excess ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:16 copy onto the follower gate. Short devices keep the excess node fast enough for
-* the clamp loop to settle without ringing.
+* 1:8 copy onto the follower gate. Short devices keep the excess node fast. A 1:16 copy kept
+* the unloaded rail in an 11 MHz limit cycle at fs and 85 C.
 xcl_diode excess excess vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcl_pull gate excess vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcl_pull gate excess vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * clamp divider
-* The tap is 0.966 of out, which puts the threshold near 1.90 V with vref at 1.835 V, 12 uA at that level.
-xr_top out tap vss sky130_fd_pr__res_high_po w=0.35 l=5
+* The tap is 0.975 of out, which puts the threshold near 1.88 V with vref at 1.835 V, 11 uA at that level.
+xr_top out tap vss sky130_fd_pr__res_high_po w=0.35 l=3.5
 xr_bottom tap vss vss sky130_fd_pr__res_high_po w=0.35 l=171
 
 .ends supply_buffer

@@ -9,8 +9,8 @@ xr_series vtune limited vss sky130_fd_pr__res_high_po w=0.5 l=29.6
 
 * error amplifier
 * 20 uA pair compares limited with vref. 52 kOhm between the two tail halves cuts the
-* transconductance to about 35 uS, so 0.5 pF sets a 10 MHz crossing, while the whole tail still
-* slews the output at 40 V/us.
+* transconductance to about 35 uS, so 0.5 pF on the output puts the loop crossing at 1 to 6 MHz with
+* about 90 degrees of margin, while the whole tail still slews the output at 40 V/us.
 xtail_lim tail_lim ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail_ref tail_ref ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr_degen tail_lim tail_ref vss sky130_fd_pr__res_high_po w=0.5 l=80

@@ -58,11 +58,12 @@ pair makes the two branch voltages equal, so the branch current is a sum of a PT
 part. One more copy of that current into a resistor gives `vref`. The series resistor of branch a is
 4 kOhm longer than that of branch b, which leaves the amplifier no balanced state with both pnps off,
 and a start-up device pulls the mirror gate down from `en` until the amplifier has current, so the
-reference starts beside the bias in about 0.3 us. It draws about 39 uA and holds 1.825 to 1.837 V
-over process, supply and temperature.
+reference starts beside the bias. Run alone (vref bench) at the process corners tt, ss, ff, sf and
+fs, vpp 3.0 and 3.6 V and -40, 27 and 85 C, it settles at 1.824 to 1.839 V, comes within 1% of that
+in 0.17 to 0.42 us from `en`, and draws 33 to 47 uA.
 
-Each buffer's clamp compares 0.966 of its output with `vref` and pulls the follower gate down by the
-excess above a 10 uA offset, so it draws nothing below its threshold of about 1.90 V. `vtune_limit`
+Each buffer's clamp compares 0.975 of its output with `vref` and pulls the follower gate down by the
+excess above a 10 uA offset, so it draws nothing below its threshold of about 1.88 V. `vtune_limit`
 sits between the `vtune` pin and buffer B: a 20 kOhm series resistor, and a pMOS follower clamp whose
 gate an amplifier sets so that the buffer input cannot rise above `vref`. Its switch is open in
 power-down with the clamp gate low, so at release the clamp starts fully on and the buffer input rises
@@ -139,6 +140,7 @@ the known issues below explain them.
 | powerdown | deck | current from all supplies with `pd` high, from a transient |
 | loop | command | phase margins of buffer A, buffer B and the qbias regulation, each loop broken at its amplifier's feedback gate by Middlebrook's double injection, at `vtune` 0.8 and 1.8 V |
 | clamp | deck | highest rail at wake-up and settled with `vtune` at 1.98 V through 10 kOhm, and with `vtune` tied to vpp through 10 kOhm and through 1 GOhm; start of `vref` |
+| buffer_clamp | deck | supply buffers alone: output with the input at 1.80 V, highest output after the input steps to vpp and at wake-up with the input at vpp; buffer B behind `vtune_limit` with its pin stepped from 1.8 V to vpp |
 | vref | deck | `vref` alone: level, start from `en`, supply current, leakage in power-down |
 | vtune_step | deck | vddq follows a `vtune` step from 1.4 to 0.9 V |
 
@@ -187,6 +189,10 @@ specification check). The CPU time of each bench, taken from its run folders in 
 - The master's seed current leaves only 2 to 47 uV of differential voltage when vddm first reaches
   its final value, against the 1 mV that the review asks for (row `seed`). The master still starts
   from it in under 2 us at every corner.
+- When `vtune` steps from 1.8 V to vpp within 10 ns, buffer B's output rises to 1.89 to 1.93 V
+  (buffer_clamp bench, `limit_peak_step_v`) before `vtune_limit` pulls its input down, because the
+  limit's amplifier must first slew the clamp gate from its idle level. Buffer B's clamp holds it
+  there, but vddm may stand up to 90 mV higher until the master's amplitude builds.
 - vddq takes 1.02 us to follow a `vtune` step from 1.4 to 0.9 V at ss_cold (row `vtune_step`,
   limit 1 us). The bleeder current follows the bias current, which is lowest there.
 - The macro has no oscillator output yet, which the later frequency loop needs.
