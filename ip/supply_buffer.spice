@@ -78,8 +78,8 @@ xpd_gate gate en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.1
 xpd_out out en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * clamp comparator
-* 20 uA pair in weak inversion compares the tap with vref. Both drains sit one pMOS diode below
-* vpp_amp, so the pair is balanced at the threshold.
+* 20 uA pair compares the tap with vref. Both drains sit one pMOS diode below vpp_amp, so the pair
+* is balanced at the threshold.
 xcl_tail1 ctail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcl_tail2 ctail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcl_sense sensed tap ctail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -93,7 +93,9 @@ xcl_offset excess ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=
 * 1:8 copy onto the follower gate. Short devices keep the excess node fast. A 1:16 copy kept
 * the unloaded rail in an 11 MHz limit cycle at fs and 85 C.
 xcl_diode excess excess vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcl_pull gate excess vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl_pull gate excess pull_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* vref gates the pull, so the clamp cannot hold the follower gate down while vref is still low at wake-up
+xcl_ready pull_source vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * clamp divider
 * The tap is 0.975 of out, which puts the threshold near 1.88 V with vref at 1.835 V, 11 uA at that level.

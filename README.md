@@ -63,12 +63,14 @@ fs, vpp 3.0 and 3.6 V and -40, 27 and 85 C, it settles at 1.824 to 1.839 V, come
 in 0.17 to 0.42 us from `en`, and draws 33 to 47 uA.
 
 Each buffer's clamp compares 0.975 of its output with `vref` and pulls the follower gate down by the
-excess above a 10 uA offset, so it draws nothing below its threshold of about 1.88 V. `vtune_limit`
-sits between the `vtune` pin and buffer B: a 20 kOhm series resistor, and a pMOS follower clamp whose
-gate an amplifier sets so that the buffer input cannot rise above `vref`. Its switch is open in
-power-down with the clamp gate low, so at release the clamp starts fully on and the buffer input rises
-with `vref`, whatever the pin does. vddq therefore stays below 1.85 V, and vddm, which stands up to
-90 mV above vddq until the master's amplitude builds, stays below 1.98 V.
+excess above a 10 uA offset, so it draws nothing below its threshold of about 1.88 V. With the input
+at vpp the output settles at 1.89 to 1.92 V, and `vref` gates the pull, so a clamp does not hold its
+rail down while `vref` is still starting. `vtune_limit` sits between the `vtune` pin and buffer B: a
+20 kOhm series resistor, and a pMOS follower clamp whose gate an amplifier sets so that the buffer
+input cannot rise above `vref`. Its switch is open in power-down with the clamp gate low, so at
+release the clamp starts fully on and the buffer input rises with `vref`, whatever the pin does.
+vddq therefore stays below 1.85 V, and vddm, which stands up to 90 mV above vddq until the master's
+amplitude builds, stays below 1.98 V.
 
 In power-down (`pd` high) the level shifter drives `en` low, the switches open and every bias stops.
 Without `vccd` the level shifter selects power-down.
@@ -189,7 +191,12 @@ specification check). The CPU time of each bench, taken from its run folders in 
 - The master's seed current leaves only 2 to 47 uV of differential voltage when vddm first reaches
   its final value, against the 1 mV that the review asks for (row `seed`). The master still starts
   from it in under 2 us at every corner.
-- When `vtune` steps from 1.8 V to vpp within 10 ns, buffer B's output rises to 1.89 to 1.93 V
+- `vref` spreads with device mismatch. The vref bench at tt with the kit's mismatch models on (seeds
+  1 to 20) gives 1.73 to 1.99 V (sigma 71 mV). A sample as low as 1.73 V would hold vddq and vdd
+  below their settings at the top of the `vtune` range. The offset of its amplifier and the mismatch
+  of its pMOS mirror are multiplied by about 12 on the way to `vref`, so both need larger devices,
+  or a larger pnp ratio, with the start-up sized again.
+- When `vtune` steps from 1.8 V to vpp within 10 ns, buffer B's output rises to 1.89 to 1.94 V
   (buffer_clamp bench, `limit_peak_step_v`) before `vtune_limit` pulls its input down, because the
   limit's amplifier must first slew the clamp gate from its idle level. Buffer B's clamp holds it
   there, but vddm may stand up to 90 mV higher until the master's amplitude builds.
