@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .macro import (RELEASE, WINDOW, SettingError, bottom_search, edge_to_master, find_setting, lossless_vdd,
-                    master_difference, settle, staircase)
+from .macro import (REFERENCE, RELEASE, WINDOW, SettingError, bottom_search, edge_to_master, find_setting,
+                    lossless_vdd, master_difference, settle, staircase)
 from .spice import ROOT, Corner, break_at_gate, log, open_top, table
 
 TOP_VTUNE = 1.8
@@ -158,6 +158,9 @@ def wakeup(corner):
                                       0.1 * final_amplitude) - RELEASE))
     probe = -waves["i(vprobe)"]
     emit("bias_start_us", 1e6 * (measure.settled_after(time, probe, probe[-1], 0.1 * abs(probe[-1])) - RELEASE))
+    vref = waves[REFERENCE]
+    final_vref = measure.mean(time, vref, length - WINDOW, length)
+    emit("vref_start_us", 1e6 * (measure.settled_after(time, vref, final_vref, 0.01 * final_vref) - RELEASE))
     vddm = waves["v(xdut.vddm)"]
     final_vddm = measure.mean(time, vddm, length - WINDOW, length)
     reached = np.nonzero(vddm >= final_vddm)[0]
