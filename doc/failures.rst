@@ -143,3 +143,13 @@ extracted core read -6.3 to -11.5 mV at tt and ff, 85 C, worst at tt and the 45 
 ripple_40 improved. The row stays open. Meeting it would need less excess phase in the cell (shorter
 devices, which the first cut left because of their larger amplitude error) together with a smaller
 master amplitude.
+
+vtune step too slow at ss, -40 C, second attempt
+------------------------------------------------
+
+vddq took 1.02 us to come within 10 mV of its final value after vtune fell from 1.4 to 0.9 V at ss,
+-40 C, because only the 80 uA bleeder pulls a rail down and the bias current is lowest there. The
+bleeder of each buffer was raised to ten mirror units (100 uA at tt). The vtune_step bench then read
+0.89 us at ss_cold, and the loop bench gave 55.9 and 55.2 degrees of phase margin for buffers A and B
+at ss_cold (``signoff sim signoff/gmc_filter.toml vtune_step --corner ss_cold`` and ``loop --corner
+ss_cold,ff_hot``, on the extracted core).

@@ -62,7 +62,8 @@ xrf out feedback vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcf gate feedback sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * bleeder
-* 80 uA sets the lightest load for the phase margin at ref 0.8 V and lets the rail follow ref down
+* 100 uA sets the lightest load for the phase margin at ref 0.8 V and lets the rail follow ref down.
+* 80 uA took 1.02 us to follow a 0.5 V fall at ss, -40 C, where the bias current is lowest.
 xbl_en out en bleed vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbl1 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbl2 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -72,6 +73,8 @@ xbl5 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd
 xbl6 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbl7 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbl8 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbl9 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbl10 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down pull-downs
 xpd_gate gate en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
