@@ -38,7 +38,7 @@ png: layout
 
 # shortest benches once at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_3v6_cold ff_3v0_hot ss_rc_low ff_rc_high sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := function powerdown clamp vtune_step loop wakeup osc_buffer
+CROSSING_BENCHES := function powerdown clamp buffer_clamp vref vtune_step loop wakeup osc_buffer
 crossings: layout
 	mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
