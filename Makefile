@@ -38,14 +38,17 @@ png: layout
 
 # shortest benches once at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_3v6_cold ff_3v0_hot ss_rc_low ff_rc_high sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := function powerdown clamp buffer_clamp vref vtune_step loop wakeup osc_buffer
+CROSSING_BENCHES := function powerdown clamp buffer_clamp vref vtune_step loop osc_buffer
 crossings: layout
 	mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
 		echo "crossing $$crossing"; \
-		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --at edge_mhz=45 \
-			--samples 0 -j 8 --out build/crossings/$$crossing > build/crossings.$$crossing.log 2>&1 \
-			|| echo "crossing $$crossing: signoff sim exited with an error, see build/crossings.$$crossing.log"; \
+		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --samples 0 -j 8 \
+			--out build/crossings/$$crossing/benches > build/crossings/$$crossing.benches.log 2>&1 \
+			|| echo "crossing $$crossing: benches ended with an error, see build/crossings/$$crossing.benches.log"; \
+		signoff sim crossings/crossings.toml wakeup --corner $$crossing --at edge_mhz=45 --samples 0 \
+			--out build/crossings/$$crossing/wakeup > build/crossings/$$crossing.wakeup.log 2>&1 \
+			|| echo "crossing $$crossing: wakeup ended with an error, see build/crossings/$$crossing.wakeup.log"; \
 	done
 	python3 scripts/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
 

@@ -29,7 +29,7 @@ def rows_of(table):
 
 
 def last_error(folder):
-    logs = sorted(folder.glob("**/*.log"))
+    logs = sorted(folder.glob("**/*.log")) + sorted(folder.parent.glob(f"{folder.parent.name}.{folder.name}.log"))
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():
             if "error" in line.lower() or "fail" in line.lower():
@@ -43,13 +43,17 @@ def main(folder, crossings):
     out.append("   * - Crossing\n     - Row\n     - Worst\n     - Unit\n     - Status")
     for crossing in crossings:
         print(f"reading crossing {crossing}", file=sys.stderr)
-        table = Path(folder) / crossing / "spec" / "table.md"
-        if not table.exists():
-            out.append(f"   * - {crossing}\n     - every bench\n     -\n     -\n     - failed: "
-                       f"{last_error(Path(folder) / crossing)}")
-            continue
-        for row, limit, worst, unit, where, least, greatest, status in rows_of(table):
-            out.append(f"   * - {crossing}\n     - {row} ({limit})\n     - {worst}\n     - {unit}\n     - {status}")
+        runs = sorted(path for path in (Path(folder) / crossing).glob("*") if path.is_dir())
+        if not runs:
+            out.append(f"   * - {crossing}\n     - every bench\n     -\n     -\n     - failed: no run")
+        for run in runs:
+            table = run / "spec" / "table.md"
+            if not table.exists():
+                out.append(f"   * - {crossing}\n     - run {run.name}\n     -\n     -\n     - failed: "
+                           f"{last_error(run)}")
+                continue
+            for row, limit, worst, unit, where, least, greatest, status in rows_of(table):
+                out.append(f"   * - {crossing}\n     - {row} ({limit})\n     - {worst}\n     - {unit}\n     - {status}")
     print("\n".join(out))
 
 

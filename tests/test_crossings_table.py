@@ -17,7 +17,7 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 
 
 def write(folder, crossing, text):
-    table = folder / crossing / "spec" / "table.md"
+    table = folder / crossing / "benches" / "spec" / "table.md"
     table.parent.mkdir(parents=True)
     table.write_text(text)
 
@@ -31,12 +31,13 @@ def test_rows_keep_their_figures_and_status(tmp_path, capsys):
 
 
 def test_missing_table_is_listed_as_failed(tmp_path, capsys):
-    (tmp_path / "fs_hot").mkdir()
-    (tmp_path / "fs_hot" / "run.log").write_text("starting\nngspice error: singular matrix\n")
-    crossings_table.main(tmp_path, ["fs_hot"])
+    (tmp_path / "fs_hot" / "benches").mkdir(parents=True)
+    (tmp_path / "fs_hot" / "benches" / "run.log").write_text("starting\nngspice error: singular matrix\n")
+    crossings_table.main(tmp_path, ["fs_hot", "sf_hot"])
     out = capsys.readouterr().out
-    assert "fs_hot\n     - every bench" in out
+    assert "fs_hot\n     - run benches" in out
     assert "failed: ngspice error: singular matrix" in out
+    assert "sf_hot\n     - every bench\n     -\n     -\n     - failed: no run" in out
 
 
 def test_garbled_table_fails(tmp_path):
