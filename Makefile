@@ -40,16 +40,16 @@ png: layout
 CROSSINGS := ss_3v6_cold ff_3v0_hot ss_rc_low ff_rc_high sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := function powerdown clamp buffer_clamp vref vtune_step loop osc_buffer
 crossings: layout
+	rm -rf build/crossings
 	mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
-		echo "crossing $$crossing"; \
-		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --samples 0 -j 8 \
+		( signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --samples 0 -j 1 \
 			--out build/crossings/$$crossing/benches > build/crossings/$$crossing.benches.log 2>&1 \
-			|| echo "crossing $$crossing: benches ended with an error, see build/crossings/$$crossing.benches.log"; \
-		signoff sim crossings/crossings.toml wakeup --corner $$crossing --at edge_mhz=45 --samples 0 \
+			|| echo "crossing $$crossing: benches ended with an error, see build/crossings/$$crossing.benches.log" ) & \
+		( signoff sim crossings/crossings.toml wakeup --corner $$crossing --at edge_mhz=45 --samples 0 -j 1 \
 			--out build/crossings/$$crossing/wakeup > build/crossings/$$crossing.wakeup.log 2>&1 \
-			|| echo "crossing $$crossing: wakeup ended with an error, see build/crossings/$$crossing.wakeup.log"; \
-	done
+			|| echo "crossing $$crossing: wakeup ended with an error, see build/crossings/$$crossing.wakeup.log" ) & \
+	done; wait
 	python3 scripts/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
 
 pending:

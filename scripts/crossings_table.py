@@ -29,7 +29,7 @@ def rows_of(table):
 
 
 def last_error(folder):
-    logs = sorted(folder.glob("**/*.log")) + sorted(folder.parent.glob(f"{folder.parent.name}.{folder.name}.log"))
+    logs = sorted(folder.glob("**/*.log")) + sorted(folder.parent.parent.glob(f"{folder.parent.name}.{folder.name}.log"))
     for log in logs:
         for line in log.read_text(errors="replace").splitlines():
             if "error" in line.lower() or "fail" in line.lower():
