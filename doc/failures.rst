@@ -153,3 +153,54 @@ bleeder of each buffer was raised to ten mirror units (100 uA at tt). The vtune_
 0.89 us at ss_cold, and the loop bench gave 55.9 and 55.2 degrees of phase margin for buffers A and B
 at ss_cold (``signoff sim signoff/gmc_filter.toml vtune_step --corner ss_cold`` and ``loop --corner
 ss_cold,ff_hot``, on the extracted core).
+
+Oscillator output buffer
+------------------------
+
+* The first comparator let the macro draw 2.7 uA from vccd in power-down at ff, 85 C, because its lvt
+  loads leak about 0.7 uA each with no gate drive, and pMOS of 0.15 um length leak about 57 nA per um.
+  Each comparator now has its own rail behind a standard-threshold switch that opens in power-down,
+  and every pMOS that holds vccd off is 0.18 um long or more (3 nA at ff, 85 C).
+* Native input devices of 1/0.5 with 2/0.35 loads gave 32 mV of offset sigma, which spread the duty
+  cycle from 37 to 57% under mismatch. Native devices of 2/0.5 and larger loads halved it.
+* Loads of 4/1 left only 34 mV across the input pair at ss, -40 C with the master's common mode at
+  0.89 V, so the pair entered triode at the top of the range, because a long lvt device has a higher
+  threshold. Loads of 8/0.5 with the same area leave 0.13 V.
+* The comparator's switching raised the Newton iterations of every macro transient by about half.
+  A dummy stage that never switches took back only a little of it, and the runs without a tone now
+  use a 0.4 ns time step.
+
+Clamp reference and input limit
+-------------------------------
+
+* With equal branch resistors the bandgap settled at 1.46 V inside the macro, a second state with
+  both pnps off. The series resistor of one branch is 4 kOhm longer, which removes that state.
+* A strong start-up kick with 1 pF of compensation drove vref to 3.0 V, and it took 1.2 us to settle.
+  A weak, long kick device and 0.5 pF with no output capacitor start it in 0.17 to 0.42 us.
+* A temperature sweep of the operating point put the reference in false states (0.14 V and 3 V),
+  while operating points and transients at each temperature did not. The vref bench runs each
+  temperature on its own.
+* The first input limit, an nMOS shunt driven through a Miller capacitor, rang at 0.55 V peak to
+  peak with vtune at 1.98 V. Degenerating its amplifier moved the limit to 1.64 V at ff, 85 C, and a
+  4 pF Miller capacitor was stable but let vddq reach 1.96 V at wake-up with the pin at vpp. A pMOS
+  follower clamp with a level shift replaced it (wake-up peak 1.85 V).
+* With vref in the macro, ngspice's first convergence method fails on the held operating point
+  before its fallback succeeds, and the benches had taken that warning for an error. The benches now
+  print vref at the held point and check it against the transient instead.
+* A clamp pull of 1:16 kept an unloaded rail oscillating at 11 MHz (47 to 75 mV peak to peak at
+  ss_cold). A pull of 1:8 fixed it, and the threshold was lowered to 1.88 V to keep the peak at
+  wake-up at or below 1.94 V.
+* While vref was still near 0 V at wake-up, the clamp held its rail near 0.7 V. The pull now acts only
+  once vref is up.
+
+Drawn core
+----------
+
+* Devices drawn while the gm cell was open landed inside a device cell, because the kit's generator
+  draws into whichever cell is open. The script makes every device cell before the first gm cell.
+* A via2 on the 0.26 um metal2 drain line lacked metal2 overlap (via2.4a). A metal2 pad was added at
+  each such via.
+* A riser of a notch half's bottom plate landed on a cell's pin drop on metal4. The notch block is
+  shifted until its risers are clear.
+* vss straps put a via2 where the master has no third shield track and at the plane's left edge
+  (met3.1, met3.4, met3.6). Vias now go only where a shield is present, and the plane is 1 um wider.
