@@ -38,12 +38,13 @@ def emit_all(prefix, figures, keys):
 
 DIAGNOSTICS = ["vtune_v", "master_amplitude_v", "master_mhz", "vddm_minus_vddq_mv", "vdd_minus_vddm_mv",
                "replica_minus_vddq_mv",
-               "held_vdd_minus_vddm_mv", "hold_error_mv", "window_difference_mv", "vddm_v"]
+               "held_vdd_minus_vddm_mv", "hold_error_mv", "window_difference_mv", "vddm_v", "vdd_mean_v", "vddq_mean_v"]
 
 
 def tuning(corner):
     """Edge and highest rail at the top of vtune, and the lowest edge the Q loop still holds."""
-    top = settle(corner, TOP_VTUNE, "top", SETTLE)
+    # drive the pin through 100 Ohm, so that its pull-down leaves it at 1.8 V within 0.1 mV
+    top = settle(corner, TOP_VTUNE, "top", SETTLE, vtune_ohms=100)
     emit_all("top_", top.figures, DIAGNOSTICS)
     master_to_edge = 1.0
     if top.ok:

@@ -105,7 +105,7 @@ def interpolate_setting(steps, target_hz):
 
 
 def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, noise_stop_hz=None, held=None,
-           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA):
+           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, vtune_ohms=10e3):
     """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC."""
     stop = RELEASE + settle_time
     input_source = ""
@@ -115,7 +115,7 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
         input_source = f"sin(0 {amplitude} {frequency} {start})"
         stop = max(stop, start + length)
     body = macro(corner, f"vtune_source vtune_source 0 dc {vtune} ac 0", input_source, PROBES + extra, top,
-                 extra_nodes)
+                 extra_nodes, vtune_ohms)
     end = RELEASE + settle_time
     control = [
         f"save {' '.join(MASTER)} {OUTPUT} {' '.join(RAILS)} {replica} {REFERENCE} i(vpp) i(vccd) i(vtune_source)"

@@ -57,7 +57,7 @@ def includes(corner):
     return "\n".join(lines)
 
 
-def macro(corner, vtune_source, input_source="", extra="", top="gmc_filter", extra_nodes=""):
+def macro(corner, vtune_source, input_source="", extra="", top="gmc_filter", extra_nodes="", vtune_ohms=10e3):
     """Sources, loads and the macro as a user's chip connects them."""
     return f"""
 * supplies
@@ -68,9 +68,8 @@ vccd vccd 0 {corner.vccd}
 vpd pd_drive 0 dc 0 pwl(0 {corner.vccd} 50n {corner.vccd} 51n 0)
 rpd pd_drive pd 50
 
-* vtune through 10 kOhm
-{vtune_source}
-rtune vtune_source vtune 10k
+* vtune through its source resistance
+rtune vtune_source vtune {vtune_ohms:g}
 
 * differential input, 100 Ohm per side, biased from vcm
 vin in_diff 0 dc 0 ac 1 {input_source}
