@@ -69,6 +69,7 @@ vpd pd_drive 0 dc 0 pwl(0 {corner.vccd} 50n {corner.vccd} 51n 0)
 rpd pd_drive pd 50
 
 * vtune through its source resistance
+{vtune_source}
 rtune vtune_source vtune {vtune_ohms:g}
 
 * differential input, 100 Ohm per side, biased from vcm
