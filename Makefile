@@ -43,13 +43,12 @@ crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do \
-		( signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$crossing --samples 0 -j 1 \
-			--out build/crossings/$$crossing/benches > build/crossings/$$crossing.benches.log 2>&1 \
-			|| echo "crossing $$crossing: benches ended with an error, see build/crossings/$$crossing.benches.log" ) & \
-		( signoff sim crossings/crossings.toml wakeup --corner $$crossing --at edge_mhz=45 --samples 0 -j 1 \
-			--out build/crossings/$$crossing/wakeup > build/crossings/$$crossing.wakeup.log 2>&1 \
-			|| echo "crossing $$crossing: wakeup ended with an error, see build/crossings/$$crossing.wakeup.log" ) & \
-	done; wait
+		echo "$$crossing benches $(CROSSING_BENCHES)"; \
+		echo "$$crossing wakeup wakeup --at edge_mhz=45"; \
+	done | xargs -P 8 -L 1 sh -c 'crossing=$$0 run=$$1; shift; \
+		signoff sim crossings/crossings.toml "$$@" --corner $$crossing --samples 0 -j 1 \
+		--out build/crossings/$$crossing/$$run > build/crossings/$$crossing.$$run.log 2>&1 || \
+		echo "crossing $$crossing: $$run exited non-zero (a missed row or a failed run), see build/crossings/$$crossing.$$run.log"'
 	python3 scripts/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
 
 pending:

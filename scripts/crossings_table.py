@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Crossings table for doc/crossings.rst from the tables that signoff sim left for each crossing."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -28,6 +29,19 @@ def rows_of(table):
     return rows
 
 
+def unmeasured(log):
+    """Rows that a run's log reports as not measured, with the reason, cut at its first clause."""
+    if not log.exists():
+        return []
+    found = []
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.match(r"row (\S+), not measured: (.*)$", line)
+        if match:
+            reason = match.group(2).split("; see ")[0]
+            found.append((match.group(1), reason[:160]))
+    return found
+
+
 def last_error(folder):
     logs = sorted(folder.glob("**/*.log")) + sorted(folder.parent.parent.glob(f"{folder.parent.name}.{folder.name}.log"))
     for log in logs:
@@ -53,7 +67,12 @@ def main(folder, crossings):
                            f"{last_error(run)}")
                 continue
             for row, limit, worst, unit, where, least, greatest, status in rows_of(table):
-                out.append(f"   * - {crossing}\n     - {row} ({limit})\n     - {worst}\n     - {unit}\n     - {status}")
+                # a row with no place was not run here; its bench belongs to the crossing's other run
+                if where:
+                    out.append(f"   * - {crossing}\n     - {row} ({limit})\n     - {worst}\n     - {unit}\n"
+                               f"     - {status}")
+            for name, reason in unmeasured(Path(folder) / f"{crossing}.{run.name}.log"):
+                out.append(f"   * - {crossing}\n     - {name}\n     -\n     -\n     - not measured: {reason}")
     print("\n".join(out))
 
 

@@ -13,6 +13,7 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | current from all supplies in power-down | at most 5 | 0.1 | uA | sf_cold | 0.1 | 0.1 | met on the schematic |
 | gain at 5 MHz less gain at 200 MHz | at least 25 | 21 | dB | sf_cold | 21 | 21 | not met |
+| phase margin of buffer A | at least 45 |  | deg |  |  |  | not measured |
 """
 
 
@@ -47,3 +48,14 @@ def test_garbled_table_fails(tmp_path):
     write(tmp_path, "fs_cold", TABLE.replace("| met on the schematic |", "|"))
     with pytest.raises(ValueError):
         crossings_table.main(tmp_path, ["fs_cold"])
+
+
+def test_rows_of_other_runs_are_left_out_and_failures_are_kept(tmp_path, capsys):
+    write(tmp_path, "sf_cold", TABLE)
+    (tmp_path / "sf_cold.benches.log").write_text(
+        "row pm_vdd, not measured: 1 of 1 runs gave no value: at sf_cold, the command of bench loop exited"
+        " with 1; see build/crossings/sf_cold/benches\n")
+    crossings_table.main(tmp_path, ["sf_cold"])
+    out = capsys.readouterr().out
+    assert "phase margin of buffer A" not in out
+    assert "pm_vdd\n     -\n     -\n     - not measured: 1 of 1 runs gave no value: at sf_cold, the command of bench loop" in out
