@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .macro import (REFERENCE, RELEASE, WINDOW, SettingError, bottom_search, edge_to_master, find_setting,
-                    lossless_vdd, master_difference, settle, staircase)
+from .macro import (REFERENCE, RELEASE, STEP_HARMONICS, WINDOW, SettingError, bottom_search, edge_to_master,
+                    find_setting, lossless_vdd, master_difference, settle, staircase)
 from .spice import ROOT, Corner, break_at_gate, log, open_top, table
 
 TOP_VTUNE = 1.8
@@ -37,8 +37,8 @@ def emit_all(prefix, figures, keys):
 
 
 DIAGNOSTICS = ["vtune_v", "master_amplitude_v", "master_mhz", "vddm_minus_vddq_mv", "vdd_minus_vddm_mv",
-               "replica_minus_vddq_mv",
-               "held_vdd_minus_vddm_mv", "hold_error_mv", "window_difference_mv", "vddm_v", "vdd_mean_v", "vddq_mean_v"]
+               "replica_minus_vddq_mv", "held_vdd_minus_vddm_mv", "hold_error_mv", "window_difference_mv", "vddm_v",
+               "vdd_mean_v", "vddq_mean_v"]
 
 
 def tuning(corner):
@@ -86,7 +86,8 @@ def tuned40(corner):
     tone_start = RELEASE + SETTLE
     try:
         result, _ = find_setting(corner, target, STAIRCASE_40, STEP, SETTLE, "tuned40",
-                                 tone=(tone_hz, TONE_PEAK, tone_start, 1.6e-6), noise_stop_hz=target)
+                                 tone=(tone_hz, TONE_PEAK, tone_start, 1.6e-6), noise_stop_hz=target,
+                                 step=STEP_HARMONICS)
     except SettingError as error:
         log(f"{corner.name}: no 40 MHz setting: {error}")
         return

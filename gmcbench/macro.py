@@ -9,10 +9,10 @@ from .spice import SimulationError, log, macro, run, table
 
 RELEASE = 50.5e-9
 WINDOW = 0.5e-6
-# Steps of 0.4 ns hold the settled figures within 0.2% of those at 0.2 ns and take 40% less CPU. A tone
-# in the run keeps 0.2 ns for its harmonics.
-STEP_PLAIN = "0.4n"
-STEP_TONE = "0.2n"
+# Steps of 0.4 ns hold the settled figures within 0.2% of those at 0.2 ns and take 40% less CPU. A run
+# that reads harmonics keeps 0.2 ns.
+STEP = "0.4n"
+STEP_HARMONICS = "0.2n"
 MASTER = ("v(xdut.osc_p)", "v(xdut.osc_n)")
 OUTPUT = "v(osc_out)"
 RAILS = ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")
@@ -66,7 +66,7 @@ def staircase(corner, levels, step_time, name="staircase", wake_time=1.5e-6):
         points += [f"{ends[k - 1]:.9g} {levels[k - 1]}", f"{ends[k - 1] + 10e-9:.9g} {levels[k]}"]
     body = macro(corner, f"vtune_source vtune_source 0 pwl({' '.join(points)})")
     control = (f"save {' '.join(MASTER)} {OUTPUT} v(xdut.vddm)\n"
-               f"tran {STEP_PLAIN} {ends[-1]:.9g} 0 {STEP_PLAIN}\n"
+               f"tran {STEP} {ends[-1]:.9g} 0 {STEP}\n"
                f"wrdata {name}.txt {' '.join(MASTER)} {OUTPUT} v(xdut.vddm)")
     run(corner, name, body, control)
     waves = table(corner.workdir / f"{name}.txt")
@@ -105,11 +105,10 @@ def interpolate_setting(steps, target_hz):
 
 
 def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, noise_stop_hz=None, held=None,
-           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, vtune_ohms=10e3):
+           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, vtune_ohms=10e3, step=STEP):
     """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC."""
     stop = RELEASE + settle_time
     input_source = ""
-    step = STEP_PLAIN if tone is None else STEP_TONE
     if tone is not None:
         frequency, amplitude, start, length = tone
         input_source = f"sin(0 {amplitude} {frequency} {start})"
