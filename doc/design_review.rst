@@ -39,7 +39,8 @@ First review
      - high
      - The master settles where its cells are lossless at its amplitude, several mV above the filter
        cell's small-signal lossless vdd, which adds ripple.
-     - Cells of 1 um length, Vb of 0.1 of the overdrive sum and a shunt pair of 0.92 of the cross pair
+     - Cells of 1 um length and Vb of 0.1 of the overdrive sum. The shunt pair is 0.95 of the cross pair
+       in the filter and 0.94 in the master, which places vddm near the integrators' zero-phase point
        (see the design failures).
      - Row ``lossless_error`` (settled vddm minus the small-signal lossless vdd of one filter cell at
        the same vddq, at the 25 and 45 MHz settings). Row ``ripple_40``.
@@ -53,7 +54,8 @@ First review
      - high
      - vdd above 1.8 V at ``vtune`` 1.8 V; an open or vpp-driven ``vtune`` puts 2.5 to 3 V on the
        thin-oxide rails.
-     - Lossless vdd below vddq at every corner, follower gate clamps, a 1 uA pull-down on ``vtune``.
+     - Lossless vdd below vddq at every corner, follower gate clamps against vref, a limit on buffer B's
+       input, a 1 uA pull-down on ``vtune`` behind the limit's 20 kOhm series resistor.
      - Row ``rail_top``. Rows ``rail_peak_198``, ``rail_settled_198``, ``rail_peak_pulled``,
        ``rail_settled_pulled`` and ``rail_peak_wakeup``.
    * - DR6
@@ -67,7 +69,7 @@ First review
      - high
      - At ``vtune`` 0.8 V the rails carry microamps, the follower pole drops to kHz and the buffers
        ring; a follower cannot pull a rail down.
-     - 80 uA bleeder on each rail, 75 pF of rail decoupling, a feedback lead in each buffer.
+     - 100 uA bleeder on each rail, 75 pF of rail decoupling, a feedback lead in each buffer.
      - Rows ``pm_vdd``, ``pm_vddq``, ``pm_qbias`` at ``vtune`` 0.8 and 1.8 V. Row ``vtune_step``.
    * - DR8
      - high
@@ -89,10 +91,9 @@ First review
    * - DR11
      - medium
      - A kick from ``en`` is spent before the master has a supply, and nothing restarts the master.
-     - A permanent 0.1 uA sink from the bias line on one master node (a 20 fF capacitor from vddm was
-       tried first, see the design failures).
-     - Row ``seed`` (master differential voltage when vddm first reaches its final value, 1 mV or more),
-       not met yet and listed as pending.
+     - A permanent 3 uA sink from the bias line on y_p, with an equal device held off on y_n (a 20 fF
+       capacitor from vddm and a 0.1 uA sink on osc_p were tried first, see the design failures).
+     - Row ``seed`` (master differential voltage when vddm first reaches its final value, 1 mV or more).
        The restart run after ``vtune`` drops to 0.5 V is listed as pending.
    * - DR12
      - medium
@@ -136,9 +137,8 @@ Second review
      - high
      - The macro has no oscillator output, so the later frequency loop has nothing to compare with its
        reference. Adding a buffer later changes the master's loading and its Q tuning.
-     - Not built yet. A buffered output pin with equal loading on all four master nodes and a defined
-       level in power-down is needed before the core is drawn.
-     - Listed as pending (``osc_output``).
+     - ``osc_buffer`` and the pin ``osc_out`` (see CR1).
+     - Rows ``osc_out_frequency``, ``osc_out_duty`` and ``osc_out_powerdown``.
    * - SR2
      - high
      - vddm has no follower and could overshoot at wake-up, while ``rail_max_v`` reads settled rails
@@ -148,16 +148,19 @@ Second review
    * - SR3
      - high
      - The rows are judged on the schematic; drawn wires can move the edge and the ripple.
-     - Not built yet. Once the core is drawn, a configuration of kind analog runs the macro benches
-       with the freshly extracted core, and its CPU time enters the budget.
-     - Listed as pending (``layout``).
+     - The core is drawn, ``signoff/gmc_filter.toml`` gives it its layout key, so every macro bench runs
+       on the freshly extracted core, and ``signoff/gmc_core.toml`` holds the core alone to DRC, LVS
+       and ``core_function``.
+     - Every row of ``signoff run signoff/gmc_filter.toml``; the CPU time of the whole CI run in the
+       README.
    * - SR4
      - high
      - A clamp must pass 1.80 V and stop before 1.98 V over every corner, which no threshold stack does.
-     - The buffer clamp compares out/2.9 with a bias-derived level (ibias diode less a native Vgs),
-       which moves 17 mV over corners, but its level still follows the bias current.
-     - Rows ``rail_peak_pulled``, ``rail_settled_pulled``, ``rail_peak_198`` and ``rail_settled_198``
-       at every corner.
+     - Each clamp compares 0.975 of its output with vref, a bandgap that holds 1.82 to 1.84 V over the
+       corners and crossings, and buffer B's input is limited at vref (see CR2 and CR3).
+     - Rows ``rail_peak_pulled``, ``rail_settled_pulled``, ``rail_peak_pulled_10k``,
+       ``rail_settled_pulled_10k``, ``rail_peak_198``, ``rail_settled_198``, ``clamp_pass``,
+       ``clamp_peak_step`` and ``clamp_peak_wake`` at every corner.
 
 Review of the changes for the drawn core
 ----------------------------------------
