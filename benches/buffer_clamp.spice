@@ -7,24 +7,27 @@ vpp vpp 0 {vdd}
 ven en 0 dc {vdd} pwl(0 0 50n 0 51n {vdd})
 ven_b en_b 0 dc 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 
+* follower gates and the limit's clamp released on vref's ready, as in the macro
 xbias vpp 0 en ibias bias
-xvref vpp 0 en vref vref
+xvref vpp 0 en vref ready ready_b vref
 cw_vref vref 0 0.2p
+cw_ready ready 0 0.3p
+cw_ready_b ready_b 0 0.3p
 
 * reference inputs: a fast step from 1.8 V to vpp, vpp from power-down on, and 1.8 V
 vstep ref_step 0 dc 1.8 pwl(0 1.8 3u 1.8 3.01u {vdd})
 vtop ref_top 0 dc {vdd}
 vpass ref_pass 0 dc 1.8
 
-xstep vpp 0 ref_step out_step en en_b ibias vref supply_buffer
-xtop vpp 0 ref_top out_top en en_b ibias vref supply_buffer
-xpass vpp 0 ref_pass out_pass en en_b ibias vref supply_buffer
+xstep vpp 0 ref_step out_step en en_b ready_b ibias vref supply_buffer
+xtop vpp 0 ref_top out_top en en_b ready_b ibias vref supply_buffer
+xpass vpp 0 ref_pass out_pass en en_b ready_b ibias vref supply_buffer
 
 * buffer B behind the vtune limit, its pin stepped from 1.8 V to vpp through 10 kOhm
 vpin pin_source 0 dc 1.8 pwl(0 1.8 3u 1.8 3.01u {vdd})
 rpin pin_source pin 10k
-xlimit vpp 0 en en_b ibias vref pin limited vtune_limit
-xlimited vpp 0 limited out_limited en en_b ibias vref supply_buffer
+xlimit vpp 0 ready ibias vref pin limited vtune_limit
+xlimited vpp 0 limited out_limited en en_b ready_b ibias vref supply_buffer
 
 * 75 pF rails, with 2 mA of load on the stepped one
 xc_step1 out_step 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65

@@ -1,4 +1,4 @@
-* vref: level, start and leakage of the clamp reference
+* vref: level, start, ready and leakage of the clamp reference
 
 .option num_threads=1
 
@@ -9,14 +9,18 @@ ven en 0 dc {vdd} pwl(0 0 50n 0 51n {vdd})
 * comparator gates and wiring
 cload vref 0 0.3p
 
-xdut vpp 0 en vref vref
+* limit switch and follower gate holds, with wiring
+cready ready 0 0.3p
+cready_b ready_b 0 0.3p
+
+xdut vpp 0 en vref ready ready_b vref
 
 * a second copy held in power-down, on its own supply
 vpp_off vpp_off 0 {vdd}
-xoff vpp_off 0 0 vref_off vref
+xoff vpp_off 0 0 vref_off ready_off ready_b_off vref
 
 .control
-save v(vref) i(vpp) i(vpp_off)
+save v(vref) v(ready) i(vpp) i(vpp_off)
 
 * start from power-down, and leakage of the copy
 tran 0.2n 2u 0 0.5n
@@ -30,5 +34,11 @@ let vref_start_us = (settled - 51n) * 1e6
 let vref_supply_ua = -1e6 * supply
 let vref_leak_na = -1e9 * leak
 print vref_start_us vref_supply_ua vref_leak_na
+
+* ready rises after vref has settled
+meas tran ready_at when v(ready)=1.5 rise=1
+let ready_us = (ready_at - 51n) * 1e6
+let ready_margin_us = (ready_at - settled) * 1e6
+print ready_us ready_margin_us
 .endc
 .end

@@ -5,7 +5,7 @@
 * power-down and bias
 xpd_shift vccd vpp vss pd en en_b pd_shift
 xbias vpp vss en ibias bias
-xvref vpp vss en vref vref
+xvref vpp vss en vref ready ready_b vref
 
 * vtune pull-down
 * About 1 uA from the bias line takes an open or leaky pin to the bottom of the range within a few us,
@@ -13,8 +13,10 @@ xvref vpp vss en vref vref
 xpull vtune ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Vdd' buffer B
-xlimit vpp vss en en_b ibias vref vtune vtune_limited vtune_limit
-xbuffer_q vpp vss vtune_limited vddq en en_b ibias vref supply_buffer
+* Both follower gates and the input limit's clamp are held off until vref is ready, so neither
+* clamp acts on a reference that is still rising.
+xlimit vpp vss ready ibias vref vtune vtune_limited vtune_limit
+xbuffer_q vpp vss vtune_limited vddq en en_b ready_b ibias vref supply_buffer
 
 * Q tuning and master
 xqbias vpp vddq vddm vss ibias en qbias
@@ -28,7 +30,7 @@ xseed y_p ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.35 as=0.35 p
 xseed_dummy y_n vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 * Vdd buffer A
-xbuffer_d vpp vss vddm vdd en en_b ibias vref supply_buffer
+xbuffer_d vpp vss vddm vdd en en_b ready_b ibias vref supply_buffer
 
 * filter and master
 xcore inp inn outp outn osc_p osc_n y_p y_n vdd vddq vddm vss gmc_core
@@ -60,5 +62,7 @@ cw_route_y_p y_p vss 10f
 cw_route_y_n y_n vss 10f
 cw_osc_out osc_out vss 20f
 cw_vref vref vss 0.2p
+cw_ready ready vss 0.3p
+cw_ready_b ready_b vss 0.3p
 
 .ends gmc_filter

@@ -1,6 +1,6 @@
 * supply_buffer: rail follower
 
-.subckt supply_buffer vpp vss ref out en en_b ibias vref
+.subckt supply_buffer vpp vss ref out en en_b hold ibias vref
 
 * supply switch
 * 800/0.5 drops about 80 mV at 10 mA with vpp at 3.0 V and leaks under 1 nA when open
@@ -77,7 +77,10 @@ xbl9 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd
 xbl10 bleed ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down pull-downs
-xpd_gate gate en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold keeps the follower gate low from power-down until vref is ready, while the amplifier and the
+* clamp comparator are already biased. Waking the comparator with vref already up kicked vref by up
+* to 0.6 V through the gate of xcl_ref.
+xpd_gate gate hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpd_out out en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * clamp comparator
@@ -85,8 +88,11 @@ xpd_out out en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 
 * is balanced at the threshold.
 xcl_tail1 ctail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcl_tail2 ctail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcl_sense sensed tap ctail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcl_ref refd vref ctail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 10/1 keeps the channel charge small. When the rail trips the clamp, xcl_ref turns off and its gate
+* charge lifts vref, by 20 to 30 mV with a 20/2 pair, which let a rail woken into a settled vref
+* reach 1.99 V at ff, 85 C. The pair's offset sigma is 3.7 mV.
+xcl_sense sensed tap ctail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcl_ref refd vref ctail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcl_sense_load sensed sensed vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcl_ref_load refd refd vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcl_copy excess sensed vpp_amp vpp_amp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
