@@ -4,7 +4,8 @@
 
 * series resistor
 * 20 kOhm bounds the clamp current at 90 uA with the pin tied straight to vpp, and adds only about
-* 15 ns to the input. No current flows in normal operation, because the buffer input is a gate.
+* 15 ns to the input. In normal operation only the pull-down's 1 uA flows through it, which sets
+* limited about 20 mV below the pin.
 xr_series vtune limited vss sky130_fd_pr__res_high_po w=0.5 l=29.6
 
 * error amplifier
