@@ -38,7 +38,7 @@ png: layout
 
 # shortest benches once at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_3v6_cold ff_3v0_hot ss_rc_low ff_rc_high sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := function powerdown clamp buffer_clamp vref vtune_step loop osc_buffer
+CROSSING_BENCHES := function powerdown clamp buffer_clamp vref vtune_wake vtune_step loop osc_buffer
 crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings

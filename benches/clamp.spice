@@ -46,7 +46,8 @@ xtied vpp vccd 0 pd vtune_tied inp3 inn3 outp3 outn3 vcm3 osc_out3 gmc_filter
 save v(xhigh.vdd) v(xhigh.vddq) v(xhigh.vddm) v(xhigh.vref)
 save v(xpulled.vdd) v(xpulled.vddq) v(xpulled.vddm) v(vtune_pulled)
 save v(xtied.vdd) v(xtied.vddq) v(xtied.vddm) v(xtied.vtune_limited)
-tran 0.5n 5u 0 0.5n
+* step at 0.8 ns, as the settles of the command benches do
+tran 0.8n 5u 0 0.8n
 
 * highest rail of each macro
 let high = max(max(v(xhigh.vdd), v(xhigh.vddq)), v(xhigh.vddm))

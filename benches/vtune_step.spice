@@ -30,7 +30,8 @@ xdut vpp vccd 0 pd vtune inp inn outp outn vcm osc_out gmc_filter
 
 .control
 save v(xdut.vddq) v(vtune)
-tran 0.5n 6u 0 0.5n
+* step at 0.8 ns, as the settles of the command benches do
+tran 0.8n 6u 0 0.8n
 meas tran vddq_final avg v(xdut.vddq) from=5.5u to=6u
 let band = abs(v(xdut.vddq) - vddq_final)
 meas tran leave when band=0.01 fall=last

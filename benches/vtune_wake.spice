@@ -30,7 +30,8 @@ xdut vpp vccd 0 pd vtune inp inn outp outn vcm osc_out gmc_filter
 
 .control
 save v(vtune)
-tran 0.5n 3u 0 0.5n
+* step at 0.8 ns, as the settles of the command benches do
+tran 0.8n 3u 0 0.8n
 
 * dip below the settled level, which already holds the 1 uA pull-down's 10 mV
 meas tran vtune_final avg v(vtune) from=2.5u to=3u

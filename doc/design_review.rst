@@ -224,3 +224,60 @@ netlists and figures. The last row is a case found while the corners were being 
        both temperature ends), where a block may stop working.
      - Each block's shortest bench is run once at eight crossings outside CI.
      - ``make crossings`` writes ``doc/crossings.rst``, failures included.
+
+Review of the later changes
+---------------------------
+
+The clamp reference, the input limit, the oscillator output and the crossings were reviewed again once
+they were built, by reading their netlists and the run folders of the corners and the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - NR1
+     - high
+     - The first vref had 71 mV of mismatch sigma (20 samples, tt), so some parts would clamp below
+       1.80 V or let a rail pass 1.98 V. Eight pnps gave only 54 mV of delta Vbe, and the mirrors 4 um
+       long and the small amplifier pair set the spread.
+     - 24 pnps around the single one (82 mV of delta Vbe), 20 um mirrors and a 26/10 native pair.
+     - Rows ``vref_mismatch`` (every sample within 1.79 to 1.90 V) and ``vref_sigma`` (at most 15 mV),
+       20 fixed-seed samples at tt; ``vref_level`` at every corner.
+   * - NR2
+     - medium
+     - rail_top was read about 10 mV low, because the 1 uA pull-down dropped across the bench's pin
+       resistor, so the settle ran with ``vtune`` below 1.8 V.
+     - The top settle drives the pin through 100 Ohm, and the pull-down sits behind the limit's
+       series resistor, so vddq stands about 20 mV under a 1.8 V pin.
+     - Row ``rail_top`` at every corner.
+   * - NR3
+     - medium
+     - At wake-up the input limit's clamp started fully on and drew 13 to 33 uA from the ``vtune`` pin
+       until vref was up, a pulse that the later frequency loop would see as a step on its output.
+     - vref gives a ready signal after it has settled. Until then the limit's amplifier holds the
+       clamp off and both followers' gates are held low.
+     - Rows ``vtune_wake_dip`` and ``vtune_wake_charge`` (bench ``vtune_wake``, pin driven from
+       1.8 V through 10 kOhm), and ``vref_ready``.
+   * - NR4
+     - medium
+     - The simulation budget was estimated from the wall times of run folders that shared the cores,
+       which is not CPU time.
+     - The CPU time is taken from process accounting around the whole ``.ci/run`` on a clean clone.
+     - The README's simulation time section, with the commit of that run.
+   * - NR5
+     - medium
+     - The first crossing table held no figures for runs that timed out while the machine was loaded,
+       so a block that fails at a crossing could go unseen.
+     - The crossings run eight at a time, one core each, and the table lists every row that a crossing
+       left unmeasured with its reason.
+     - ``make crossings`` and ``doc/crossings.rst``; the table script has its own tests.
+   * - NR6
+     - low
+     - The README still described the 0.92 shunt ratio, a 0.1 uA seed and schematic-only figures.
+     - The README gives the present design and the figures of the clean-clone run.
+     - Read against the netlists and that run's ``values.csv``.

@@ -193,6 +193,30 @@ Clamp reference and input limit
 * While vref was still near 0 V at wake-up, the clamp held its rail near 0.7 V. The pull now acts only
   once vref is up.
 
+Reference spread and the pin at wake-up
+---------------------------------------
+
+* The first vref had 71 mV of mismatch sigma over 20 samples at tt, far above the 2% that the
+  clamps can spend. Eight pnps gave 54 mV of delta Vbe, so every mV of amplifier offset moved vref by
+  about 17 mV, and the 4 um long mirrors and the small native pair added most of the offset. With 24
+  pnps around the single one, 20 um mirrors and a 26/10 native pair the sigma is 9.8 mV
+  (``signoff sim signoff/gmc_filter.toml vref --corner tt``, 20 samples).
+* The larger pair and mirrors made vref overshoot to about 2.4 V at the start, because node a ran
+  ahead of node b while the pnp emitters charged. 0.3 pF on node a makes the two nodes rise together.
+* The input limit's clamp started fully on at wake-up and drew 13 to 33 uA from the ``vtune`` pin
+  until vref was up. vref now gives a ready signal once it has settled, and until then the limit's
+  amplifier holds the clamp off and both followers' gates are held low. Driven from 1.8 V through
+  10 kOhm, the pin then gives up 0.024 to 0.028 pC at wake-up (bench ``vtune_wake`` at tt, ss_cold
+  and ff_hot).
+* When a rail tripped a buffer clamp, the 20/2 reference device of the clamp comparator lifted vref by
+  20 to 30 mV through its gate charge, and a rail woken into a settled vref reached 1.99 V at ff,
+  85 C. A 10/1 pair keeps the wake-up peak at 1.93 to 1.96 V.
+* Holding the followers until ready starts the rails 0.6 us (tt) to 0.8 us (ss, -40 C) later. The
+  3 us settles of the benches then read vddm still moving by 1.8 mV between their two windows at tt,
+  25 MHz, and the first staircase step at vtune 1.5 V read 7.6 mV of drift, which stopped the bottom
+  search. In a 5 us run at ss, -40 C, vddm stopped moving near 3.1 us. The settles now last 4 us and
+  the first staircase step 3.5 us.
+
 Drawn core
 ----------
 

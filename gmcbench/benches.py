@@ -11,14 +11,15 @@ from .macro import (REFERENCE, RELEASE, STEP_HARMONICS, WINDOW, SettingError, bo
 from .spice import ROOT, Corner, break_at_gate, log, open_top, table
 
 TOP_VTUNE = 1.8
-SETTLE = 3e-6
+# The rails wait for vref's ready signal, so at ss, -40 C the master's amplitude settles near 2.8 us.
+SETTLE = 4e-6
 # The Q loop settles slowest at ss, -40 C near 25 MHz, where 3 us left one mismatch sample's vddm moving.
 SETTLE_MISMATCH = 5e-6
 STEP = 1.0e-6
 STAIRCASE_40 = [1.1, 1.25, 1.4, 1.55, 1.7]
 STAIRCASE_25 = [0.95, 1.1, 1.25, 1.4, 1.55]
 # the mismatch samples run at ss, -40 C only, where 25 MHz lies near vtune 1.42 V
-STAIRCASE_MISMATCH = [1.3, 1.4, 1.5, 1.6]
+STAIRCASE_MISMATCH = [1.3, 1.4, 1.5]
 STAIRCASE_45 = [1.2, 1.35, 1.5, 1.65, 1.8]
 BOTTOM_STEPS = [1.5, 1.4, 1.3, 1.2, 1.1, 1.0, 0.9, 0.8]
 BOTTOM_TARGET = 24.75e6
@@ -126,8 +127,12 @@ def wakeup(corner):
         raise SettingError("SIGNOFF_EDGE_MHZ is not set")
     target = edge_mhz * 1e6
     levels = STAIRCASE_25 if edge_mhz < 35 else STAIRCASE_45
+
+    # the tone at the edge runs from the start of each settle, so the confirming settle is the wake-up run
+    length = 5e-6
     try:
-        setting, _ = find_setting(corner, target, levels, STEP, SETTLE, f"wakeup{edge_mhz:g}")
+        setting, _ = find_setting(corner, target, levels, STEP, length - RELEASE, f"wakeup{edge_mhz:g}",
+                                  tone=(target, 0.05, 0.0, length))
     except SettingError as error:
         log(f"{corner.name}: no {edge_mhz:g} MHz setting: {error}")
         return
@@ -136,10 +141,7 @@ def wakeup(corner):
     lossless = lossless_vdd(corner, setting.figures["vddq_mean_v"], f"lossless{edge_mhz:g}")
     emit("lossless_error_mv", 1e3 * (setting.figures["vddm_mean_v"] - lossless))
     ac_gain = measure.gain_at(setting.ac["freq"], setting.ac["gain_db"], target)
-    length = 5e-6
-    result = settle(corner, vtune, f"wakeup{edge_mhz:g}_tone", length - RELEASE,
-                    tone=(target, 0.05, 0.0, length), analyses=False)
-    waves = result.waves
+    waves = setting.waves
     time = waves["time"]
     output = waves["v(outp)"] - waves["v(outn)"]
     # gain of the tone over sliding windows of four periods

@@ -13,6 +13,9 @@ WINDOW = 0.5e-6
 # that reads harmonics keeps 0.2 ns.
 STEP = "0.4n"
 STEP_HARMONICS = "0.2n"
+# Runs without a tone step at 0.8 ns. Against 0.4 ns the settled vddm moved by 7 uV and the master read
+# 0.4% low at 45 MHz, which the AC edge at the held point does not see, for 30% less CPU.
+STEP_SEARCH = "0.8n"
 MASTER = ("v(xdut.osc_p)", "v(xdut.osc_n)")
 OUTPUT = "v(osc_out)"
 RAILS = ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")
@@ -55,7 +58,7 @@ def master_difference(waves):
     return waves[MASTER[0]] - waves[MASTER[1]]
 
 
-def staircase(corner, levels, step_time, name="staircase", wake_time=1.5e-6):
+def staircase(corner, levels, step_time, name="staircase", wake_time=2.5e-6):
     """One transient that steps vtune and reads the master's frequency at osc_out on each step.
 
     The first step is longer by wake_time, because it also holds the wake-up from power-down.
@@ -66,7 +69,7 @@ def staircase(corner, levels, step_time, name="staircase", wake_time=1.5e-6):
         points += [f"{ends[k - 1]:.9g} {levels[k - 1]}", f"{ends[k - 1] + 10e-9:.9g} {levels[k]}"]
     body = macro(corner, f"vtune_source vtune_source 0 pwl({' '.join(points)})")
     control = (f"save {' '.join(MASTER)} {OUTPUT} v(xdut.vddm)\n"
-               f"tran {STEP} {ends[-1]:.9g} 0 {STEP}\n"
+               f"tran {STEP_SEARCH} {ends[-1]:.9g} 0 {STEP_SEARCH}\n"
                f"wrdata {name}.txt {' '.join(MASTER)} {OUTPUT} v(xdut.vddm)")
     run(corner, name, body, control)
     waves = table(corner.workdir / f"{name}.txt")
@@ -105,8 +108,10 @@ def interpolate_setting(steps, target_hz):
 
 
 def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, noise_stop_hz=None, held=None,
-           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, vtune_ohms=10e3, step=STEP):
+           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, vtune_ohms=10e3, step=None):
     """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC."""
+    if step is None:
+        step = STEP_SEARCH if tone is None else STEP
     stop = RELEASE + settle_time
     input_source = ""
     if tone is not None:

@@ -36,6 +36,8 @@ ROWS = [
     ("pm_qbias", "Phase margin, qbias regulation", "vtune 0.8 and 1.8 V", MACRO),
     ("vref_level", "vref", "block alone", BLOCK),
     ("vref_start", "vref start to 1%", "block alone, from en", BLOCK),
+    ("vref_sigma", "vref mismatch sigma", "20 samples at tt", BLOCK),
+    ("vtune_wake_charge", "Charge drawn from vtune at wake-up", "pin from 1.8 V through 10 kOhm", MACRO),
     ("clamp_peak_step", "Buffer output peak, input stepped to vpp", "block alone", BLOCK),
     ("mismatch_ripple_25", "Mismatch samples with ripple within 1.5 dB", "ss, -40 C, 3.0 V, 25 MHz", MACRO),
 ]
