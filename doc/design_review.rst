@@ -268,7 +268,10 @@ they were built, by reading their netlists and the run folders of the corners an
      - The simulation budget was estimated from the wall times of run folders that shared the cores,
        which is not CPU time.
      - The CPU time is taken from process accounting around the whole ``.ci/run`` on a clean clone.
-     - The README's simulation time section, with the commit of that run.
+       Runs without a tone step at 0.8 ns, the wake-up tone runs in the confirming settle, and the
+       mismatch staircase has three levels.
+     - The README's simulation time section, with the commit of that run. While the figure is above
+       150 CPU-minutes it stands in ``signoff/pending`` as ``ci_time``.
    * - NR5
      - medium
      - The first crossing table held no figures for runs that timed out while the machine was loaded,

@@ -18,7 +18,7 @@ SETTLE_MISMATCH = 5e-6
 STEP = 1.0e-6
 STAIRCASE_40 = [1.1, 1.25, 1.4, 1.55, 1.7]
 STAIRCASE_25 = [0.95, 1.1, 1.25, 1.4, 1.55]
-# the mismatch samples run at ss, -40 C only, where 25 MHz lies near vtune 1.42 V
+# the mismatch samples run at ss, -40 C only, where 25 MHz lies near vtune 1.46 V
 STAIRCASE_MISMATCH = [1.3, 1.4, 1.5]
 STAIRCASE_45 = [1.2, 1.35, 1.5, 1.65, 1.8]
 BOTTOM_STEPS = [1.5, 1.4, 1.3, 1.2, 1.1, 1.0, 0.9, 0.8]
