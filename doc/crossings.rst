@@ -20,34 +20,34 @@ is listed as failed, with the reason taken from its log.
      - Status
    * - ss_3v6_cold
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V, typical corner (at least 25)
-     - 33.345
+     - 33.576
      - dB
      - met on the schematic
    * - ss_3v6_cold
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V (at least 25)
-     - 33.345
+     - 33.576
      - dB
      - met on the schematic
    * - ss_3v6_cold
      - current from all supplies in power-down (at most 5)
-     - 0.0001855
+     - 0.00020578
      - uA
      - met on the schematic
    * - ss_3v6_cold
      - phase margin of the Vdd buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 56.213
      - deg
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - phase margin of the Vdd' buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 55.47
      - deg
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - phase margin of the loop that holds the qbias replica pair at Vdd' (at least 45)
-     - 
+     - 60.052
      - deg
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - highest level of osc_out with pd high (at most 0.05)
      - 9.7794e-10
@@ -55,34 +55,34 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ss_3v6_cold
      - highest rail in the wake-up transient with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8501
      - V
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - highest settled rail with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8361
      - V
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - highest rail in the wake-up transient with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.97702
      - V
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - highest settled rail with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.17723
      - V
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - highest rail in the wake-up transient with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8517
      - V
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - highest settled rail with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8377
      - V
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - supply buffer output with its input at 1.80 V, settled (at least 1.79)
      - 1.7999
@@ -90,27 +90,42 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ss_3v6_cold
      - highest supply buffer output after its input steps from 1.8 V to vpp in 10 ns, 2 mA load (at most 1.98)
-     - 1.9122
+     - 1.9082
      - V
      - met on the schematic
    * - ss_3v6_cold
      - highest supply buffer output at wake-up with its input at vpp, no load (at most 1.98)
-     - 1.9479
+     - 1.9281
      - V
      - met on the schematic
    * - ss_3v6_cold
      - clamp reference, settled after a start from power-down (at least 1.8, at most 1.87)
-     - 1.8344
+     - 1.8355
      - V
      - met on the schematic
    * - ss_3v6_cold
      - from enable until the clamp reference stays within 1% of its final value (at most 1)
-     - 0.25604
+     - 0.40921
      - us
      - met on the schematic
    * - ss_3v6_cold
+     - time from vref settling within 1% until ready releases the follower gates and the input limit (at least 0.05)
+     - 0.46958
+     - us
+     - met on the schematic
+   * - ss_3v6_cold
+     - lowest vtune pin level at wake-up below its settled level, pin driven from 1.8 V through 10 kOhm (at most 25)
+     - 14.832
+     - mV
+     - met on the schematic
+   * - ss_3v6_cold
+     - charge drawn from the vtune pin at wake-up above its settled current, pin driven from 1.8 V through 10 kOhm (at most 0.1)
+     - 0.036355
+     - pC
+     - met on the schematic
+   * - ss_3v6_cold
      - time for vddq to come within 10 mV of its final value after vtune steps from 1.4 to 0.9 V (at most 1)
-     - 0.87175
+     - 0.89625
      - us
      - met on the schematic
    * - ss_3v6_cold
@@ -145,79 +160,79 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ss_3v6_cold
      - from pd release until the gain at the edge stays within 0.5 dB of its final value (at most 5)
-     - 
+     - 2.7778
      - us
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - from pd release until the bias current is within 10% of its final value (at most 1)
-     - 
+     - 0.25982
      - us
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - from pd release until the master oscillator amplitude is within 10% of its final value, noiseless (at most 3)
-     - 
+     - 2.6667
      - us
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - 
+     - -8.7864
      - mV
-     - not measured
+     - missed on the schematic
    * - ss_3v6_cold
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 
+     - -0.025179
      - %
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 
+     - 50.395
      - %
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - 
+     - -0.021968
      - dB
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - master differential voltage when vddm first reaches its final value (at least 1)
-     - 
+     - 1.358
      - mV
-     - not measured
+     - met on the schematic
    * - ss_3v6_cold
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 
+     - 1.6144
      - V
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V, typical corner (at least 25)
-     - 39.109
+     - 37.701
      - dB
      - met on the schematic
    * - ff_3v0_hot
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V (at least 25)
-     - 39.109
+     - 37.701
      - dB
      - met on the schematic
    * - ff_3v0_hot
      - current from all supplies in power-down (at most 5)
-     - 0.0046768
+     - 0.0045297
      - uA
      - met on the schematic
    * - ff_3v0_hot
      - phase margin of the Vdd buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 68.19
      - deg
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - phase margin of the Vdd' buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 61.876
      - deg
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - phase margin of the loop that holds the qbias replica pair at Vdd' (at least 45)
-     - 
+     - 91.215
      - deg
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - highest level of osc_out with pd high (at most 0.05)
      - 1.9854e-07
@@ -225,62 +240,77 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ff_3v0_hot
      - highest rail in the wake-up transient with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.814
      - V
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - highest settled rail with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.798
      - V
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - highest rail in the wake-up transient with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.92212
      - V
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - highest settled rail with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.11606
      - V
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - highest rail in the wake-up transient with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8224
      - V
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - highest settled rail with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8059
      - V
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - supply buffer output with its input at 1.80 V, settled (at least 1.79)
-     - 1.7968
+     - 1.7969
      - V
      - met on the schematic
    * - ff_3v0_hot
      - highest supply buffer output after its input steps from 1.8 V to vpp in 10 ns, 2 mA load (at most 1.98)
-     - 1.898
+     - 1.8898
      - V
      - met on the schematic
    * - ff_3v0_hot
      - highest supply buffer output at wake-up with its input at vpp, no load (at most 1.98)
-     - 1.8911
+     - 1.9142
      - V
      - met on the schematic
    * - ff_3v0_hot
      - clamp reference, settled after a start from power-down (at least 1.8, at most 1.87)
-     - 1.8247
+     - 1.8219
      - V
      - met on the schematic
    * - ff_3v0_hot
      - from enable until the clamp reference stays within 1% of its final value (at most 1)
-     - 0.30653
+     - 0.49001
      - us
      - met on the schematic
    * - ff_3v0_hot
+     - time from vref settling within 1% until ready releases the follower gates and the input limit (at least 0.05)
+     - 0.11716
+     - us
+     - met on the schematic
+   * - ff_3v0_hot
+     - lowest vtune pin level at wake-up below its settled level, pin driven from 1.8 V through 10 kOhm (at most 25)
+     - 3.834
+     - mV
+     - met on the schematic
+   * - ff_3v0_hot
+     - charge drawn from the vtune pin at wake-up above its settled current, pin driven from 1.8 V through 10 kOhm (at most 0.1)
+     - 0.021397
+     - pC
+     - met on the schematic
+   * - ff_3v0_hot
      - time for vddq to come within 10 mV of its final value after vtune steps from 1.4 to 0.9 V (at most 1)
-     - 0.19133
+     - 0.19676
      - us
      - met on the schematic
    * - ff_3v0_hot
@@ -315,79 +345,79 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ff_3v0_hot
      - from pd release until the gain at the edge stays within 0.5 dB of its final value (at most 5)
-     - 
+     - 2
      - us
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - from pd release until the bias current is within 10% of its final value (at most 1)
-     - 
+     - 0.20967
      - us
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - from pd release until the master oscillator amplitude is within 10% of its final value, noiseless (at most 3)
-     - 
+     - 1.9333
      - us
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - 
+     - -9.6055
      - mV
-     - not measured
+     - missed on the schematic
    * - ff_3v0_hot
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 
+     - -0.025664
      - %
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 
+     - 50.7
      - %
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - 
+     - -0.052854
      - dB
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - master differential voltage when vddm first reaches its final value (at least 1)
-     - 
+     - 4.0833
      - mV
-     - not measured
+     - met on the schematic
    * - ff_3v0_hot
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 
+     - 1.2947
      - V
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V, typical corner (at least 25)
-     - 33.68
+     - 33.781
      - dB
      - met on the schematic
    * - ss_rc_low
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V (at least 25)
-     - 33.68
+     - 33.781
      - dB
      - met on the schematic
    * - ss_rc_low
      - current from all supplies in power-down (at most 5)
-     - 0.00015122
+     - 0.00016884
      - uA
      - met on the schematic
    * - ss_rc_low
      - phase margin of the Vdd buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 50.891
      - deg
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - phase margin of the Vdd' buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 49.269
      - deg
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - phase margin of the loop that holds the qbias replica pair at Vdd' (at least 45)
-     - 
+     - 56.794
      - deg
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - highest level of osc_out with pd high (at most 0.05)
      - 6.5788e-10
@@ -395,34 +425,34 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ss_rc_low
      - highest rail in the wake-up transient with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8399
      - V
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - highest settled rail with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.826
      - V
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - highest rail in the wake-up transient with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.94675
      - V
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - highest settled rail with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.15357
      - V
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - highest rail in the wake-up transient with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8415
      - V
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - highest settled rail with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8277
      - V
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - supply buffer output with its input at 1.80 V, settled (at least 1.79)
      - 1.7987
@@ -430,27 +460,42 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ss_rc_low
      - highest supply buffer output after its input steps from 1.8 V to vpp in 10 ns, 2 mA load (at most 1.98)
-     - 1.9104
+     - 1.9086
      - V
      - met on the schematic
    * - ss_rc_low
      - highest supply buffer output at wake-up with its input at vpp, no load (at most 1.98)
-     - 1.9224
+     - 1.9209
      - V
      - met on the schematic
    * - ss_rc_low
      - clamp reference, settled after a start from power-down (at least 1.8, at most 1.87)
-     - 1.8294
+     - 1.8332
      - V
      - met on the schematic
    * - ss_rc_low
      - from enable until the clamp reference stays within 1% of its final value (at most 1)
-     - 0.21299
+     - 0.40921
      - us
      - met on the schematic
    * - ss_rc_low
+     - time from vref settling within 1% until ready releases the follower gates and the input limit (at least 0.05)
+     - 0.12951
+     - us
+     - met on the schematic
+   * - ss_rc_low
+     - lowest vtune pin level at wake-up below its settled level, pin driven from 1.8 V through 10 kOhm (at most 25)
+     - 15.194
+     - mV
+     - met on the schematic
+   * - ss_rc_low
+     - charge drawn from the vtune pin at wake-up above its settled current, pin driven from 1.8 V through 10 kOhm (at most 0.1)
+     - 0.029766
+     - pC
+     - met on the schematic
+   * - ss_rc_low
      - time for vddq to come within 10 mV of its final value after vtune steps from 1.4 to 0.9 V (at most 1)
-     - 0.54111
+     - 0.55018
      - us
      - met on the schematic
    * - ss_rc_low
@@ -485,79 +530,79 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ss_rc_low
      - from pd release until the gain at the edge stays within 0.5 dB of its final value (at most 5)
-     - 
+     - 1.8
      - us
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - from pd release until the bias current is within 10% of its final value (at most 1)
-     - 
+     - 0.24124
      - us
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - from pd release until the master oscillator amplitude is within 10% of its final value, noiseless (at most 3)
-     - 
+     - 1.7111
      - us
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - 
+     - -8.2882
      - mV
-     - not measured
+     - missed on the schematic
    * - ss_rc_low
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 
+     - 0.00028024
      - %
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 
+     - 49.44
      - %
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - 
+     - -0.021392
      - dB
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - master differential voltage when vddm first reaches its final value (at least 1)
-     - 
+     - 2.4546
      - mV
-     - not measured
+     - met on the schematic
    * - ss_rc_low
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 
+     - 1.5568
      - V
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V, typical corner (at least 25)
-     - 34.474
+     - 34.138
      - dB
      - met on the schematic
    * - ff_rc_high
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V (at least 25)
-     - 34.474
+     - 34.138
      - dB
      - met on the schematic
    * - ff_rc_high
      - current from all supplies in power-down (at most 5)
-     - 0.0062286
+     - 0.0061321
      - uA
      - met on the schematic
    * - ff_rc_high
      - phase margin of the Vdd buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 75.853
      - deg
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - phase margin of the Vdd' buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 70.579
      - deg
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - phase margin of the loop that holds the qbias replica pair at Vdd' (at least 45)
-     - 
+     - 99.925
      - deg
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - highest level of osc_out with pd high (at most 0.05)
      - 2.6915e-07
@@ -565,34 +610,34 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ff_rc_high
      - highest rail in the wake-up transient with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8439
      - V
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - highest settled rail with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8272
      - V
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - highest rail in the wake-up transient with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.7662
      - V
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - highest settled rail with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.12842
      - V
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - highest rail in the wake-up transient with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8474
      - V
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - highest settled rail with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8306
      - V
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - supply buffer output with its input at 1.80 V, settled (at least 1.79)
      - 1.8003
@@ -600,27 +645,42 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ff_rc_high
      - highest supply buffer output after its input steps from 1.8 V to vpp in 10 ns, 2 mA load (at most 1.98)
-     - 1.9157
+     - 1.9058
      - V
      - met on the schematic
    * - ff_rc_high
      - highest supply buffer output at wake-up with its input at vpp, no load (at most 1.98)
-     - 1.9294
+     - 1.9457
      - V
      - met on the schematic
    * - ff_rc_high
      - clamp reference, settled after a start from power-down (at least 1.8, at most 1.87)
-     - 1.8317
+     - 1.829
      - V
      - met on the schematic
    * - ff_rc_high
      - from enable until the clamp reference stays within 1% of its final value (at most 1)
-     - 0.34096
+     - 0.40504
      - us
      - met on the schematic
    * - ff_rc_high
+     - time from vref settling within 1% until ready releases the follower gates and the input limit (at least 0.05)
+     - 0.56399
+     - us
+     - met on the schematic
+   * - ff_rc_high
+     - lowest vtune pin level at wake-up below its settled level, pin driven from 1.8 V through 10 kOhm (at most 25)
+     - 8.946
+     - mV
+     - met on the schematic
+   * - ff_rc_high
+     - charge drawn from the vtune pin at wake-up above its settled current, pin driven from 1.8 V through 10 kOhm (at most 0.1)
+     - 0.024072
+     - pC
+     - met on the schematic
+   * - ff_rc_high
      - time for vddq to come within 10 mV of its final value after vtune steps from 1.4 to 0.9 V (at most 1)
-     - 0.2669
+     - 0.27884
      - us
      - met on the schematic
    * - ff_rc_high
@@ -655,79 +715,79 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ff_rc_high
      - from pd release until the gain at the edge stays within 0.5 dB of its final value (at most 5)
-     - 
+     - 2.9333
      - us
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - from pd release until the bias current is within 10% of its final value (at most 1)
-     - 
+     - 0.21752
      - us
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - from pd release until the master oscillator amplitude is within 10% of its final value, noiseless (at most 3)
-     - 
+     - 2.8444
      - us
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - 
+     - -8.5606
      - mV
-     - not measured
+     - missed on the schematic
    * - ff_rc_high
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 
+     - 0.0025053
      - %
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 
+     - 51.09
      - %
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - 
+     - -0.048467
      - dB
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - master differential voltage when vddm first reaches its final value (at least 1)
-     - 
+     - 2.3057
      - mV
-     - not measured
+     - met on the schematic
    * - ff_rc_high
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 
+     - 1.3967
      - V
-     - not measured
+     - met on the schematic
    * - sf_cold
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V, typical corner (at least 25)
-     - 33.303
+     - 33.617
      - dB
      - met on the schematic
    * - sf_cold
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V (at least 25)
-     - 33.303
+     - 33.617
      - dB
      - met on the schematic
    * - sf_cold
      - current from all supplies in power-down (at most 5)
-     - 0.00016952
+     - 0.00018919
      - uA
      - met on the schematic
    * - sf_cold
      - phase margin of the Vdd buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 54.156
      - deg
-     - not measured
+     - met on the schematic
    * - sf_cold
      - phase margin of the Vdd' buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 52.891
      - deg
-     - not measured
+     - met on the schematic
    * - sf_cold
      - phase margin of the loop that holds the qbias replica pair at Vdd' (at least 45)
-     - 
+     - 51.333
      - deg
-     - not measured
+     - met on the schematic
    * - sf_cold
      - highest level of osc_out with pd high (at most 0.05)
      - 7.4968e-10
@@ -735,34 +795,34 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - sf_cold
      - highest rail in the wake-up transient with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8415
      - V
-     - not measured
+     - met on the schematic
    * - sf_cold
      - highest settled rail with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8286
      - V
-     - not measured
+     - met on the schematic
    * - sf_cold
      - highest rail in the wake-up transient with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.83902
      - V
-     - not measured
+     - met on the schematic
    * - sf_cold
      - highest settled rail with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.10162
      - V
-     - not measured
+     - met on the schematic
    * - sf_cold
      - highest rail in the wake-up transient with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8431
      - V
-     - not measured
+     - met on the schematic
    * - sf_cold
      - highest settled rail with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8302
      - V
-     - not measured
+     - met on the schematic
    * - sf_cold
      - supply buffer output with its input at 1.80 V, settled (at least 1.79)
      - 1.7995
@@ -770,27 +830,42 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - sf_cold
      - highest supply buffer output after its input steps from 1.8 V to vpp in 10 ns, 2 mA load (at most 1.98)
-     - 1.9126
+     - 1.9119
      - V
      - met on the schematic
    * - sf_cold
      - highest supply buffer output at wake-up with its input at vpp, no load (at most 1.98)
-     - 1.9391
+     - 1.9363
      - V
      - met on the schematic
    * - sf_cold
      - clamp reference, settled after a start from power-down (at least 1.8, at most 1.87)
-     - 1.8273
+     - 1.8294
      - V
      - met on the schematic
    * - sf_cold
      - from enable until the clamp reference stays within 1% of its final value (at most 1)
-     - 0.21108
+     - 0.34315
      - us
      - met on the schematic
    * - sf_cold
+     - time from vref settling within 1% until ready releases the follower gates and the input limit (at least 0.05)
+     - 0.31365
+     - us
+     - met on the schematic
+   * - sf_cold
+     - lowest vtune pin level at wake-up below its settled level, pin driven from 1.8 V through 10 kOhm (at most 25)
+     - 14.406
+     - mV
+     - met on the schematic
+   * - sf_cold
+     - charge drawn from the vtune pin at wake-up above its settled current, pin driven from 1.8 V through 10 kOhm (at most 0.1)
+     - 0.030738
+     - pC
+     - met on the schematic
+   * - sf_cold
      - time for vddq to come within 10 mV of its final value after vtune steps from 1.4 to 0.9 V (at most 1)
-     - 0.70451
+     - 0.72226
      - us
      - met on the schematic
    * - sf_cold
@@ -825,79 +900,79 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - sf_cold
      - from pd release until the gain at the edge stays within 0.5 dB of its final value (at most 5)
-     - 
+     - 2.2222
      - us
-     - not measured
+     - met on the schematic
    * - sf_cold
      - from pd release until the bias current is within 10% of its final value (at most 1)
-     - 
+     - 0.23751
      - us
-     - not measured
+     - met on the schematic
    * - sf_cold
      - from pd release until the master oscillator amplitude is within 10% of its final value, noiseless (at most 3)
-     - 
+     - 2.1333
      - us
-     - not measured
+     - met on the schematic
    * - sf_cold
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - 
+     - -7.9564
      - mV
-     - not measured
+     - missed on the schematic
    * - sf_cold
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 
+     - -0.002759
      - %
-     - not measured
+     - met on the schematic
    * - sf_cold
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 
+     - 49.09
      - %
-     - not measured
+     - met on the schematic
    * - sf_cold
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - 
+     - -0.023287
      - dB
-     - not measured
+     - met on the schematic
    * - sf_cold
      - master differential voltage when vddm first reaches its final value (at least 1)
-     - 
+     - 2.0401
      - mV
-     - not measured
+     - met on the schematic
    * - sf_cold
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 
+     - 1.5745
      - V
-     - not measured
+     - met on the schematic
    * - sf_hot
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V, typical corner (at least 25)
-     - 33.76
+     - 33.694
      - dB
      - met on the schematic
    * - sf_hot
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V (at least 25)
-     - 33.76
+     - 33.694
      - dB
      - met on the schematic
    * - sf_hot
      - current from all supplies in power-down (at most 5)
-     - 0.0049952
+     - 0.0046475
      - uA
      - met on the schematic
    * - sf_hot
      - phase margin of the Vdd buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 57.837
      - deg
-     - not measured
+     - met on the schematic
    * - sf_hot
      - phase margin of the Vdd' buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 55.404
      - deg
-     - not measured
+     - met on the schematic
    * - sf_hot
      - phase margin of the loop that holds the qbias replica pair at Vdd' (at least 45)
-     - 
+     - 76.503
      - deg
-     - not measured
+     - met on the schematic
    * - sf_hot
      - highest level of osc_out with pd high (at most 0.05)
      - 8.0153e-09
@@ -905,34 +980,34 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - sf_hot
      - highest rail in the wake-up transient with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.833
      - V
-     - not measured
+     - met on the schematic
    * - sf_hot
      - highest settled rail with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8193
      - V
-     - not measured
+     - met on the schematic
    * - sf_hot
      - highest rail in the wake-up transient with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.9156
      - V
-     - not measured
+     - met on the schematic
    * - sf_hot
      - highest settled rail with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.14606
      - V
-     - not measured
+     - met on the schematic
    * - sf_hot
      - highest rail in the wake-up transient with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8365
      - V
-     - not measured
+     - met on the schematic
    * - sf_hot
      - highest settled rail with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8229
      - V
-     - not measured
+     - met on the schematic
    * - sf_hot
      - supply buffer output with its input at 1.80 V, settled (at least 1.79)
      - 1.7995
@@ -940,27 +1015,42 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - sf_hot
      - highest supply buffer output after its input steps from 1.8 V to vpp in 10 ns, 2 mA load (at most 1.98)
-     - 1.9215
+     - 1.9123
      - V
      - met on the schematic
    * - sf_hot
      - highest supply buffer output at wake-up with its input at vpp, no load (at most 1.98)
-     - 1.9303
+     - 1.9533
      - V
      - met on the schematic
    * - sf_hot
      - clamp reference, settled after a start from power-down (at least 1.8, at most 1.87)
-     - 1.828
+     - 1.8241
      - V
      - met on the schematic
    * - sf_hot
      - from enable until the clamp reference stays within 1% of its final value (at most 1)
-     - 0.28447
+     - 0.45604
      - us
      - met on the schematic
    * - sf_hot
+     - time from vref settling within 1% until ready releases the follower gates and the input limit (at least 0.05)
+     - 0.30101
+     - us
+     - met on the schematic
+   * - sf_hot
+     - lowest vtune pin level at wake-up below its settled level, pin driven from 1.8 V through 10 kOhm (at most 25)
+     - 7.264
+     - mV
+     - met on the schematic
+   * - sf_hot
+     - charge drawn from the vtune pin at wake-up above its settled current, pin driven from 1.8 V through 10 kOhm (at most 0.1)
+     - 0.018176
+     - pC
+     - met on the schematic
+   * - sf_hot
      - time for vddq to come within 10 mV of its final value after vtune steps from 1.4 to 0.9 V (at most 1)
-     - 0.29204
+     - 0.37559
      - us
      - met on the schematic
    * - sf_hot
@@ -995,79 +1085,79 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - sf_hot
      - from pd release until the gain at the edge stays within 0.5 dB of its final value (at most 5)
-     - 1.6444
+     - 2.3333
      - us
      - met on the schematic
    * - sf_hot
      - from pd release until the bias current is within 10% of its final value (at most 1)
-     - 0.21393
+     - 0.22272
      - us
      - met on the schematic
    * - sf_hot
      - from pd release until the master oscillator amplitude is within 10% of its final value, noiseless (at most 3)
-     - 1.5556
+     - 2.2222
      - us
      - met on the schematic
    * - sf_hot
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - -12.011
+     - -12.039
      - mV
      - missed on the schematic
    * - sf_hot
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - -0.033138
+     - 0.016318
      - %
      - met on the schematic
    * - sf_hot
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 50.22
+     - 50.055
      - %
      - met on the schematic
    * - sf_hot
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - -0.013428
+     - -0.024138
      - dB
      - met on the schematic
    * - sf_hot
      - master differential voltage when vddm first reaches its final value (at least 1)
-     - 3.0625
+     - 3.0533
      - mV
      - met on the schematic
    * - sf_hot
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 1.5155
+     - 1.5171
      - V
      - met on the schematic
    * - fs_cold
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V, typical corner (at least 25)
-     - 36
+     - 35.495
      - dB
      - met on the schematic
    * - fs_cold
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V (at least 25)
-     - 36
+     - 35.495
      - dB
      - met on the schematic
    * - fs_cold
      - current from all supplies in power-down (at most 5)
-     - 0.00016906
+     - 0.00018752
      - uA
      - met on the schematic
    * - fs_cold
      - phase margin of the Vdd buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 55.91
      - deg
-     - not measured
+     - met on the schematic
    * - fs_cold
      - phase margin of the Vdd' buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 55.416
      - deg
-     - not measured
+     - met on the schematic
    * - fs_cold
      - phase margin of the loop that holds the qbias replica pair at Vdd' (at least 45)
-     - 
+     - 67.928
      - deg
-     - not measured
+     - met on the schematic
    * - fs_cold
      - highest level of osc_out with pd high (at most 0.05)
      - 8.1601e-10
@@ -1075,34 +1165,34 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - fs_cold
      - highest rail in the wake-up transient with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8501
      - V
-     - not measured
+     - met on the schematic
    * - fs_cold
      - highest settled rail with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.832
      - V
-     - not measured
+     - met on the schematic
    * - fs_cold
      - highest rail in the wake-up transient with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.93431
      - V
-     - not measured
+     - met on the schematic
    * - fs_cold
      - highest settled rail with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.19529
      - V
-     - not measured
+     - met on the schematic
    * - fs_cold
      - highest rail in the wake-up transient with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8518
      - V
-     - not measured
+     - met on the schematic
    * - fs_cold
      - highest settled rail with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8337
      - V
-     - not measured
+     - met on the schematic
    * - fs_cold
      - supply buffer output with its input at 1.80 V, settled (at least 1.79)
      - 1.7996
@@ -1110,27 +1200,42 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - fs_cold
      - highest supply buffer output after its input steps from 1.8 V to vpp in 10 ns, 2 mA load (at most 1.98)
-     - 1.9153
+     - 1.9115
      - V
      - met on the schematic
    * - fs_cold
      - highest supply buffer output at wake-up with its input at vpp, no load (at most 1.98)
-     - 1.9297
+     - 1.929
      - V
      - met on the schematic
    * - fs_cold
      - clamp reference, settled after a start from power-down (at least 1.8, at most 1.87)
-     - 1.8325
+     - 1.8347
      - V
      - met on the schematic
    * - fs_cold
      - from enable until the clamp reference stays within 1% of its final value (at most 1)
-     - 0.15541
+     - 0.38443
      - us
      - met on the schematic
    * - fs_cold
+     - time from vref settling within 1% until ready releases the follower gates and the input limit (at least 0.05)
+     - 0.31736
+     - us
+     - met on the schematic
+   * - fs_cold
+     - lowest vtune pin level at wake-up below its settled level, pin driven from 1.8 V through 10 kOhm (at most 25)
+     - 13.401
+     - mV
+     - met on the schematic
+   * - fs_cold
+     - charge drawn from the vtune pin at wake-up above its settled current, pin driven from 1.8 V through 10 kOhm (at most 0.1)
+     - 0.032224
+     - pC
+     - met on the schematic
+   * - fs_cold
      - time for vddq to come within 10 mV of its final value after vtune steps from 1.4 to 0.9 V (at most 1)
-     - 0.37014
+     - 0.44079
      - us
      - met on the schematic
    * - fs_cold
@@ -1165,79 +1270,79 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - fs_cold
      - from pd release until the gain at the edge stays within 0.5 dB of its final value (at most 5)
-     - 
+     - 2.2444
      - us
-     - not measured
+     - met on the schematic
    * - fs_cold
      - from pd release until the bias current is within 10% of its final value (at most 1)
-     - 
+     - 0.24556
      - us
-     - not measured
+     - met on the schematic
    * - fs_cold
      - from pd release until the master oscillator amplitude is within 10% of its final value, noiseless (at most 3)
-     - 
+     - 2.1556
      - us
-     - not measured
+     - met on the schematic
    * - fs_cold
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - 
+     - -10.02
      - mV
-     - not measured
+     - missed on the schematic
    * - fs_cold
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 
+     - 0.0067671
      - %
-     - not measured
+     - met on the schematic
    * - fs_cold
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 
+     - 50.63
      - %
-     - not measured
+     - met on the schematic
    * - fs_cold
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - 
+     - -0.037868
      - dB
-     - not measured
+     - met on the schematic
    * - fs_cold
      - master differential voltage when vddm first reaches its final value (at least 1)
-     - 
+     - 1.7092
      - mV
-     - not measured
+     - met on the schematic
    * - fs_cold
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 
+     - 1.4065
      - V
-     - not measured
+     - met on the schematic
    * - fs_hot
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V, typical corner (at least 25)
-     - 35.898
+     - 35.476
      - dB
      - met on the schematic
    * - fs_hot
      - gain at 5 MHz less gain at 200 MHz, Vdd' pin at 1.5 V (at least 25)
-     - 35.898
+     - 35.476
      - dB
      - met on the schematic
    * - fs_hot
      - current from all supplies in power-down (at most 5)
-     - 0.0038672
+     - 0.0038781
      - uA
      - met on the schematic
    * - fs_hot
      - phase margin of the Vdd buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 72.758
      - deg
-     - not measured
+     - met on the schematic
    * - fs_hot
      - phase margin of the Vdd' buffer loop with the filter rail as load, lightest and heaviest rail current (at least 45)
-     - 
+     - 66.893
      - deg
-     - not measured
+     - met on the schematic
    * - fs_hot
      - phase margin of the loop that holds the qbias replica pair at Vdd' (at least 45)
-     - 
+     - 96.586
      - deg
-     - not measured
+     - met on the schematic
    * - fs_hot
      - highest level of osc_out with pd high (at most 0.05)
      - 2.0868e-07
@@ -1245,34 +1350,34 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - fs_hot
      - highest rail in the wake-up transient with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8354
      - V
-     - not measured
+     - met on the schematic
    * - fs_hot
      - highest settled rail with vtune at 1.98 V (at most 1.98)
-     - 
+     - 1.8195
      - V
-     - not measured
+     - met on the schematic
    * - fs_hot
      - highest rail in the wake-up transient with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.83418
      - V
-     - not measured
+     - met on the schematic
    * - fs_hot
      - highest settled rail with vtune pulled to vpp through 1 GOhm (at most 1.98)
-     - 
+     - 0.080807
      - V
-     - not measured
+     - met on the schematic
    * - fs_hot
      - highest rail in the wake-up transient with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8404
      - V
-     - not measured
+     - met on the schematic
    * - fs_hot
      - highest settled rail with vtune tied to vpp through 10 kOhm (at most 1.98)
-     - 
+     - 1.8244
      - V
-     - not measured
+     - met on the schematic
    * - fs_hot
      - supply buffer output with its input at 1.80 V, settled (at least 1.79)
      - 1.7997
@@ -1280,27 +1385,42 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - fs_hot
      - highest supply buffer output after its input steps from 1.8 V to vpp in 10 ns, 2 mA load (at most 1.98)
-     - 1.9174
+     - 1.9041
      - V
      - met on the schematic
    * - fs_hot
      - highest supply buffer output at wake-up with its input at vpp, no load (at most 1.98)
-     - 1.9214
+     - 1.9499
      - V
      - met on the schematic
    * - fs_hot
      - clamp reference, settled after a start from power-down (at least 1.8, at most 1.87)
-     - 1.8323
+     - 1.8282
      - V
      - met on the schematic
    * - fs_hot
      - from enable until the clamp reference stays within 1% of its final value (at most 1)
-     - 0.28188
+     - 0.49108
      - us
      - met on the schematic
    * - fs_hot
+     - time from vref settling within 1% until ready releases the follower gates and the input limit (at least 0.05)
+     - 0.30868
+     - us
+     - met on the schematic
+   * - fs_hot
+     - lowest vtune pin level at wake-up below its settled level, pin driven from 1.8 V through 10 kOhm (at most 25)
+     - 11.535
+     - mV
+     - met on the schematic
+   * - fs_hot
+     - charge drawn from the vtune pin at wake-up above its settled current, pin driven from 1.8 V through 10 kOhm (at most 0.1)
+     - 0.024826
+     - pC
+     - met on the schematic
+   * - fs_hot
      - time for vddq to come within 10 mV of its final value after vtune steps from 1.4 to 0.9 V (at most 1)
-     - 0.22884
+     - 0.23377
      - us
      - met on the schematic
    * - fs_hot
@@ -1335,46 +1455,46 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - fs_hot
      - from pd release until the gain at the edge stays within 0.5 dB of its final value (at most 5)
-     - 1.8
+     - 2.5778
      - us
      - met on the schematic
    * - fs_hot
      - from pd release until the bias current is within 10% of its final value (at most 1)
-     - 0.22133
+     - 0.2276
      - us
      - met on the schematic
    * - fs_hot
      - from pd release until the master oscillator amplitude is within 10% of its final value, noiseless (at most 3)
-     - 1.7333
+     - 2.5111
      - us
      - met on the schematic
    * - fs_hot
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - -7.6281
+     - -7.6385
      - mV
      - missed on the schematic
    * - fs_hot
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 0.0087359
+     - 0.041491
      - %
      - met on the schematic
    * - fs_hot
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 52.02
+     - 52.075
      - %
      - met on the schematic
    * - fs_hot
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - -0.064627
+     - -0.075342
      - dB
      - met on the schematic
    * - fs_hot
      - master differential voltage when vddm first reaches its final value (at least 1)
-     - 2.7662
+     - 2.7581
      - mV
      - met on the schematic
    * - fs_hot
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 1.3594
+     - 1.3612
      - V
      - met on the schematic
