@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what was changed. Figures come from schematic simulations at the
-corner named.
+Each entry gives what failed, why, and what was changed. Figures come from simulations at the corner
+named. Once the core was drawn, the macro benches simulated its extraction and the block benches stayed
+schematic.
 
 Master settled away from the filter's lossless point
 ----------------------------------------------------
@@ -228,3 +229,16 @@ Drawn core
   shifted until its risers are clear.
 * vss straps put a via2 where the master has no third shield track and at the plane's left edge
   (met3.1, met3.4, met3.6). Vias now go only where a shield is present, and the plane is 1 um wider.
+
+Simulation time
+---------------
+
+The plan allowed 150 CPU-minutes for the whole CI run. With the extracted core, the oscillator output,
+the clamp reference and the longer settles, single runs at tt (``/usr/bin/time``) pointed to about 270
+CPU-minutes. The oscillator output's switching raises the Newton iterations of every macro transient by
+about half, the clamp bench runs three macros for 5 us, and each of the 20 mismatch samples wakes the
+macro twice. Runs without a tone now step at 0.8 ns, the wake-up tone runs in the confirming settle
+instead of a run of its own, and the mismatch staircase has three levels. The clean-clone run of
+``.ci/run`` at commit 1783afa then took 254 CPU-minutes and 40.9 minutes of wall time on 8 cores. What
+is left to try is one staircase for both wake-up settings, a shorter clamp run, and settles that
+start from the staircase's last step instead of from power-down.

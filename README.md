@@ -5,136 +5,169 @@ filter whose passband edge is tuned from 25 to 45 MHz through the `vtune` pin. E
 Nauta's six-inverter cell, and the Q of the filter is tuned by a master oscillator whose supply current
 senses its own amplitude (B. Nauta, "A CMOS Transconductance-C Filter Technique for Very High
 Frequencies", IEEE Journal of Solid-State Circuits, vol. 27, no. 2, 1992, Section IV). The macro powers
-down between bursts and wakes to a tuned response within a few microseconds.
+down between bursts and wakes to a tuned response within a few microseconds. The master's frequency
+leaves the macro on `osc_out` for a later on-chip frequency loop.
 
-The design is a first cut at transistor level. The core, which holds the filter and the master with all
-their capacitors, is drawn (see Layout). Every figure of the macro below still comes from schematic
-simulation in ngspice with the kit's models, junction areas and estimated wire loads.
+The core (`gmc_core`, the filter and the master with all their capacitors) is drawn, and every macro
+bench simulates its extracted netlist. The blocks around it (bias, reference, buffers, Q tuning,
+oscillator output) are still schematics with estimated wire loads.
 
 ## Design
 
 ```
- vccd  pd                  vpp (3.0 to 3.6 V)
-   |   |                    |
- [pd_shift]--en,en_b---->[bias]--ibias--+-------------+---------------+
-                                        |             |               |
- vtune --(pull-down)----------------->[supply_buffer B]--> vddq rail --+--------------+
-                                        |                              |              |
-                                     [qbias: replica pair held at vddq, x4 copy]      |
-                                        | Idd = 4 Io                   |              |
-                                        v                              |              |
-                                  vddm node, Cdd                       |              |
-                                        |                              |              |
-                             [vco: two gm cells, seed] <-- vddq -------+              |
-                                        |                                             |
-                                 vddm --+-->[supply_buffer A]--> vdd rail --+         |
-                                                                            |         |
- inp,inn -->[filter: G1a,G1b, G2..G7, C1, C2, C3, CL] -- vdd, vddq ---------+---------+--> outp,outn
-                                                    [vcm_ref on vdd] --> vcm
+ vccd  pd                   vpp (3.0 to 3.6 V)
+   |   |                     |
+ [pd_shift]--en,en_b--+--->[bias]--ibias--+--------------+---------------+
+                      |                   |              |               |
+                      +--->[vref]--vref, ready---------->|               |
+                                          |              |               |
+ vtune --[vtune_limit: 20 kOhm, clamp at vref, 1 uA pull-down]           |
+                                          |              |               |
+                                  [supply_buffer B]--> vddq rail ---+----+---------+
+                                          |                         |              |
+                         [qbias: replica pair held at vddq, x4 copy]|              |
+                                          | Idd = 4 Io              |              |
+   +-------------------- drawn core gmc_core ---------------------- | ------------ | ---+
+   |                            vddm node, Cdd                      |              |    |
+   |                                  |                             |              |    |
+   |                     [vco: two master cells, seed] <-- vddq ----+              |    |
+   |                                  |                                            |    |
+   |  inp,inn -->[filter: G1a,G1b, G2..G7, C1, C2, C3, CL] <-- vdd, vddq ----------+    |
+   +------------------------------------------------------------------------------------+
+                          vddm --->[supply_buffer A]--> vdd rail
+                          vdd  --->[vcm_ref]--> vcm
  osc_p,osc_n (y_p,y_n as dummies) -->[osc_buffer on vccd] --> osc_out
 ```
 
 The filter is a doubly terminated Cauer ladder (0.25 dB ripple, 34 dB stopband from 2.45 times the
-edge) built from eight unit cells: G1 as two units for 0 dB passband gain, G2 and G7 as the
-terminations, and G3 to G6 as the gyrator that makes the floating inductor. Each cell holds its output
-common mode with four load inverters. The cross-coupled pair runs from vdd and the shunt pair from
-vddq (Vdd'). The shunt pair is 0.92 of the cross pair, so a cell is lossless with vdd 8 to 30 mV below
-vddq. All cell devices are `nfet_01v8_lvt` (12/1) and `pfet_01v8_lvt` (36/1). The node capacitors are
-`cap_mim_m3_1`, sized from the cells' own simulated loads.
+edge) built from eight unit cells. G1 is two units for 0 dB passband gain, G2 and G7 are the
+terminations, and G3 to G6 form the gyrator that makes the floating inductor. Each cell holds its
+output common mode with four load inverters. The cross-coupled pair runs from vdd and the shunt pair
+from vddq (Vdd'). All cell devices are `nfet_01v8_lvt` (12/1) and `pfet_01v8_lvt` (36/1), 1 um long to
+keep them close to square law. The filter's shunt pair is 0.95 of the cross pair and the master's
+0.94, so at the master's settling point the filter cells keep a small loss that offsets their excess
+phase near the edge. The node capacitors are `cap_mim_m3_1` units.
 
-The `vtune` voltage sets vddq through buffer B. The master oscillator runs from vddm, which is fed by
-a constant current Idd = 4 Io from qbias. Io is the supply current of a replica inverter pair held at
+The `vtune` voltage sets vddq through buffer B. The master oscillator runs from vddm, which is fed by a
+constant current Idd = 4 Io from qbias. Io is the supply current of a replica inverter pair held at
 vddq, with its inputs at Vc plus and minus Vb, and Vb is about 0.1 of the overdrive sum from a
 resistor-ladder replica. The master therefore settles vddm where its cells are lossless, and buffer A
-copies vddm onto the filter's vdd rail. A permanent 0.1 uA sink from the bias line on one master
-node seeds the oscillation at every wake-up and after `vtune` returns from below its range. Both
-buffers are native 5 V followers behind thick-oxide switches, each driven by a five-transistor
-amplifier with a native input pair, and each has a gate clamp and a bleeder.
+copies vddm onto the filter's vdd rail. A permanent 3 uA sink from the bias line on one master node,
+with an equal device held off on the other, seeds the oscillation at every wake-up and after `vtune`
+returns from below its range. Both buffers are native 5 V followers behind thick-oxide switches, each
+driven by a five-transistor amplifier with a native input pair, and each has a bleeder of 100 uA.
 
-The master's frequency leaves the macro on `osc_out`, a vccd logic square wave for the later
-frequency loop. A continuous-time comparator with a native input pair senses osc_p against osc_n, and
-a copy of its input stage and mirrors sits on y_p and y_n, so the four master nodes carry the same
-gate load within 0.05 fF (2.6 to 3.0 fF each). Its bias is a 10 uA copy of the bias line, and it draws
-46 to 112 uA from vccd.
+The rails are protected against a `vtune` pin above its range. `vref` is a bandgap from the kit's
+parasitic pnp (1.83 V) with its own start-up from en. Buffer B's input passes through `vtune_limit`,
+a 20 kOhm series resistor and a pMOS clamp that holds the buffer's input at vref. Each buffer also has
+a clamp that pulls its follower gate once the rail passes about 1.88 V. A 1 uA pull-down behind the
+series resistor takes an open pin to the bottom of the range, and leaves vddq about 20 mV below a
+1.8 V pin. vref raises a ready signal 0.1 to 0.5 us after it has settled. Until then the followers'
+gates are held low and the limit's clamp is held off, so that no clamp acts on a reference that is
+still rising and the pin gives up less than 0.03 pC at wake-up.
+
+The master's frequency leaves the macro on `osc_out`, a vccd logic square wave. A continuous-time
+comparator with a native input pair senses osc_p against osc_n, and a copy of its input stage sits on
+y_p and y_n, so the four master nodes carry the same gate load within 0.05 fF. Its bias is a 10 uA
+copy of the bias line, and it draws nothing from vddm or the master's nodes.
 
 In power-down (`pd` high) the level shifter drives `en` low, the switches open and every bias stops.
 The oscillator output is held low and its comparators are cut from vccd. Without `vccd` the level
 shifter selects power-down.
 
 The benches find a setting the way the later frequency loop will: one `vtune` staircase on the
-master's own frequency, one confirming settle, and at most one correction. A settle counts only if two
-half-microsecond means of vddm agree within 1 mV and the master's amplitude is within 10% of its last
-value. AC and noise analyses run at a held point, where an ideal bench resistor of 1 Ohm holds vddm at
-its transient mean. That hold is a measuring device of the bench, not part of the macro.
-
-## Key parameters
-
-The table gives the least and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
--40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the figure at tt. It was printed by
-`scripts/key_parameters.py` from the `values.csv` of `signoff run signoff/gmc_filter.toml` on the
-schematic of commit 284f5da, the run of `.ci/run` on a clean clone. Power is judged at tt only, and the
-mismatch share (20 fixed-seed samples) at ss_cold only, where the samples' ripple spans 0.27 to
-0.63 dB.
-
-| Parameter | Min | Typ | Max | Unit | Conditions |
-|---|---|---|---|---|---|
-| Passband edge, vtune 1.8 V | 62.22 | 80.23 | 89.26 | MHz | Q loop settled |
-| Lowest passband edge | 20.11 | 23.24 | 23.35 | MHz | vtune stepped down, master oscillating |
-| Highest settled rail, vtune 1.8 V | 1.779 | 1.787 | 1.792 | V | vdd, vddq, vddm |
-| Passband ripple | 0.2814 | 0.3674 | 0.6679 | dB | 40 MHz setting |
-| HD3, 200 mVpp at edge/3 | -51.47 | -49.12 | -45.48 | dBc | 40 MHz setting |
-| Stopband beyond 2.5 x edge (stretch) | 32.58 | 33.64 | 34.9 | dB | 40 MHz setting |
-| Input noise, 1 MHz to edge (stretch) | 97.74 | 116.9 | 132.7 | uV | 40 MHz setting, from .noise |
-| Power from all supplies | 13.29 | 13.29 | 13.29 | mW | 40 MHz setting |
-| Power-down current | 9.48e-05 | 0.0001293 | 0.00249 | uA | pd high, vtune 1.8 V |
-| Wake-up to 0.5 dB at the edge | 1.244 | 1.64 | 2.12 | us | 25 and 45 MHz settings |
-| Master start to 10% of amplitude | 1.156 | 1.48 | 1.96 | us | 25 and 45 MHz settings |
-| Bias start to 10% | 0.168 | 0.2079 | 0.2681 | us | 25 and 45 MHz settings |
-| Gain 5 MHz less gain 200 MHz | 33.01 | 34.55 | 40.97 | dB | vtune 1.5 V |
-| Phase margin, buffer A | 54.17 | 59.35 | 69.89 | deg | vtune 0.8 and 1.8 V |
-| Phase margin, buffer B | 53.86 | 56.15 | 65.99 | deg | vtune 0.8 and 1.8 V |
-| Phase margin, qbias regulation | 59.18 | 76.4 | 93.89 | deg | vtune 0.8 and 1.8 V |
-| Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz |
-
-Rows met at every corner in that run: function, edge_top, rail_top, edge_bottom, ripple_40, hd3_40,
-mismatch_ripple_25, wakeup, pd_current, power, pm_vdd, pm_vddq, pm_qbias, bias_start and vco_start,
-the two stretch rows, and the project's own rows tracking_40, tracking_top, tracking_mismatch,
-hold_error, tone_against_ac, rail_peak_wakeup, rail_peak_198, rail_settled_198 and
-rail_settled_pulled. The rows that are not met stand in `signoff/pending` with their best figures, and
-the known issues below explain them.
+master's frequency at `osc_out`, one confirming settle, and at most one correction. A settle counts
+only if two half-microsecond means of vddm agree within 1 mV and the master's amplitude is within 10%
+of its last value. AC and noise analyses run at a held point, where an ideal bench resistor of 1 Ohm
+holds vddm at its transient mean. That hold is a measuring device of the bench, not part of the macro.
 
 ## Signal interface
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
-| vpp | supply | 3.0 to 3.6 V | buffers, bias, Q-tuning current |
+| vpp | supply | 3.0 to 3.6 V | buffers, bias, reference, Q-tuning current |
 | vccd | supply | 1.62 to 1.98 V | logic level of `pd`, supply of the oscillator output |
 | vss | ground | 0 V | common ground and substrate |
 | pd | input | vccd logic | high selects power-down |
-| vtune | input | 0.8 to 1.8 V | Vdd' of the filter, sets the edge; a 1 uA pull-down selects the bottom when open |
+| vtune | input | 0.8 to 1.8 V | Vdd' of the filter, sets the edge; a 1 uA pull-down selects the bottom when open, and a pin above the range is clamped near vref |
 | inp, inn | input | common mode at `vcm`, 200 mVpp differential full scale | filter input |
 | outp, outn | output | load up to 100 fF per side | filter output |
 | vcm | output | about vdd/2, drives 20 kOhm or more | common-mode level for the stage that drives the input |
 | osc_out | output | vccd logic, load up to 100 fF | the master's frequency as a square wave; low in power-down |
+
+## Key parameters
+
+The table gives the least and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
+-40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the figure at tt. It was printed by
+`scripts/key_parameters.py` from the `values.csv` files of the run of `.ci/run` on a clean clone of
+commit 1783afa. The Netlist column says what was simulated. "Extracted core in the schematic macro"
+is the macro's schematic with `gmc_core` replaced by its Magic extraction, "extracted core alone" is
+the core bench of `signoff/gmc_core.toml` (tt, ss_cold and ff_hot), and "schematic block" is a block
+bench without the core. Power and the vref spread are judged at tt only, and the mismatch share (20
+fixed-seed samples) at ss_cold only.
+
+| Parameter | Min | Typ | Max | Unit | Conditions | Netlist |
+|---|---|---|---|---|---|---|
+| Passband edge, vtune 1.8 V | 57.25 | 74.59 | 82.39 | MHz | Q loop settled | extracted core in the schematic macro |
+| Lowest passband edge | 18.84 | 19.99 | 24.04 | MHz | vtune stepped down, master oscillating | extracted core in the schematic macro |
+| Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted core in the schematic macro |
+| Passband ripple | 0.3103 | 0.3146 | 0.4044 | dB | 40 MHz setting | extracted core in the schematic macro |
+| HD3, 200 mVpp at edge/3 | -53.27 | -50.65 | -47.15 | dBc | 40 MHz setting | extracted core in the schematic macro |
+| Master's frequency at the quiet output | -150.9 | -145 | -140.5 | dB | 40 MHz setting, against a 100 mV peak tone | extracted core in the schematic macro |
+| Stopband beyond 2.5 x edge (stretch) | 32.75 | 33.69 | 33.83 | dB | 40 MHz setting | extracted core in the schematic macro |
+| Input noise, 1 MHz to edge (stretch) | 95.81 | 115.8 | 132 | uV | 40 MHz setting, from .noise | extracted core in the schematic macro |
+| Power from all supplies | 15.18 | 15.18 | 15.18 | mW | 40 MHz setting | extracted core in the schematic macro |
+| Power-down current | 0.0001688 | 0.0002301 | 0.006132 | uA | pd high, vtune 1.8 V | extracted core in the schematic macro |
+| Wake-up to 0.5 dB at the edge | 1.96 | 2.28 | 2.96 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
+| Master start to 10% of amplitude | 1.84 | 2.12 | 2.8 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
+| Bias start to 10% | 0.1826 | 0.2269 | 0.2968 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
+| Master's offset when vddm first reaches its final value | 1.306 | 5.004 | 8.766 | mV | 25 and 45 MHz settings | extracted core in the schematic macro |
+| osc_out frequency against the master's | -0.01999 | -0.01999 | 0.0368 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
+| osc_out duty cycle | 49.38 | 51.48 | 52.79 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
+| Gain 5 MHz less gain 200 MHz | 33.37 | 33.95 | 37.77 | dB | vtune 1.5 V | extracted core in the schematic macro |
+| Gain 5 MHz less gain 200 MHz, core alone | 30.17 | 32.89 | 37.86 | dB | vddq 1.5 V, vdd and vddm 40 mV lower | extracted core alone |
+| Highest rail at wake-up, vtune at vpp | 1.831 | 1.847 | 1.847 | V | through 10 kOhm | extracted core in the schematic macro |
+| Highest rail at wake-up, vtune 1.98 V | 1.827 | 1.845 | 1.845 | V | through 10 kOhm | extracted core in the schematic macro |
+| vddq settling after vtune falls 0.5 V | 0.1944 | 0.3229 | 0.9097 | us | within 10 mV | extracted core in the schematic macro |
+| Phase margin, buffer A | 55.88 | 56.92 | 68.13 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
+| Phase margin, buffer B | 55.16 | 55.3 | 61.74 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
+| Phase margin, qbias regulation | 59.03 | 73.93 | 91.38 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
+| vref | 1.827 | 1.834 | 1.834 | V | block alone | schematic block |
+| vref start to 1% | 0.3712 | 0.3712 | 0.5729 | us | block alone, from en | schematic block |
+| vref mismatch sigma | 0.009758 |  | 0.009758 | V | 20 samples at tt | schematic block |
+| Charge drawn from vtune at wake-up | 0.02128 | 0.02489 | 0.02839 | pC | pin from 1.8 V through 10 kOhm | extracted core in the schematic macro |
+| Buffer output peak, input stepped to vpp | 1.899 | 1.913 | 1.915 | V | block alone | schematic block |
+| Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz | extracted core in the schematic macro |
+
+Every row of the specification and of the project was met at every corner in that run, except
+`lossless_error` (-12.2 to -4.7 mV against 5 mV) and `model_gain` (the model is not built yet), which
+stand in `signoff/pending` with the items that are not built yet. The crossings of the
+specification's ranges outside the four corners are in `doc/crossings.rst` (`make crossings` at
+commit b0211d5), where every row was measured and met except `lossless_error` (-12.0 to -7.6 mV).
 
 ## Testbenches
 
 | Bench | Kind | What it checks |
 |---|---|---|
 | function | deck | gain at 5 MHz less gain at 200 MHz, `vtune` at 1.5 V, Fourier after 4 us |
-| tuning | command | edge and highest settled rail at `vtune` 1.8 V; `vtune` stepped down until the edge is 24.75 MHz or less with the master oscillating and vddm settled, with the stop reason |
-| tuned40 | command | 40 MHz search, ripple, stopband, input noise, power, HD3 of a 200 mVpp tone at a third of the edge, hold error, vdd minus vddm |
-| mismatch | command | 20 seeded samples at ss, -40 C, each with its own 25 MHz search: ripple within 1.5 dB |
-| wakeup | command | at the 25 and 45 MHz settings: time from `pd` release until the gain of a tone at the edge stays within 0.5 dB, master and bias start times, seed level, peak rail, tone against AC gain, master vddm against the filter cell's small-signal lossless vdd |
-| powerdown | deck | current from all supplies with `pd` high, from a transient |
+| tuning | command | edge and highest settled rail with the pin driven to 1.8 V through 100 Ohm; `vtune` stepped down until the edge is 24.75 MHz or less with the master oscillating and vddm settled, each step confirmed by its AC edge, with the stop reason |
+| tuned40 | command | 40 MHz search, ripple, stopband, input noise, power, HD3 of a 200 mVpp tone at a third of the edge, hold error, vdd minus vddm, and the output at the master's frequency before the tone starts |
+| mismatch | command | 20 seeded samples at ss, -40 C, each with its own 25 MHz search: ripple within 1.5 dB, vdd minus vddm |
+| wakeup | command | at the 25 and 45 MHz settings, the confirming settle runs with a tone at the edge from `pd` release: time until the tone's gain stays within 0.5 dB, master, bias and vref start times, seed level, peak rail, tone against AC gain, osc_out frequency and duty cycle, master vddm against the filter cell's small-signal lossless vdd |
+| powerdown | deck | current from all supplies and the level of `osc_out` with `pd` high, from a transient |
 | loop | command | phase margins of buffer A, buffer B and the qbias regulation, each loop broken at its amplifier's feedback gate by Middlebrook's double injection, at `vtune` 0.8 and 1.8 V |
-| clamp | deck | highest rail with `vtune` at 1.98 V, and with `vtune` pulled to vpp through 1 GOhm |
+| clamp | deck | highest rail at wake-up and settled with `vtune` at 1.98 V, at vpp through 10 kOhm and at vpp through 1 GOhm |
 | vtune_step | deck | vddq follows a `vtune` step from 1.4 to 0.9 V |
-| osc_buffer | deck | the oscillator output on the master alone: cycles missed over a `vddq` ramp from 0.8 to 1.8 V, then frequency error, duty cycle, input capacitance of each master node and vccd current at the 25 and 45 MHz settings, and the output level and current in power-down |
+| vtune_wake | deck | dip and charge drawn from the `vtune` pin at wake-up, pin driven from 1.8 V through 10 kOhm |
+| buffer_clamp | deck | the buffers and the input limit alone: pass level at 1.8 V, peak after a step to vpp and at wake-up into a settled vref |
+| vref | deck | vref level, start time, ready margin, supply and power-down leakage; level and spread over 20 mismatch samples at tt |
+| core | deck | the drawn core alone (`signoff/gmc_core.toml`), rails from bench sources: gain at 5 MHz less gain at 200 MHz |
+| osc_buffer | deck | outside CI (`crossings/crossings.toml`), the oscillator output on the master alone: cycles missed over a vddq ramp, frequency error, duty cycle, input capacitance of each master node and vccd current at 25 and 45 MHz, level and current in power-down |
 
 The command benches are `python3 -m gmcbench BENCH`. They build their decks from the netlists that
 `signoff` supplies, run ngspice and print their figures. Their measurements (`gmcbench/measure.py`)
-have known-answer tests in `tests/`.
+and the setting searches have known-answer tests in `tests/`. Their staircases and settles step at
+0.8 ns, the settles with the wake-up tone at 0.4 ns and the settle with the HD3 tone at 0.2 ns.
 
 ## Layout
 
@@ -169,12 +202,9 @@ alike.
 
 `signoff run signoff/gmc_core.toml` holds the core alone to DRC, LVS and the row `core_function`. The
 bench `core` applies the rails directly: vddq at 1.5 V, and vdd and vddm 40 mV below it, so that every
-cell is lossy and the core is stable without the Q loop. The extracted netlist has 402 devices (156
-transistors, 36 of them the dummies', and 246 MIM units) and 3.97 pF of wiring capacitance.
-
-| Figure | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|
-| Gain at 5 MHz less gain at 200 MHz | 33.85 | 31.22 | 38.66 | dB |
+cell is lossy and the core is stable without the Q loop. In the clean-clone run of commit 1783afa the
+extracted netlist has 402 devices (156 transistors, 36 of them the dummies', and 246 MIM units) and
+3.98 pF of wiring capacitance, and Magic finds no coupling between a master net and a filter net.
 
 | Node | MIM to vss | Extracted wiring to vss | Unit |
 |---|---|---|---|
@@ -183,16 +213,13 @@ transistors, 36 of them the dummies', and 246 MIM units) and 3.97 pF of wiring c
 | Node 3 (outp, outn) | 3271 | 235, 231 | fF |
 | Master (osc_p, osc_n, y_p, y_n) | 3150 | 206, 210, 211, 212 | fF |
 
-Magic finds no coupling between a master net and a filter net. The whole run of
-`signoff/gmc_core.toml` took 1.6 minutes of wall time and 3.3 CPU-minutes (user and system time of
-all its processes) on 8 cores.
-
 ## Running
 
-The project needs ngspice, Python 3 with NumPy and pytest, the SKY130 kit under `$PDK_ROOT`, and the
-sign-off command `signoff`, which runs the benches at every corner and judges each figure against the
-specification. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice, Magic, Python 3 with NumPy and pytest, the SKY130 kit under `$PDK_ROOT`, KLayout's
+Python module for the picture of the layout, and the sign-off command `signoff`, which runs the
+benches at every corner and judges each figure against the specification. The last line of
+`signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, which `make test` prints first.
 
 | Command | What it does |
 |---|---|
@@ -200,54 +227,56 @@ specification. The last line of `signoff run` is its verdict, and only `SIGNOFF 
 | `make layout` | draws the core into `build/layout/gmc_core.gds` |
 | `make png` | redraws `doc/gmc_core.png` from that layout |
 | `make test` | unit tests, the core's layout, then `signoff run` whole on every configuration in `signoff/` |
+| `make crossings` | the shortest benches once at eight crossings of the specification's ranges, outside CI, into `doc/crossings.rst` |
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs what it needs and calls `make test`.
 
 ## Simulation time
 
-The whole `signoff run` took 32 minutes of wall time on 8 cores (commit 284f5da, 1921 s for the
-specification check). The CPU time of each bench, taken from its run folders in that run, is below.
+The run of `.ci/run` on a clean clone of commit 1783afa, with an empty HOME, took 40.9 minutes of
+wall time and 254 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`) on
+8 cores. That is above the 150 CPU-minutes that the plan allows, so it would not finish within CI's
+120 minutes on 2 cores, and it stands in `signoff/pending` as `ci_time`.
 
-| Bench | Runs | CPU minutes | Per run |
+The CPU time of single runs, each taken with `/usr/bin/time` while other runs shared the machine,
+shows where it goes. Shared runs stretch each other's CPU time by up to about 1.7 times on this
+machine, so these figures are rough.
+
+| Bench | Runs in CI | CPU minutes per run | Corner and commit of the measured run |
 |---|---|---|---|
-| function | 4 | 12.5 | 3.1 |
-| tuning | 4 | 21.5 | 5.4 |
-| tuned40 | 4 | 19.4 | 4.9 |
-| wakeup | 8 | 64.2 | 8.0 |
-| loop | 4 | 15.2 | 3.8 |
-| clamp | 4 | 13.6 | 3.4 |
-| vtune_step | 4 | 5.4 | 1.4 |
-| powerdown | 4 | 0.6 | 0.2 |
-| mismatch | 20 | 98.7 | 4.9 |
-| total | | 251 | |
+| mismatch | 20 | 3.2 | two samples at ss_cold, b0211d5 |
+| wakeup | 8 | 6.8 | tt, b0211d5 |
+| clamp | 4 | 14.2 | tt, 27349ac (0.5 ns steps, 0.8 ns since b0211d5) |
+| tuned40 | 4 | 8.2 | tt, b0211d5 |
+| tuning | 4 | 6.9 | tt, b0211d5 |
+| loop | 4 | 3.8 | tt, b0211d5 |
+| function | 4 | 2.3 | tt, 27349ac |
+| vref, with its 20 mismatch samples | 4 | 0.8 | tt, 27349ac |
+| vtune_wake, powerdown, buffer_clamp | 4 each | 0.5 to 0.9 | tt, 27349ac |
 
 ## Known issues
 
 - The Verilog-A model and the planted circuit faults are not built yet, so `model_gain` is not
-  measured. The core is drawn, but `signoff/gmc_filter.toml` does not take its layout yet, so no row
-  of the macro is judged after extraction.
-- Extraction puts 178 to 235 fF of wiring on each node of the core to vss, where the schematic had
-  estimated 20 to 30 fF. About 6 fF of it for each MIM unit is Magic's overlap and fringe of the unit's
-  metal4 top plate over its metal3 bottom plate. The master's nodes gain a little more than the
-  filter's (about 4.8% against 3.5 to 4.3% of the node), so the master's capacitors need a new trim
-  once the macro is simulated on the extracted core.
+  measured. The wake-up run with the tone off, the restart after `vtune` drops below its range and
+  the comparison of 2 us and 5 us settles are not built either. Each stands in `signoff/pending`.
+- The master settles 4.7 to 12.2 mV below the filter cell's small-signal lossless vdd over the four
+  corners, worst at the 45 MHz setting, and 7.6 to 12.0 mV below it at the crossings (row
+  `lossless_error`, limit 5 mV). The Q loop sets vddm near the integrators' zero-phase point, which
+  sits below the small-signal lossless point. Two attempts are recorded in `doc/failures.rst`, and
+  the ripple still meets its row.
+- The whole CI run takes more than the 150 CPU-minutes that the plan allows (see Simulation time and
+  `ci_time` in `signoff/pending`). The macro benches simulate several hundred devices for 5 to 15 us
+  per run, and the oscillator output's switching raises every transient's Newton iterations by about
+  half.
+- The rails wait for vref's ready signal, so they start about 0.85 us (tt) to 1.0 us (ss, -40 C)
+  after `pd` falls, 0.6 to 0.8 us later than before. The macro wakes in 1.96 to 2.96 us over the four corners (limit 5 us), where it took 1.24
+  to 2.12 us before the ready signal (clean-clone run of commit 284f5da).
+- signoff prints every macro row as judged "on the schematic", because the blocks around the core are
+  schematics. The netlists of those runs hold the core as extracted by Magic.
 - The dummy cells' 36 shorted transistors stay in the extracted netlist, where they take about a
-  quarter of the core bench's ngspice time (26 s against 19 s without them, ss_cold).
-- The master settles within 5 mV of the filter cell's small-signal lossless vdd at every corner but
-  one: -5.0 mV at tt and the 45 MHz setting (row `lossless_error`).
-- The master's seed current leaves only 2 to 47 uV of differential voltage when vddm first reaches
-  its final value, against the 1 mV that the review asks for (row `seed`). The master still starts
-  from it in under 2 us at every corner.
-- With `vtune` pulled to vpp through 1 GOhm, the rails reach 2.05 V (ff_hot) and 1.98 V (tt) for a
-  moment at wake-up, before the pull-down takes the pin to the bottom (row `rail_peak_pulled`). The
-  buffer clamp level follows the bias current, which spreads by about 20% over corners.
-- vddq takes 1.02 us to follow a `vtune` step from 1.4 to 0.9 V at ss_cold (row `vtune_step`,
-  limit 1 us). The bleeder current follows the bias current, which is lowest there.
-- The wake-up run with the tone off (filter burst), the restart run after `vtune` drops below its range,
-  and the comparison of 2 us and 5 us settles are not built yet.
-- The oscillator output raised the CPU time of the function bench at tt from 112 s to 194 s, measured
-  side by side on the same machine. Its timepoints grew by 2% and its Newton iterations by 47%,
-  because the buffer's input pairs switch at the master's frequency. The simulation time table above
-  was taken before the buffer was added.
-- The whole run takes about 251 CPU-minutes. On a machine with 2 cores that is about 2 hours, above
-  CI's 120-minute limit, so the benches must get shorter before CI runs on such a machine.
+  quarter of the core bench's ngspice time.
+- Extraction puts 178 to 235 fF of wiring on each node of the core to vss, about 6 fF of it for each
+  MIM unit from the overlap and fringe of its metal4 top plate. The master's nodes gain a little more
+  than the filter's (4.8% against 3.5 to 4.3% of the node). In the tuning, tuned40 and wakeup runs at
+  tt the edge sat between 0.2% above and 2.2% below the master's frequency, so a setting search often
+  needs its one correction.
