@@ -11,7 +11,7 @@ RELEASE = 50.5e-9
 WINDOW = 0.5e-6
 # Steps of 0.4 ns hold the settled figures within 0.2% of those at 0.2 ns and take 40% less CPU. A run
 # that reads harmonics keeps 0.2 ns.
-STEP = "0.4n"
+STEP_TONE = "0.4n"
 STEP_HARMONICS = "0.2n"
 # Runs without a tone step at 0.8 ns. Against 0.4 ns the settled vddm moved by 7 uV and the master read
 # 0.4% low at 45 MHz, which the AC edge at the held point does not see, for 30% less CPU.
@@ -111,7 +111,7 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
            extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, vtune_ohms=10e3, step=None):
     """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC."""
     if step is None:
-        step = STEP_SEARCH if tone is None else STEP
+        step = STEP_SEARCH if tone is None else STEP_TONE
     stop = RELEASE + settle_time
     input_source = ""
     if tone is not None:
