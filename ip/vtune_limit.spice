@@ -1,6 +1,6 @@
 * vtune_limit: input limit of buffer B
 
-.subckt vtune_limit vpp vss en ibias vref vtune limited
+.subckt vtune_limit vpp vss ready ibias vref vtune limited
 
 * series resistor
 * 20 kOhm bounds the clamp current at 90 uA with the pin tied straight to vpp, and adds only about
@@ -36,13 +36,13 @@ xshift_sink gate ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1
 xclamp drain gate limited limited sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * The switch opens the clamp until vref is ready. Buffer B waits for the same signal, so a pin held
 * above the range cannot reach vddq before the clamp acts.
-xswitch drain en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xswitch drain ready vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * power-down
 * Hold the amplifier output at vpp until vref is ready, so the clamp starts off and draws nothing
 * from a pin within its range. A clamp that started on pulled limited to about 1.15 V and drew 13 to
 * 33 uA from the pin until vref was up. The clamp gate is left to the level shift: held at vpp as
 * well, it fell by 1.6 V at release and pulled limited down by 140 mV through the clamp's gate.
-xoff_out out en vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_out out ready vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends vtune_limit
