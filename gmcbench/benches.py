@@ -120,30 +120,57 @@ def mismatch(corner):
     emit("ripple_ok", 1 if ripple <= 1.5 else 0)
 
 
+# the master is stopped by vtune at 0.5 V for 1 us, then restarts at the 45 MHz setting
+RESTART_LOW = 0.5
+RESTART_DROP = 1e-6
+RESTART_WATCH = 4e-6
+
+
 def wakeup(corner):
-    """Wake-up, master start and bias start at one edge setting, with a tone at the edge."""
+    """Wake-up, master start and bias start at one edge setting, with a tone at the edge.
+
+    The confirming settle of the setting runs with the input quiet and gives the peak output before the
+    master's amplitude builds. At the 45 MHz setting the tone run goes on to drop vtune below its range
+    and bring it back.
+    """
     edge_mhz = float(os.environ.get("SIGNOFF_EDGE_MHZ", "nan"))
     if not np.isfinite(edge_mhz):
         raise SettingError("SIGNOFF_EDGE_MHZ is not set")
     target = edge_mhz * 1e6
     levels = STAIRCASE_25 if edge_mhz < 35 else STAIRCASE_45
-
-    # the tone at the edge runs from the start of each settle, so the confirming settle is the wake-up run
-    length = 5e-6
+    name = f"wakeup{edge_mhz:g}"
     try:
-        setting, _ = find_setting(corner, target, levels, STEP, length - RELEASE, f"wakeup{edge_mhz:g}",
-                                  tone=(target, 0.05, 0.0, length))
+        setting, _ = find_setting(corner, target, levels, STEP, SETTLE, name)
     except SettingError as error:
         log(f"{corner.name}: no {edge_mhz:g} MHz setting: {error}")
         return
     vtune = setting.figures["vtune_v"]
-    emit_all("", setting.figures, ["osc_out_error_pct", "osc_out_duty_pct"])
-    lossless = lossless_vdd(corner, setting.figures["vddq_mean_v"], f"lossless{edge_mhz:g}")
-    emit("lossless_error_mv", 1e3 * (setting.figures["vddm_mean_v"] - lossless))
-    ac_gain = measure.gain_at(setting.ac["freq"], setting.ac["gain_db"], target)
-    waves = setting.waves
-    time = waves["time"]
-    output = waves["v(outp)"] - waves["v(outn)"]
+    quiet = setting.waves
+    quiet_output = np.abs(quiet["v(outp)"] - quiet["v(outn)"])
+    emit("burst_peak_mv", 1e3 * quiet_output[quiet["time"] >= RELEASE].max())
+
+    # run the tone at the edge from the start, and at 45 MHz the restart after it
+    length = 5e-6
+    after = None
+    restart = edge_mhz > 35
+    if restart:
+        drop, back = length + 10e-9, length + 10e-9 + RESTART_DROP
+        after = [(length, vtune), (drop, RESTART_LOW), (back, RESTART_LOW), (back + 10e-9, vtune),
+                 (back + 10e-9 + RESTART_WATCH, vtune)]
+    stop = after[-1][0] if after else length
+    result = settle(corner, vtune, f"{name}_tone", length - RELEASE, tone=(target, 0.05, 0.0, stop), after=after)
+    if not result.ok:
+        log(f"{corner.name}: the tone run at vtune {vtune:.4f} V did not settle ({result.reason})")
+        return
+    emit_all("", result.figures, ["osc_out_error_pct", "osc_out_duty_pct"])
+    lossless = lossless_vdd(corner, result.figures["vddq_mean_v"], f"lossless{edge_mhz:g}")
+    emit("lossless_error_mv", 1e3 * (result.figures["vddm_mean_v"] - lossless))
+    ac_gain = measure.gain_at(result.ac["freq"], result.ac["gain_db"], target)
+    waves = result.waves
+    everything = waves["time"]
+    within = everything <= length
+    time = everything[within]
+    output = (waves["v(outp)"] - waves["v(outn)"])[within]
     # gain of the tone over sliding windows of four periods
     period = 1 / target
     starts = np.arange(RELEASE, length - 4 * period, period)
@@ -153,19 +180,19 @@ def wakeup(corner):
     emit("wakeup_us", 1e6 * (measure.settled_after(starts + 4 * period, gains, final_gain, 0.5) - RELEASE))
     emit("tone_minus_ac_db", final_gain - ac_gain)
 
-    difference = master_difference(waves)
+    difference = master_difference(waves)[within]
     envelope_starts = np.arange(RELEASE, length - 2 * period, period)
     envelope = np.array([measure.amplitude(time, difference, s, s + 2 * period) for s in envelope_starts])
     final_amplitude = envelope[-1]
     emit("vco_start_us",
          1e6 * (measure.settled_after(envelope_starts + 2 * period, envelope, final_amplitude,
                                       0.1 * final_amplitude) - RELEASE))
-    probe = -waves["i(vprobe)"]
+    probe = -waves["i(vprobe)"][within]
     emit("bias_start_us", 1e6 * (measure.settled_after(time, probe, probe[-1], 0.1 * abs(probe[-1])) - RELEASE))
-    vref = waves[REFERENCE]
+    vref = waves[REFERENCE][within]
     final_vref = measure.mean(time, vref, length - WINDOW, length)
     emit("vref_start_us", 1e6 * (measure.settled_after(time, vref, final_vref, 0.01 * final_vref) - RELEASE))
-    vddm = waves["v(xdut.vddm)"]
+    vddm = waves["v(xdut.vddm)"][within]
     final_vddm = measure.mean(time, vddm, length - WINDOW, length)
     reached = np.nonzero(vddm >= final_vddm)[0]
     if reached.size:
@@ -175,6 +202,27 @@ def wakeup(corner):
         emit("seed_mv", 1e3 * np.max(np.abs(difference[around])))
     emit("rail_peak_v", max(waves[r].max() for r in ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")))
     emit("vtune_v", vtune)
+    if restart:
+        stopped = measure.amplitude(everything, master_difference(waves), back - 2 * period, back)
+        emit("restart_low_amplitude_mv", 1e3 * stopped)
+        restart_us = restart_time(everything, master_difference(waves), back + 10e-9, after[-1][0], period,
+                                  result.figures["master_amplitude_v"])
+        if restart_us is None:
+            log(f"{corner.name}: the master did not come back to its settled amplitude after vtune returned")
+        else:
+            emit("restart_us", restart_us)
+
+
+def restart_time(time, difference, back, stop, period, settled):
+    """Time from vtune's return until the master's envelope stays within 10% of its settled amplitude.
+
+    None when the envelope at the end is not within 10% of the amplitude settled before the drop.
+    """
+    starts = np.arange(back, stop - 2 * period, period)
+    envelope = np.array([measure.amplitude(time, difference, s, s + 2 * period) for s in starts])
+    if abs(envelope[-1] - settled) > 0.1 * settled:
+        return None
+    return 1e6 * (measure.settled_after(starts + 2 * period, envelope, settled, 0.1 * settled, start=back) - back)
 
 
 LOOP_VTUNE = [0.8, 1.8]

@@ -108,8 +108,12 @@ def interpolate_setting(steps, target_hz):
 
 
 def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, noise_stop_hz=None, held=None,
-           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, vtune_ohms=10e3, step=None):
-    """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC."""
+           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, vtune_ohms=10e3, step=None, after=None):
+    """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC.
+
+    after is a list of (time, vtune) points that the pin follows once the settle is over; the run then
+    lasts until the last of them.
+    """
     if step is None:
         step = STEP_SEARCH if tone is None else STEP_TONE
     stop = RELEASE + settle_time
@@ -118,8 +122,14 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
         frequency, amplitude, start, length = tone
         input_source = f"sin(0 {amplitude} {frequency} {start})"
         stop = max(stop, start + length)
-    body = macro(corner, f"vtune_source vtune_source 0 dc {vtune} ac 0", input_source, PROBES + extra, top,
-                 extra_nodes, vtune_ohms)
+    vtune_source = f"vtune_source vtune_source 0 dc {vtune} ac 0"
+    if after:
+        if after[0][0] < RELEASE + settle_time:
+            raise SettingError("the vtune points after a settle must start after it")
+        points = [(0.0, vtune)] + list(after)
+        vtune_source += " pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+        stop = max(stop, after[-1][0])
+    body = macro(corner, vtune_source, input_source, PROBES + extra, top, extra_nodes, vtune_ohms)
     end = RELEASE + settle_time
     control = [
         f"save {' '.join(MASTER)} {OUTPUT} {' '.join(RAILS)} {replica} {REFERENCE} i(vpp) i(vccd) i(vtune_source)"
