@@ -139,8 +139,10 @@ def wakeup(corner):
     target = edge_mhz * 1e6
     levels = STAIRCASE_25 if edge_mhz < 35 else STAIRCASE_45
     name = f"wakeup{edge_mhz:g}"
+    # the quiet settle is as long as the tone run, because the Q loop settles slowest at 45 MHz, ss, 85 C
+    length = 5e-6
     try:
-        setting, _ = find_setting(corner, target, levels, STEP, SETTLE, name)
+        setting, _ = find_setting(corner, target, levels, STEP, length - RELEASE, name)
     except SettingError as error:
         log(f"{corner.name}: no {edge_mhz:g} MHz setting: {error}")
         return
@@ -150,7 +152,6 @@ def wakeup(corner):
     emit("burst_peak_mv", 1e3 * quiet_output[quiet["time"] >= RELEASE].max())
 
     # run the tone at the edge from the start, and at 45 MHz the restart after it
-    length = 5e-6
     after = None
     restart = edge_mhz > 35
     if restart:
