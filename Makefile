@@ -5,8 +5,9 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 GDS := build/layout/gmc_core.gds
+OSDI := build/model/gm_unit.osdi
 
-.PHONY: sim test unit signoff pending layout png crossings clean
+.PHONY: sim test unit model signoff pending layout png crossings clean
 
 # function and 40 MHz setting at one corner
 sim:
@@ -14,17 +15,24 @@ sim:
 	signoff sim $(CONFIG) tuned40 --corner $(CORNER)
 
 # unit tests, then every configuration whole
-test: unit signoff
+test: unit model signoff
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: pending layout
+signoff: pending layout model
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Verilog-A unit of the model bench
+model: $(OSDI)
+
+$(OSDI): model/gm_unit.va
+	mkdir -p $(dir $@)
+	openvaf model/gm_unit.va -o $@
 
 # draw the core; Magic reads no console input here, so a script error leaves no GDS
 layout:

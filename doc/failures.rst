@@ -230,6 +230,14 @@ Drawn core
 * vss straps put a via2 where the master has no third shield track and at the plane's left edge
   (met3.1, met3.4, met3.6). Vias now go only where a shield is present, and the plane is 1 um wider.
 
+Verilog-A model
+---------------
+
+The first run of the model bench at ss_cold stopped before the model's AC run, because the unit's
+cubic term was bounded at zero and the fit of the gm cell gave -0.023 per V² there (the V-I pair
+expands slightly at ss, -40 C, where the other corners compress). ngspice refused the parameter as out
+of bounds. The bound was dropped, since the term may take either sign.
+
 Simulation time
 ---------------
 

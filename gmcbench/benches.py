@@ -8,6 +8,7 @@ import numpy as np
 from . import measure
 from .macro import (REFERENCE, RELEASE, STEP_HARMONICS, WINDOW, SettingError, bottom_search, edge_to_master,
                     find_setting, lossless_vdd, master_difference, settle, staircase)
+from .model import characterise, compare, simulate
 from .spice import ROOT, Corner, break_at_gate, log, open_top, table
 
 TOP_VTUNE = 1.8
@@ -288,7 +289,33 @@ def loop(corner):
         emit(figure, measure.worst([m[figure] for m in results], highest_is_worse=False))
 
 
-BENCHES = {"tuning": tuning, "tuned40": tuned40, "mismatch": mismatch, "wakeup": wakeup, "loop": loop}
+def model(corner):
+    """Gain of the Verilog-A ladder against the transistors' at their edge, 40 MHz setting."""
+    result, _ = find_setting(corner, 40e6, STAIRCASE_40, STEP, SETTLE, "model40")
+    emit_all("", result.figures, DIAGNOSTICS + ["held_vdd_v", "held_vddq_v"])
+    vdd, vddq = result.figures["held_vdd_v"], result.figures["held_vddq_v"]
+
+    # characterise the unit at the held rails, near the edge
+    unit = characterise(corner, vdd, vddq, 1e6 * result.figures["edge_mhz"])
+    for key, scale, unit_name in (("k", 1e3, "ms_per_v"), ("vt", 1, "v"), ("kshunt", 1e3, "ms_per_v"),
+                                  ("kcross", 1e3, "ms_per_v"), ("gout", 1e6, "us"), ("cubic", 1, "per_v2"),
+                                  ("cin", 1e15, "ff"), ("cout", 1e15, "ff"), ("tau", 1e12, "ps"),
+                                  ("c1", 1e12, "pf"), ("cl", 1e12, "pf"), ("c3", 1e12, "pf"), ("c2", 1e12, "pf")):
+        emit(f"model_{key}_{unit_name}", scale * unit.values[key])
+    emit("model_gm_ms", 1e3 * unit.gm)
+    emit("model_go_us", 1e6 * unit.go)
+    emit("cell_go_at_edge_us", 1e6 * unit.go_edge)
+
+    freq, gain = simulate(corner, unit, vdd, vddq)
+    figures = compare(result.ac["freq"], result.ac["gain_db"], freq, gain)
+    emit("transistor_edge_mhz", figures["edge_mhz"])
+    emit("transistor_gain_db", figures["gain_db"])
+    for key in ("model_edge_mhz", "model_gain_db", "model_gain_at_model_edge_db", "gain_difference_db",
+                "gain_error_db"):
+        emit(key, figures[key])
+
+
+BENCHES = {"tuning": tuning, "tuned40": tuned40, "mismatch": mismatch, "wakeup": wakeup, "loop": loop, "model": model}
 
 
 def main(name):

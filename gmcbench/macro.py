@@ -205,6 +205,8 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
         if abs(values["held_vref"] - vref_mean) > 0.005:
             raise SimulationError(f"{name}: the held point has vref at {values['held_vref']:.4f} V, "
                                   f"the transient at {vref_mean:.4f} V")
+        for rail in ("vddm", "vdd", "vddq"):
+            figures[f"held_{rail}_v"] = values[f"held_{rail}"]
         figures["hold_error_mv"] = 1e3 * (values["held_vddm"] - window_b)
         figures["held_vdd_minus_vddm_mv"] = 1e3 * (values["held_vdd"] - values["held_vddm"])
         if held is None:

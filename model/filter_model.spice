@@ -1,0 +1,41 @@
+* filter_model: the ladder of ip/filter.spice on the Verilog-A unit
+
+* Load build/model/gm_unit.osdi with pre_osdi before this subcircuit. Every parameter is set by the
+* model bench at each corner; the defaults are from its run at tt.
+
+.subckt filter_model inp inn outp outn vdd vddq vss
++ k=2.5m vt=0.95 cubic=0.5 kshunt=2.4m kcross=2.5m gout=0 kcommon=5m middle=0.5
++ cin=50f cout=100f tau=5p c1=2.9p cl=2.9p c3=3.6p c2=0.55p
+
+.model unit gm_unit k={k} vt={vt} cubic={cubic} kshunt={kshunt} kcross={kcross} gout={gout}
++ kcommon={kcommon} middle={middle} cin={cin} cout={cout} tau={tau}
+
+* input, two units for 0 dB passband gain
+ng1a inp inn n1p n1n vdd vddq vss unit
+ng1b inp inn n1p n1n vdd vddq vss unit
+
+* source termination
+ng2 n1p n1n n1n n1p vdd vddq vss unit
+
+* gyrator for the floating inductor
+ng3 n1p n1n nlp nln vdd vddq vss unit
+ng4 nlp nln n1n n1p vdd vddq vss unit
+ng5 outp outn nln nlp vdd vddq vss unit
+ng6 nlp nln outp outn vdd vddq vss unit
+
+* load termination
+ng7 outp outn outn outp vdd vddq vss unit
+
+* node capacitors and wiring, without the cells' own
+c1p n1p vss {c1}
+c1n n1n vss {c1}
+clp nlp vss {cl}
+cln nln vss {cl}
+c3p outp vss {c3}
+c3n outn vss {c3}
+
+* notch
+c2p n1p outp {c2}
+c2n n1n outn {c2}
+
+.ends filter_model
