@@ -1,11 +1,12 @@
 * filter_model: the ladder of ip/filter.spice on the Verilog-A unit
 
-* Load build/model/gm_unit.osdi with pre_osdi before this subcircuit. Every parameter is set by the
-* model bench at each corner; the defaults are from its run at tt.
+* Load build/model/gm_unit.osdi with pre_osdi before this subcircuit. The model bench sets every
+* parameter at each corner. The defaults are its fit at tt, at the held rails of the 40 MHz setting
+* (vdd 1.3731 V, vddq 1.3890 V).
 
 .subckt filter_model inp inn outp outn vdd vddq vss
-+ k=2.5m vt=0.95 cubic=0.5 kshunt=2.4m kcross=2.5m gout=0 kcommon=5m middle=0.5
-+ cin=50f cout=100f tau=5p c1=2.9p cl=2.9p c3=3.6p c2=0.55p
++ k=2.676m vt=0.9752 cubic=0.0588 kshunt=2.298m kcross=2.292m gout=-16.73u kcommon=5.422m middle=0.487
++ cin=241.5f cout=546.1f tau=72.8p c1=2.702p cl=2.832p c3=3.618p c2=0.5179p
 
 .model unit gm_unit k={k} vt={vt} cubic={cubic} kshunt={kshunt} kcross={kcross} gout={gout}
 + kcommon={kcommon} middle={middle} cin={cin} cout={cout} tau={tau}

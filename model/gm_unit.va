@@ -1,6 +1,5 @@
 // gm_unit: six-inverter transconductor
 
-`include "constants.vams"
 `include "disciplines.vams"
 
 module gm_unit(inp, inn, outp, outn, vdd, vddq, vss);
@@ -24,6 +23,7 @@ module gm_unit(inp, inn, outp, outn, vdd, vddq, vss);
     parameter real kcommon = 5e-3 from [0:inf);
     parameter real middle = 0.5 from (0:1);
 
+    // the unit's own capacitance per side, and its excess delay
     parameter real cin = 0.0 from [0:inf);
     parameter real cout = 0.0 from [0:inf);
     parameter real tau = 0.0 from [0:inf);
@@ -46,12 +46,13 @@ module gm_unit(inp, inn, outp, outn, vdd, vddq, vss);
         I(outp, vss) <+ -0.5 * (gm * V(lag, vss) - go * vod);
         I(outn, vss) <+ 0.5 * (gm * V(lag, vss) - go * vod);
 
-        // common mode
+        // hold the common mode
         vc = middle * V(vdd, vss);
         common = 0.5 * (V(outp, vss) + V(outn, vss));
         I(outp, vss) <+ kcommon * overdrive * (common - vc);
         I(outn, vss) <+ kcommon * overdrive * (common - vc);
 
+        // unit capacitances
         I(inp, vss) <+ cin * ddt(V(inp, vss));
         I(inn, vss) <+ cin * ddt(V(inn, vss));
         I(outp, vss) <+ cout * ddt(V(outp, vss));
