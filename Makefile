@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 GDS := build/layout/gmc_core.gds
 
-.PHONY: sim test unit signoff pending layout png crossings clean
+.PHONY: sim test unit signoff pending layout png crossings datasheet clean
 
 # function and 40 MHz setting at one corner
 sim:
@@ -50,6 +50,19 @@ crossings: layout
 		--out build/crossings/$$crossing/$$run > build/crossings/$$crossing.$$run.log 2>&1 || \
 		echo "crossing $$crossing: $$run exited non-zero (a missed row or a failed run), see build/crossings/$$crossing.$$run.log"'
 	python3 scripts/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
+
+# three tt runs for the datasheet plots, each kept with the command and commit that made it
+DATASHEET_RUNS := build/datasheet
+RUN_tuned40 := tuned40
+RUN_wakeup25 := wakeup --at edge_mhz=25
+RUN_wakeup45 := wakeup --at edge_mhz=45
+$(DATASHEET_RUNS)/%/run.txt:
+	test -s $(GDS) || $(MAKE) layout
+	@commit=$$(git describe --always --dirty); \
+	command="signoff sim $(CONFIG) $(RUN_$*) --corner tt --out $(DATASHEET_RUNS)/$*"; \
+	echo "$$command"; \
+	$$command && printf 'command = %s\ncorner = tt\ncommit = %s\nnetlist = %s\n' \
+		"$$command" "$$commit" "extracted core in the schematic macro" > $@
 
 pending:
 	@echo "Open items (signoff/pending):"
