@@ -51,7 +51,8 @@ crossings: layout
 		echo "crossing $$crossing: $$run exited non-zero (a missed row or a failed run), see build/crossings/$$crossing.$$run.log"'
 	python3 scripts/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
 
-# three tt runs for the datasheet plots, each kept with the command and commit that made it
+# three tt runs for the datasheet plots, each kept with the command and commit that made it; signoff
+# exits non-zero on any missed row (lossless_error is pending), so the plot script judges each run itself
 DATASHEET_RUNS := build/datasheet
 RUN_tuned40 := tuned40
 RUN_wakeup25 := wakeup --at edge_mhz=25
@@ -61,7 +62,8 @@ $(DATASHEET_RUNS)/%/run.txt:
 	@commit=$$(git describe --always --dirty); \
 	command="signoff sim $(CONFIG) $(RUN_$*) --corner tt --out $(DATASHEET_RUNS)/$*"; \
 	echo "$$command"; \
-	$$command && printf 'command = %s\ncorner = tt\ncommit = %s\nnetlist = %s\n' \
+	$$command || echo "signoff sim exited with $$?"; \
+	printf 'command = %s\ncorner = tt\ncommit = %s\nnetlist = %s\n' \
 		"$$command" "$$commit" "extracted core in the schematic macro" > $@
 
 pending:
