@@ -66,6 +66,16 @@ $(DATASHEET_RUNS)/%/run.txt:
 	printf 'command = %s\ncorner = tt\ncommit = %s\nnetlist = %s\n' \
 		"$$command" "$$commit" "extracted core in the schematic macro" > $@
 
+# datasheet plots from the three runs and from the model records, which must already exist, each
+# with FILE.run.txt beside it naming the command, corner, commit and netlist that wrote it
+RECORDS := build/records
+datasheet: $(DATASHEET_RUNS)/tuned40/run.txt $(DATASHEET_RUNS)/wakeup25/run.txt $(DATASHEET_RUNS)/wakeup45/run.txt
+	python3 scripts/datasheet_plots.py gain doc/gain.png \
+		$(DATASHEET_RUNS)/tuned40 $(DATASHEET_RUNS)/wakeup25 $(DATASHEET_RUNS)/wakeup45
+	python3 scripts/datasheet_plots.py wakeup doc/wakeup.png $(DATASHEET_RUNS)/wakeup45
+	python3 scripts/datasheet_plots.py edge_vtune doc/edge_vtune.png $(RECORDS)/edge_vtune.csv
+	python3 scripts/datasheet_plots.py hd3 doc/hd3.png $(RECORDS)/hd3.csv
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

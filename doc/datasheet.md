@@ -1,0 +1,201 @@
+# gmc_filter datasheet
+
+`gmc_filter` is a SKY130 hard macro that you place in front of the converter of a wideband receiver.
+It is a third-order elliptic low-pass channel filter (0.25 dB ripple, 34 dB stopband from 2.45 times
+the edge) built from gm-C integrators, and you tune its passband edge from 25 to 45 MHz with one
+analog pin, `vtune`. Every transconductor is Nauta's six-inverter cell, and the Q of the filter is
+tuned inside the macro by a master oscillator whose supply current senses its own amplitude (B.
+Nauta, "A CMOS Transconductance-C Filter Technique for Very High Frequencies", IEEE Journal of
+Solid-State Circuits, vol. 27, no. 2, 1992, Section IV). You never trim Q. The macro powers down
+between bursts and returns to a tuned response within a few microseconds, and it gives you the
+master's frequency on `osc_out`, so that a frequency loop on your chip can set `vtune`.
+
+The core (`gmc_core`, the eight filter cells, the two master cells and all their capacitors) is
+drawn. The bias, reference, supply buffers, Q-tuning current and oscillator output around it are
+still schematics with estimated wire loads. Every figure below says which netlist it comes from.
+"Extracted core in the schematic macro" is the macro's schematic with `gmc_core` replaced by its
+Magic extraction. "Model" is the Verilog-A model of the filter.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vpp | supply | 3.0 to 3.6 V | supply buffers, bias, reference and Q-tuning current |
+| vccd | supply | 1.62 to 1.98 V | logic level of `pd` and supply of the oscillator output |
+| vss | ground | 0 V | common ground and substrate |
+| pd | input | vccd logic | high selects power-down |
+| vtune | input | 0.8 to 1.8 V | sets the filter's Vdd' rail and so the edge, high impedance with a 1 uA pull-down |
+| inp, inn | input | 200 mVpp differential full scale, common mode at `vcm` | filter input |
+| outp, outn | output | load up to 100 fF per side | filter output |
+| vcm | output | about vdd/2 | common-mode level for the stage that drives the input |
+| osc_out | output | vccd logic | square wave at the master's frequency, low in power-down |
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit | Note |
+|---|---|---|---|---|
+| vpp | 3.0 | 3.6 | V | |
+| vccd | 1.62 | 1.98 | V | without vccd the macro stays in power-down |
+| Temperature | -40 | 85 | C | |
+| vtune | 0.8 | 1.8 | V | an open pin selects the bottom of the range, a pin above it is clamped near 1.83 V |
+| Input signal | | 200 | mVpp | differential, common mode at `vcm` |
+| Load on outp and outn | | 100 | fF | each side |
+| Load on osc_out | | 100 | fF | |
+| Load on vcm | 20 | | kOhm | |
+
+The figures were simulated with the input driven through 100 Ohm per side from `vcm` and with
+`vtune` driven through 10 kOhm. The two rows at vtune 1.8 V of the electrical characteristics drive
+the pin through 100 Ohm instead.
+
+## Electrical characteristics
+
+The table gives the least and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
+-40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the figure at tt. Power is judged at tt
+only, and the mismatch row at ss_cold only.
+
+Source: printed by `scripts/key_parameters.py` from the `values.csv` files of the run of `.ci/run` on
+a clean clone of commit 1783afa.
+
+| Parameter | Min | Typ | Max | Unit | Conditions | Netlist |
+|---|---|---|---|---|---|---|
+| Passband edge, vtune 1.8 V | 57.25 | 74.59 | 82.39 | MHz | Q loop settled | extracted core in the schematic macro |
+| Lowest passband edge | 18.84 | 19.99 | 24.04 | MHz | vtune stepped down, master oscillating | extracted core in the schematic macro |
+| Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted core in the schematic macro |
+| Passband ripple | 0.3103 | 0.3146 | 0.4044 | dB | 40 MHz setting | extracted core in the schematic macro |
+| HD3, 200 mVpp at edge/3 | -53.27 | -50.65 | -47.15 | dBc | 40 MHz setting | extracted core in the schematic macro |
+| Stopband beyond 2.5 x edge | 32.75 | 33.69 | 33.83 | dB | 40 MHz setting | extracted core in the schematic macro |
+| Input noise, 1 MHz to edge | 95.81 | 115.8 | 132 | uVrms | 40 MHz setting, from .noise | extracted core in the schematic macro |
+| Master's frequency at the quiet output | -150.9 | -145 | -140.5 | dB | 40 MHz setting, against a 100 mV peak tone | extracted core in the schematic macro |
+| Gain 5 MHz less gain 200 MHz | 33.37 | 33.95 | 37.77 | dB | vtune 1.5 V | extracted core in the schematic macro |
+| Power from all supplies | 15.18 | 15.18 | 15.18 | mW | 40 MHz setting | extracted core in the schematic macro |
+| Power-down current | 0.0001688 | 0.0002301 | 0.006132 | uA | pd high, vtune 1.8 V | extracted core in the schematic macro |
+| Wake-up to 0.5 dB at the edge | 1.96 | 2.28 | 2.96 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
+| Master start to 10% of amplitude | 1.84 | 2.12 | 2.8 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
+| osc_out frequency against the master's | -0.01999 | -0.01999 | 0.0368 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
+| osc_out duty cycle | 49.38 | 51.48 | 52.79 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
+| vddq settling after vtune falls 0.5 V | 0.1944 | 0.3229 | 0.9097 | us | within 10 mV | extracted core in the schematic macro |
+| Highest rail at wake-up, vtune at vpp | 1.831 | 1.847 | 1.847 | V | through 10 kOhm | extracted core in the schematic macro |
+| Highest rail at wake-up, vtune 1.98 V | 1.827 | 1.845 | 1.845 | V | through 10 kOhm | extracted core in the schematic macro |
+| Charge drawn from vtune at wake-up | 0.02128 | 0.02489 | 0.02839 | pC | pin from 1.8 V through 10 kOhm | extracted core in the schematic macro |
+| Mismatch samples with ripple within 1.5 dB | 1 | | 1 | | share of 20 samples, ss, -40 C, 3.0 V, 25 MHz | extracted core in the schematic macro |
+
+The AC figures (edge, ripple, stopband, noise) are taken at a held operating point, where a 1 Ohm
+bench resistor holds vddm at its transient mean after the Q loop has settled. The hold is part of the
+testbench, not of the macro. The wakeup bench checks it by comparing a transient tone at the edge
+with the AC gain, and the two agreed within 0.03 dB in both tt runs named under Tuning.
+
+![Gain against frequency at tt](gain.png)
+
+The gain at the 25, 40 and 45 MHz settings at tt is plotted above against the prototype ladder,
+scaled to each measured edge (the edge is the 3 dB frequency divided by 1.2218). The curves come from
+the runs listed in the table under Tuning, on the extracted core in the schematic macro. The passband
+sits 0.67 to 0.78 dB below the prototype's 0 dB at 1 MHz, the shape follows the prototype through the
+passband and the stopband peak, and the notch reaches -47 to -49 dB.
+
+## Power-down and wake-up
+
+You select power-down by driving `pd` high. The level shifter then drives the internal enable low,
+the thick-oxide switches of both supply buffers open and every bias current stops. `osc_out` is held
+low and its comparators are cut from vccd. If vccd is absent, the macro selects power-down.
+
+When `pd` falls, the bias starts first (about 0.23 us at tt) and the bandgap reference follows. The
+rails wait for the reference's ready signal, which rises 0.1 to 0.5 us after vref has settled, so
+they start about 0.85 us (tt) to 1.0 us (ss_cold) after `pd` falls. vddq rises first, and vddm and vdd
+follow as the master oscillator starts. While the master's amplitude is still growing, vdd and vddm
+sit 20 to 30 mV above their final value and the filter's Q is too high. In the tt runs the gain of a
+tone at the edge rose 3.4 dB (45 MHz setting) and 4.0 dB (25 MHz setting) above its final value for
+about 0.6 us, until the master's amplitude settled near 2.1 us. You should therefore not use the
+output until the wake-up time in the table has passed.
+
+![Wake-up at tt, 45 MHz setting](wakeup.png)
+
+The plot shows the rails and the envelope of a 50 mV peak tone at the edge, from `pd` release, in
+the 45 MHz run named under Tuning (extracted core in the schematic macro, tt). Keep `vtune` steady
+through the wake-up. The pin gives up less than 0.03 pC when the macro wakes.
+
+## Tuning
+
+The `vtune` pin sets Vdd' (the vddq rail) through supply buffer B, and the filter's edge rises with
+it. You never drive vdd. The master oscillator runs from vddm, which a constant current sets where
+the master's cells are lossless, and supply buffer A copies vddm onto the filter's vdd rail. The Q
+of the filter therefore follows every change of `vtune`, temperature and supply without your
+action.
+
+| Setting | vtune (V) | Edge (MHz) | Master (MHz) | Edge / master | vddq (V) | vdd (V) | Run |
+|---|---|---|---|---|---|---|---|
+| 25 MHz | 1.259 | 25.07 | 25.01 | 1.002 | 1.223 | 1.213 | `signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=25 --corner tt`, commit 7a71081 |
+| 40 MHz | 1.425 | 39.78 | 40.13 | 0.991 | 1.389 | 1.373 | `signoff sim signoff/gmc_filter.toml tuned40 --corner tt`, commit 7a71081 |
+| 45 MHz | 1.484 | 45.00 | 45.56 | 0.988 | 1.448 | 1.430 | `signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=45 --corner tt`, commit c31b5d8 |
+
+The table comes from the extracted core in the schematic macro at tt, with `vtune` driven through
+10 kOhm. The 40 MHz setting lies near vtune 1.4 V at tt, and the master's frequency rises by about
+90 MHz/V around it. vddq sits about 35 mV below the pin, mostly from the pull-down current in the
+pin's source resistance and the 20 kOhm series resistor of the input limit. The edge and the master's
+frequency are read from the last settle of each run. The master's frequency of the wakeup runs was
+read from their settles' transients over the last 0.5 us, as the tuned40 bench reads it.
+
+![Passband edge against vtune](edge_vtune.png)
+
+The edge against `vtune` at the four corners comes from the model.
+
+## Frequency loop
+
+A frequency loop on your chip sets the edge by counting `osc_out` against a reference clock and
+driving `vtune`. The edge sits at a fixed ratio to the master's frequency, near 1.0 at tt (0.988 to
+1.002 in the runs above), because the master is built from the same cell and capacitor unit as the
+filter and is drawn beside it. `osc_out` follows the master's frequency within 0.04% and its duty
+cycle stays between 49% and 53%.
+
+The testbenches find a setting the way such a loop can. One staircase steps `vtune` by 0.15 V every
+1 us and counts `osc_out` over the last 0.5 us of each step, the setting is interpolated between the
+two steps that bracket the target, and one confirming settle of 4 to 5 us follows. A setting is
+accepted when its AC edge lies within 1% of the target, and otherwise the benches correct it once
+from that edge. A loop on your chip cannot see the edge, only `osc_out`, so it sets the edge within
+the spread of the ratio. Note that the ratio moves with the extracted wiring of the master's nodes,
+which carry a little more wiring capacitance than the filter's.
+
+## Linearity
+
+![HD3 and IM3 against input level](hd3.png)
+
+HD3 and IM3 against the input level come from the model. The specification's HD3 row is judged on
+the extracted core in the schematic macro at 200 mVpp and the 40 MHz setting (table above).
+
+## Layout
+
+![Layout of the core](gmc_core.png)
+
+The drawn core measures 442.3 um by 133.22 um (0.0589 mm2), the bounding box of `gmc_core` written
+by `make layout` at commit b58fbe6. The blocks around the core are not drawn yet, so the size of the
+whole macro is not known.
+
+The matching of the filter to its master sets both the Q and the ratio of the edge to the master's
+frequency, and the layout is drawn for it:
+
+- One gm cell is drawn once and placed thirteen times in one row, in the same orientation: a dummy,
+  G1a to G7, a dummy, the master's two cells and a dummy.
+- The cross and shunt pairs of each cell are interdigitated about one centroid.
+- The filter and the master use the same MIM unit, and each node capacitor is a column of equal units.
+- The master's tracks and capacitors start beyond the middle dummy, a grounded strap separates the
+  two capacitor fields, and no master net crosses a filter net.
+- Each differential node runs as a pair of equal length, with a vss shield track between pairs.
+- The halves of the notch capacitor have opposite plate orientation, so that their bottom-plate
+  parasitic loads both ends alike.
+
+In the clean-clone run of commit 1783afa the extraction put 178 to 235 fF of wiring on each node to
+vss, 3.5 to 4.3% of a filter node and 4.8% of a master node, and Magic found no coupling between a
+master net and a filter net.
+
+## Known limits
+
+- The master settles vddm 4.7 to 12.2 mV below the filter cell's small-signal lossless vdd over the
+  four corners, where the project's own limit is 5 mV. The ripple still meets the specification's row.
+- The blocks around the core are schematics with estimated wire loads, so every figure comes from the
+  extracted core inside the schematic macro and none from a fully extracted macro.
+- The Verilog-A model is not built yet, so the edge and linearity plots above cannot be made, and
+  the model's agreement with the transistors is not measured.
+- A wake-up with no signal at the input, a restart after `vtune` falls below its range and returns,
+  and the mismatch samples with a 2 us settle against a 5 us settle are not simulated yet.
+- The rails wait for the reference's ready signal, which adds 0.6 to 0.8 us to every wake-up.
+- In the tuning, tuned40 and wakeup runs at tt the edge sat between 0.2% above and 2.2% below the
+  master's frequency. A loop that counts only `osc_out` sets the edge no closer than that.
