@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 GDS := build/layout/gmc_core.gds
 OSDI := build/model/gm_unit.osdi
 
-.PHONY: sim test unit model signoff pending layout png crossings clean
+.PHONY: sim test unit model signoff pending layout png crossings datasheet clean
 
 # function and 40 MHz setting at one corner
 sim:
@@ -58,6 +58,31 @@ crossings: layout
 		--out build/crossings/$$crossing/$$run > build/crossings/$$crossing.$$run.log 2>&1 || \
 		echo "crossing $$crossing: $$run exited non-zero (a missed row or a failed run), see build/crossings/$$crossing.$$run.log"'
 	python3 scripts/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
+
+# three tt runs for the datasheet plots, each kept with the command and commit that made it; signoff
+# exits non-zero on any missed row (lossless_error is pending), so the plot script judges each run itself
+DATASHEET_RUNS := build/datasheet
+RUN_tuned40 := tuned40
+RUN_wakeup25 := wakeup --at edge_mhz=25
+RUN_wakeup45 := wakeup --at edge_mhz=45
+$(DATASHEET_RUNS)/%/run.txt:
+	test -s $(GDS) || $(MAKE) layout
+	@commit=$$(git describe --always --dirty); \
+	command="signoff sim $(CONFIG) $(RUN_$*) --corner tt --out $(DATASHEET_RUNS)/$*"; \
+	echo "$$command"; \
+	$$command || echo "signoff sim exited with $$?"; \
+	printf 'command = %s\ncorner = tt\ncommit = %s\nnetlist = %s\n' \
+		"$$command" "$$commit" "extracted core in the schematic macro" > $@
+
+# datasheet plots from the three runs and from the model records, which must already exist, each
+# with FILE.run.txt beside it naming the command, corner, commit and netlist that wrote it
+RECORDS := build/records
+datasheet: $(DATASHEET_RUNS)/tuned40/run.txt $(DATASHEET_RUNS)/wakeup25/run.txt $(DATASHEET_RUNS)/wakeup45/run.txt
+	python3 scripts/datasheet_plots.py gain doc/gain.png \
+		$(DATASHEET_RUNS)/tuned40 $(DATASHEET_RUNS)/wakeup25 $(DATASHEET_RUNS)/wakeup45
+	python3 scripts/datasheet_plots.py wakeup doc/wakeup.png $(DATASHEET_RUNS)/wakeup45
+	python3 scripts/datasheet_plots.py edge_vtune doc/edge_vtune.png $(RECORDS)/edge_vtune.csv
+	python3 scripts/datasheet_plots.py hd3 doc/hd3.png $(RECORDS)/hd3.csv
 
 pending:
 	@echo "Open items (signoff/pending):"
