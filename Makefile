@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 GDS := build/layout/gmc_core.gds
 
-.PHONY: sim test unit signoff pending layout png crossings clean
+.PHONY: sim test unit signoff pending layout png crossings settle-comparison clean
 
 # function and 40 MHz setting at one corner
 sim:
@@ -50,6 +50,18 @@ crossings: layout
 		--out build/crossings/$$crossing/$$run > build/crossings/$$crossing.$$run.log 2>&1 || \
 		echo "crossing $$crossing: $$run exited non-zero (a missed row or a failed run), see build/crossings/$$crossing.$$run.log"'
 	python3 scripts/crossings_table.py build/crossings $(CROSSINGS) > doc/crossings.rst
+
+# 2 us against 5 us settles of the ss_cold mismatch samples, outside CI
+SETTLE_SAMPLES := 20
+settle-comparison: layout
+	rm -rf build/records/settle
+	mkdir -p build/records
+	git describe --always --dirty --exclude='*' > build/records/settle.commit
+	signoff sim records/records.toml settle_comparison --corner ss_cold --samples $(SETTLE_SAMPLES) -j 3 \
+		--out build/records/settle > build/records/settle.log 2>&1 || \
+		echo "signoff sim exited non-zero (a failed run), see build/records/settle.log"
+	python3 scripts/settle_table.py build/records/settle --samples $(SETTLE_SAMPLES) \
+		--commit "$$(cat build/records/settle.commit)" --into doc/records.rst
 
 pending:
 	@echo "Open items (signoff/pending):"

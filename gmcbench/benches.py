@@ -15,6 +15,7 @@ TOP_VTUNE = 1.8
 SETTLE = 4e-6
 # The Q loop settles slowest at ss, -40 C near 25 MHz, where 3 us left one mismatch sample's vddm moving.
 SETTLE_MISMATCH = 5e-6
+SETTLE_SHORT = 2e-6
 STEP = 1.0e-6
 STAIRCASE_40 = [1.1, 1.25, 1.4, 1.55, 1.7]
 STAIRCASE_25 = [0.95, 1.1, 1.25, 1.4, 1.55]
@@ -118,6 +119,48 @@ def mismatch(corner):
     emit_all("", result.figures, DIAGNOSTICS + ["edge_mhz"])
     emit("ripple_db", ripple)
     emit("ripple_ok", 1 if ripple <= 1.5 else 0)
+
+
+SETTLE_FIGURES = ["window_difference_mv", "master_amplitude_v", "master_amplitude_change_mv", "held_vddm_v",
+                  "hold_error_mv"]
+
+
+def report_settle(prefix, result):
+    """Acceptance, window figures, held point, gain, edge and ripple of one settle, or why one is missing."""
+    emit(prefix + "accepted", 1 if result.ok else 0)
+    print(f"{prefix}reason: {result.reason}", flush=True)
+    emit_all(prefix, result.figures, SETTLE_FIGURES)
+    freq, gain = result.ac["freq"], result.ac["gain_db"]
+    try:
+        emit(prefix + "gain_1mhz_db", measure.gain_at(freq, gain, 1e6))
+    except measure.MeasureError as error:
+        print(f"{prefix}gain_1mhz_db: not measured, {error}", flush=True)
+    try:
+        edge = measure.edge_hz(freq, gain)
+    except measure.MeasureError as error:
+        print(f"{prefix}edge_mhz: not measured, {error}", flush=True)
+        print(f"{prefix}ripple_db: not measured, no edge", flush=True)
+        return
+    emit(prefix + "edge_mhz", edge / 1e6)
+    try:
+        emit(prefix + "ripple_db", measure.ripple_db(freq, gain, edge))
+    except measure.MeasureError as error:
+        print(f"{prefix}ripple_db: not measured, {error}", flush=True)
+
+
+def settle_comparison(corner):
+    """A mismatch sample's 25 MHz setting, found with 5 us settles, then settled for 2 us at the same vtune."""
+    setting, _ = find_setting(corner, 25e6, STAIRCASE_MISMATCH, STEP, SETTLE_MISMATCH, "mismatch25")
+    vtune = setting.figures["vtune_v"]
+
+    # run the short settle whatever its acceptance, because its hold and AC are what the comparison needs
+    short = settle(corner, vtune, "short25", SETTLE_SHORT)
+    if not short.ok:
+        log(f"{corner.name}: sample {corner.seed}: the 2 us settle was not accepted ({short.reason})")
+
+    emit("vtune_v", vtune)
+    report_settle("settle5_", setting)
+    report_settle("settle2_", short)
 
 
 def wakeup(corner):
@@ -239,7 +282,8 @@ def loop(corner):
         emit(figure, measure.worst([m[figure] for m in results], highest_is_worse=False))
 
 
-BENCHES = {"tuning": tuning, "tuned40": tuned40, "mismatch": mismatch, "wakeup": wakeup, "loop": loop}
+BENCHES = {"tuning": tuning, "tuned40": tuned40, "mismatch": mismatch, "wakeup": wakeup, "loop": loop,
+           "settle_comparison": settle_comparison}
 
 
 def main(name):

@@ -161,6 +161,7 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
     figures = result.figures
     figures["window_difference_mv"] = 1e3 * (window_b - window_a)
     figures["master_amplitude_v"] = amplitude_b
+    figures["master_amplitude_change_mv"] = 1e3 * (amplitude_b - amplitude_a)
     figures["vddm_v"] = window_b
     for rail in RAILS:
         figures[rail[7:-1] + "_mean_v"] = measure.mean(time, waves[rail], end - WINDOW, end)
@@ -195,6 +196,7 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
         if abs(values["held_vref"] - vref_mean) > 0.005:
             raise SimulationError(f"{name}: the held point has vref at {values['held_vref']:.4f} V, "
                                   f"the transient at {vref_mean:.4f} V")
+        figures["held_vddm_v"] = values["held_vddm"]
         figures["hold_error_mv"] = 1e3 * (values["held_vddm"] - window_b)
         figures["held_vdd_minus_vddm_mv"] = 1e3 * (values["held_vdd"] - values["held_vddm"])
         if held is None:

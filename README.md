@@ -163,6 +163,7 @@ commit b0211d5), where every row was measured and met except `lossless_error` (-
 | vref | deck | vref level, start time, ready margin, supply and power-down leakage; level and spread over 20 mismatch samples at tt |
 | core | deck | the drawn core alone (`signoff/gmc_core.toml`), rails from bench sources: gain at 5 MHz less gain at 200 MHz |
 | osc_buffer | deck | outside CI (`crossings/crossings.toml`), the oscillator output on the master alone: cycles missed over a vddq ramp, frequency error, duty cycle, input capacitance of each master node and vccd current at 25 and 45 MHz, level and current in power-down |
+| settle_comparison | command | outside CI (`records/records.toml`), each mismatch sample at ss, -40 C: its 25 MHz setting found as in `mismatch`, then a 2 us settle at the same `vtune`, held and swept in AC whether or not it is accepted; both settles' window difference, amplitude, held vddm, hold error, edge, ripple and acceptance |
 
 The command benches are `python3 -m gmcbench BENCH`. They build their decks from the netlists that
 `signoff` supplies, run ngspice and print their figures. Their measurements (`gmcbench/measure.py`)
@@ -228,6 +229,7 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 | `make png` | redraws `doc/gmc_core.png` from that layout |
 | `make test` | unit tests, the core's layout, then `signoff run` whole on every configuration in `signoff/` |
 | `make crossings` | the shortest benches once at eight crossings of the specification's ranges, outside CI, into `doc/crossings.rst` |
+| `make settle-comparison` | the 20 mismatch samples at ss_cold with a 2 us and a 5 us settle, outside CI, into its section of `doc/records.rst` |
 
 `.ci/run` installs what it needs and calls `make test`.
 
