@@ -101,7 +101,12 @@ def spans(numbers):
             runs[-1][1] = number
         else:
             runs.append([number, number])
-    words = [f"{first}" if first == last else f"{first} to {last}" for first, last in runs]
+    words = []
+    for first, last in runs:
+        if last - first > 1:
+            words.append(f"{first} to {last}")
+        else:
+            words += [str(number) for number in range(first, last + 1)]
     text = words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
     return ("sample " if len(numbers) == 1 else "samples ") + text
 
@@ -117,6 +122,20 @@ def cell(values, name, style):
 def accepted(values, reasons):
     return " / ".join("yes" if values[prefix + "accepted"] else "no, " + reasons[prefix + "reason"]
                       for prefix in SETTLES)
+
+
+def range_of(samples, key, digits, unit):
+    numbers = [values[key] for values, _ in samples.values() if key in values]
+    if not numbers:
+        return "not measured"
+    return f"between {min(numbers):.{digits}f} and {max(numbers):.{digits}f} {unit}"
+
+
+def spread(samples):
+    """Range of the held vddm and of the gain at 1 MHz for each settle, as sentences."""
+    return "\n".join(f"After {label} the held vddm lay {range_of(samples, prefix + 'held_vddm_v', 3, 'V')} and the "
+                     f"gain at 1 MHz {range_of(samples, prefix + 'gain_1mhz_db', 2, 'dB')}."
+                     for prefix, label in (("settle2_", "2 us"), ("settle5_", "5 us")))
 
 
 def section(samples, commit):
@@ -169,7 +188,8 @@ def section(samples, commit):
               "   * - Figure", "     - Value", "     - Sample",
               "   * - 2 us settles accepted", f"     - {passed} of {count}", "     -"]
     for heading, name, scale, style in (("ripple", "ripple_db", 1.0, "{:+.3f} dB"),
-                                        ("held vddm", "held_vddm_v", 1e3, "{:+.2f} mV")):
+                                        ("held vddm", "held_vddm_v", 1e3, "{:+.2f} mV"),
+                                        ("gain at 1 MHz", "gain_1mhz_db", 1.0, "{:+.2f} dB")):
         found, both = largest(samples, name, scale)
         if found is None:
             lines += [f"   * - Largest {heading} difference", f"     - none, no sample has a {heading} at both settles",
@@ -178,7 +198,7 @@ def section(samples, commit):
         among = "" if both == count else f" (from the {both} of {count} samples with both)"
         lines += [f"   * - Largest {heading} difference", f"     - {style.format(found[1])}{among}",
                   f"     - {found[0]}"]
-    lines += ["", END]
+    lines += ["", spread(samples), "", END]
     return "\n".join(lines) + "\n"
 
 

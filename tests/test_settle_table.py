@@ -63,6 +63,16 @@ def test_summary_counts_and_signed_differences(case):
     assert "   * - 2 us settles accepted\n     - 1 of 2\n" in text
     assert "   * - Largest ripple difference\n     - +0.340 dB (from the 1 of 2 samples with both)\n     - 1\n" in text
     assert "   * - Largest held vddm difference\n     - -611.70 mV\n     - 2\n" in text
+    assert "   * - Largest gain at 1 MHz difference\n     - -41.24 dB\n     - 2\n" in text
+    assert ("After 2 us the held vddm lay between 0.815 and 1.431 V and the gain at 1 MHz between -41.25 and -0.01 dB.\n"
+            "After 5 us the held vddm lay between 1.425 and 1.427 V and the gain at 1 MHz between -0.01 and -0.01 dB.\n"
+            ) in text
+
+
+def test_sample_numbers_read_as_runs():
+    assert settle_table.spans([3]) == "sample 3"
+    assert settle_table.spans([7, 1, 2, 3, 4]) == "samples 1 to 4 and 7"
+    assert settle_table.spans([1, 5, 9, 11, 12, 15, 17, 18, 19, 20]) == "samples 1, 5, 9, 11, 12, 15 and 17 to 20"
 
 
 def test_largest_difference_in_both_orders():
