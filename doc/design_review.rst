@@ -63,8 +63,10 @@ First review
      - A hold applied before the master has settled misreads the ripple.
      - A settle counts only if two half-microsecond means of vddm agree within 1 mV and the amplitude is
        within 10% of its last value; otherwise no figure is printed.
-     - The benches print the window difference, the amplitude and the hold error. The comparison of
-       the 20 ss_cold samples with a 2 us and a 5 us settle has not been run.
+     - The benches print the window difference, the amplitude and the hold error. Outside CI, the 20
+       ss_cold samples were run with a 2 us and a 5 us settle (Records, Settle comparison at ss_cold).
+       No 2 us settle was accepted, because vddm was still rising 0.2 to 0.7 V below its settled value
+       (``make settle-comparison`` at commit 4449198, schematic macro with the extracted core).
    * - DR7
      - high
      - At ``vtune`` 0.8 V the rails carry microamps, the follower pole drops to kHz and the buffers

@@ -259,8 +259,8 @@ machine, so these figures are rough.
 ## Known issues
 
 - The Verilog-A model and the planted circuit faults are not built yet, so `model_gain` is not
-  measured. The wake-up run with the tone off, the restart after `vtune` drops below its range and
-  the comparison of 2 us and 5 us settles are not built either. Each stands in `signoff/pending`.
+  measured. The wake-up run with the tone off and the restart after `vtune` drops below its range
+  are not built either. Each stands in `signoff/pending`.
 - The master settles 4.7 to 12.2 mV below the filter cell's small-signal lossless vdd over the four
   corners, worst at the 45 MHz setting, and 7.6 to 12.0 mV below it at the crossings (row
   `lossless_error`, limit 5 mV). The Q loop sets vddm near the integrators' zero-phase point, which
