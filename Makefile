@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 GDS := build/layout/gmc_core.gds
 OSDI := build/model/gm_unit.osdi
 
-.PHONY: sim test unit model signoff pending layout png crossings datasheet clean
+.PHONY: sim test unit model signoff pending layout png crossings datasheet settle-comparison clean
 
 # function and 40 MHz setting at one corner
 sim:
@@ -83,6 +83,18 @@ datasheet: $(DATASHEET_RUNS)/tuned40/run.txt $(DATASHEET_RUNS)/wakeup25/run.txt 
 	python3 scripts/datasheet_plots.py wakeup doc/wakeup.png $(DATASHEET_RUNS)/wakeup45
 	python3 scripts/datasheet_plots.py edge_vtune doc/edge_vtune.png $(RECORDS)/edge_vtune.csv
 	python3 scripts/datasheet_plots.py hd3 doc/hd3.png $(RECORDS)/hd3.csv
+
+# 2 us against 5 us settles of the ss_cold mismatch samples, outside CI
+SETTLE_SAMPLES := 20
+settle-comparison: layout
+	rm -rf build/records/settle
+	mkdir -p build/records
+	git describe --always --dirty --exclude='*' > build/records/settle.commit
+	signoff sim records/records.toml settle_comparison --corner ss_cold --samples $(SETTLE_SAMPLES) -j 3 \
+		--out build/records/settle > build/records/settle.log 2>&1 || \
+		echo "signoff sim exited non-zero (a failed run), see build/records/settle.log"
+	python3 scripts/settle_table.py build/records/settle --samples $(SETTLE_SAMPLES) \
+		--commit "$$(cat build/records/settle.commit)" --into doc/records.rst
 
 pending:
 	@echo "Open items (signoff/pending):"

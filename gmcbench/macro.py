@@ -171,6 +171,7 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
     figures = result.figures
     figures["window_difference_mv"] = 1e3 * (window_b - window_a)
     figures["master_amplitude_v"] = amplitude_b
+    figures["master_amplitude_change_mv"] = 1e3 * (amplitude_b - amplitude_a)
     figures["vddm_v"] = window_b
     for rail in RAILS:
         figures[rail[7:-1] + "_mean_v"] = measure.mean(time, waves[rail], end - WINDOW, end)
