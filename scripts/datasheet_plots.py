@@ -35,6 +35,7 @@ LIMITS = ROOT / "signoff" / "gmc_filter.limits.toml"
 WIDTH_PX, HEIGHT_PX, DPI = 600, 400, 100
 # the benches accept a setting whose edge lies within 1% of its target
 SETTING_TOLERANCE = 0.01
+WAKE_END = 5e-6
 SETTLE = re.compile(r"^([a-z]+)(\d+)_settle(\d+)_ac\.txt$")
 
 
@@ -221,10 +222,15 @@ def plot_gain(output, folders):
 
 def plot_wakeup(output, folder):
     run = read_run(Path(folder) / "run.txt")
-    setting, _, transient = last_settle(folder)
+    setting, ac_path, _ = last_settle(folder)
+    # the tone runs in a wake-up of its own at the accepted setting, after the quiet settles
+    transient = ac_path.with_name(f"{ac_path.name.split('_settle')[0]}_tone.txt")
     print(f"reading {transient}")
     rails = {"vdd": "v(xdut.vdd)", "vddq": "v(xdut.vddq)", "vddm": "v(xdut.vddm)"}
     waves = read_wave(transient, ["time", "v(outp)", "v(outn)"] + list(rails.values()))
+    # keep the wake-up, before the 45 MHz run goes on to drop vtune
+    kept = waves["time"] <= WAKE_END
+    waves = {name: values[kept] for name, values in waves.items()}
     time = waves["time"]
     # the settle's tone runs at the setting's edge from the start of the transient
     envelope_time, envelope = output_envelope(time, waves["v(outp)"] - waves["v(outn)"], setting * 1e6)

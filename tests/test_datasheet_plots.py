@@ -34,6 +34,8 @@ def make_run(folder, bench, setting, edges, accepted=True):
         tone = 0.05 * np.sin(2 * np.pi * setting * 1e6 * time) * (time > 1e-6)
         write_table(work / f"{bench}{setting}_settle{index}.txt", TRANSIENT_COLUMNS,
                     [time, rail, rail, rail, 0.6 + tone / 2, 0.6 - tone / 2])
+        write_table(work / f"{bench}{setting}_tone.txt", TRANSIENT_COLUMNS,
+                    [time, rail, rail, rail, 0.6 + tone / 2, 0.6 - tone / 2])
     (work / "command.log").write_text("ripple_db = 0.3\n" + ("vtune_v = 1.4\n" if accepted else ""))
     (folder / "run.txt").write_text(RUN)
     return folder
@@ -143,7 +145,7 @@ def test_unaccepted_or_mixed_runs_fail(tmp_path):
 
 def test_garbled_transient_fails(tmp_path):
     run = make_run(tmp_path / "wakeup45", "wakeup", 45, [45e6])
-    transient = run / "spec" / "bench" / "tt" / "wakeup45_settle0.txt"
+    transient = run / "spec" / "bench" / "tt" / "wakeup45_tone.txt"
     lines = transient.read_text().splitlines()
     lines[100] = lines[100].replace(lines[100].split()[3], "garbage")
     transient.write_text("\n".join(lines) + "\n")
@@ -165,3 +167,10 @@ def test_transistor_plots_from_made_up_runs(tmp_path):
     plots.plot_wakeup(tmp_path / "wakeup.png", runs[0])
     for name in ("gain.png", "wakeup.png"):
         assert 5_000 < (tmp_path / name).stat().st_size < 60_000
+
+
+def test_wakeup_plot_needs_the_tone_run(tmp_path):
+    run = make_run(tmp_path / "wakeup45", "wakeup", 45, [45e6])
+    (run / "spec" / "bench" / "tt" / "wakeup45_tone.txt").unlink()
+    with pytest.raises(plots.PlotError, match="wakeup45_tone.txt was not written"):
+        plots.plot_wakeup(tmp_path / "wakeup.png", run)
