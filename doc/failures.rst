@@ -145,6 +145,23 @@ ripple_40 improved. The row stays open. Meeting it would need less excess phase 
 devices, which the first cut left because of their larger amplitude error) together with a smaller
 master amplitude.
 
+Lossless error, third attempt
+-----------------------------
+
+The master's shunt pair was raised from 0.94 to 0.957 of the cross pair (11.48/1 and 34.44/1 um),
+which lifts vddm towards the filter cell's small-signal lossless point, and the core was drawn and
+extracted again. The wakeup bench (``signoff sim signoff/gmc_filter.toml wakeup``, extracted core)
+then read a lossless error of -3.5 mV at tt, -3.0 mV at ss, 85 C and -2.6 mV at ff, 85 C at the
+45 MHz setting, and -0.5 mV at ss, -40 C and -0.8 mV at ff, 85 C at the 25 MHz setting, all within
+5 mV. The master started more slowly, though. vco_start at ss, 85 C and 45 MHz rose from 2.76 us
+to 3.38 us and at ss, -40 C and 25 MHz from 2.68 us to 2.92 us, against the 3 us of the locked
+vco_start row. A stronger shunt pair leaves the master less excess negative conductance while its
+amplitude grows, so the start slows as vddm approaches the small-signal point. Meeting the row at ss,
+85 C and 45 MHz (-12.2 mV with 0.94) needs a ratio of about 0.953, which by the same runs puts
+vco_start near 3.2 us there. The ratio stays at 0.94. The row stays printed as unmet, with its best
+figure of -12.2 mV from the corner runs (-12.0 mV at the crossings), and the ripple rows it stands for
+are met with margin.
+
 vtune step too slow at ss, -40 C, second attempt
 ------------------------------------------------
 
