@@ -89,14 +89,17 @@ First review
      - medium
      - Before the amplitude builds, buffer A copies a high vddm and the filter bursts at wake-up.
      - Vb as a share of the overdrive sum; vddm starts from below its settled value.
-     - Not covered yet: the wake-up run with the tone off is listed as pending.
+     - Row ``burst_peak``: the wakeup bench's confirming settle at the 25 and 45 MHz settings runs with
+       the input quiet, and the highest differential output from ``pd`` release must stay at 2 mV or
+       less, at every corner.
    * - DR11
      - medium
      - A kick from ``en`` is spent before the master has a supply, and nothing restarts the master.
      - A permanent 3 uA sink from the bias line on y_p, with an equal device held off on y_n (a 20 fF
        capacitor from vddm and a 0.1 uA sink on osc_p were tried first, see the design failures).
      - Row ``seed`` (master differential voltage when vddm first reaches its final value, 1 mV or more).
-       The restart run after ``vtune`` drops to 0.5 V is listed as pending.
+       Row ``restart``: at the 45 MHz setting the wakeup bench's tone run drops ``vtune`` to 0.5 V for
+       1 us and returns it, and the master's amplitude must be back within 10% in 3 us, at every corner.
    * - DR12
      - medium
      - A hold switch of a few hundred Ohm moves vddm by tens of mV.
@@ -270,8 +273,8 @@ they were built, by reading their netlists and the run folders of the corners an
      - The simulation budget was estimated from the wall times of run folders that shared the cores,
        which is not CPU time.
      - The CPU time is taken from process accounting around the whole ``.ci/run`` on a clean clone.
-       Runs without a tone step at 0.8 ns, the wake-up tone runs in the confirming settle, and the
-       mismatch staircase has three levels.
+       Runs without a tone step at 0.8 ns and the mismatch staircase has three levels. The wake-up
+       tone runs once, at the accepted setting, after quiet confirming settles.
      - The README's simulation time section, with the commit of that run. While the figure is above
        150 CPU-minutes it stands in ``signoff/pending`` as ``ci_time``.
    * - NR5
