@@ -10,7 +10,11 @@ leaves the macro on `osc_out` for a later on-chip frequency loop.
 
 The core (`gmc_core`, the filter and the master with all their capacitors) is drawn, and every macro
 bench simulates its extracted netlist. The blocks around it (bias, reference, buffers, Q tuning,
-oscillator output) are still schematics with estimated wire loads.
+oscillator output) are still schematics with estimated wire loads. A Verilog-A model of the filter
+serves the records that are too long for CI. The datasheet for users of the macro is
+[`doc/datasheet.md`](doc/datasheet.md).
+
+The macro has no clocked logic, so it has no logic bench, Icarus test or OpenROAD flow.
 
 ## Design
 
@@ -153,7 +157,8 @@ commit b0211d5), where every row was measured and met except `lossless_error` (-
 | tuning | command | edge and highest settled rail with the pin driven to 1.8 V through 100 Ohm; `vtune` stepped down until the edge is 24.75 MHz or less with the master oscillating and vddm settled, each step confirmed by its AC edge, with the stop reason |
 | tuned40 | command | 40 MHz search, ripple, stopband, input noise, power, HD3 of a 200 mVpp tone at a third of the edge, hold error, vdd minus vddm, and the output at the master's frequency before the tone starts |
 | mismatch | command | 20 seeded samples at ss, -40 C, each with its own 25 MHz search: ripple within 1.5 dB, vdd minus vddm |
-| wakeup | command | at the 25 and 45 MHz settings, the confirming settle runs with a tone at the edge from `pd` release: time until the tone's gain stays within 0.5 dB, master, bias and vref start times, seed level, peak rail, tone against AC gain, osc_out frequency and duty cycle, master vddm against the filter cell's small-signal lossless vdd |
+| wakeup | command | at the 25 and 45 MHz settings: the confirming settles run with the input quiet and give the highest output before the master's amplitude builds; then one run from `pd` release at the accepted setting with a tone at the edge gives the time until the tone's gain stays within 0.5 dB, master, bias and vref start times, seed level, peak rail, tone against AC gain, osc_out frequency and duty cycle, and master vddm against the filter cell's small-signal lossless vdd; at 45 MHz that run goes on to drop `vtune` to 0.5 V for 1 us and gives the master's restart time |
+| model | command | 40 MHz search on the transistors, the Verilog-A model's parameters fitted from `gm_cell` at the held rails and its node capacitances read from the extracted core, then the model's gain against the transistors' at their edge |
 | powerdown | deck | current from all supplies and the level of `osc_out` with `pd` high, from a transient |
 | loop | command | phase margins of buffer A, buffer B and the qbias regulation, each loop broken at its amplifier's feedback gate by Middlebrook's double injection, at `vtune` 0.8 and 1.8 V |
 | clamp | deck | highest rail at wake-up and settled with `vtune` at 1.98 V, at vpp through 10 kOhm and at vpp through 1 GOhm |
@@ -169,6 +174,35 @@ The command benches are `python3 -m gmcbench BENCH`. They build their decks from
 `signoff` supplies, run ngspice and print their figures. Their measurements (`gmcbench/measure.py`)
 and the setting searches have known-answer tests in `tests/`. Their staircases and settles step at
 0.8 ns, the settles with the wake-up tone at 0.4 ns and the settle with the HD3 tone at 0.2 ns.
+
+## Verilog-A model
+
+The model of the filter is the ladder of `ip/filter.spice` built from a Verilog-A unit cell
+(`model/gm_unit.va`) and plain node capacitors (`model/filter_model.spice`). The unit's differential
+transconductance follows the inverter's square law, gm_d = k (vdd - vt). Its output conductance is
+kshunt (vddq - vt) - kcross (vdd - vt) + gout, so the unit is lossless where the shunt and cross pairs
+cancel. A cubic term on the input gives HD3, one pole gives the excess phase, and the unit carries its
+own input and output capacitance and holds its output common mode at a share of vdd. OpenVAF compiles
+the unit (`make model`), and ngspice loads it with `pre_osdi`.
+
+The command bench `model` finds the 40 MHz setting on the transistors as the other benches do. At the
+held rails it fits every parameter of the unit from DC and AC runs of `gm_cell` at the run's corner,
+and it reads the node capacitances (MIM units and wiring) from the extracted `gmc_core`. It then runs
+the model's AC with the same source and loads, and prints `gain_error_db`, the magnitude of the
+model's gain at the transistors' edge less the transistors' gain there, judged by `model_gain`
+(0.5 dB), with the signed `gain_difference_db` beside it. The model has no noise and no supply
+buffers, bias or master. Records that use it name the rails that they apply.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and each must turn a passing
+check into a failing one.
+
+| Fault | Configuration | Slip | Check that must fail |
+|---|---|---|---|
+| `tests/faults/notch_plate_swapped.patch` | `signoff/gmc_core.toml` | one notch half drawn with its plates the wrong way round | lvs |
+| `tests/faults/shunt_pair_at_cross_size.patch` | `signoff/gmc_filter.toml` | the gm cell's schematic with its shunt pair at the cross pair's size, while the drawn core is right, so the model is fitted to a cell that the filter does not contain | `model_gain` |
+| `tests/faults/vref_one_output_copy.patch` | `signoff/gmc_filter.toml` | the clamp reference's output mirror with one copy of the branch device in place of two | `vref_level` |
 
 ## Layout
 
@@ -216,8 +250,9 @@ extracted netlist has 402 devices (156 transistors, 36 of them the dummies', and
 
 ## Running
 
-You need ngspice, Magic, Python 3 with NumPy and pytest, the SKY130 kit under `$PDK_ROOT`, KLayout's
-Python module for the picture of the layout, and the sign-off command `signoff`, which runs the
+You need ngspice, Magic, OpenVAF, Python 3 with NumPy, matplotlib and pytest, the SKY130 kit under
+`$PDK_ROOT`, KLayout's Python module for the picture of the layout, and the sign-off command `signoff`,
+which runs the
 benches at every corner and judges each figure against the specification. The last line of
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, which `make test` prints first.
@@ -226,10 +261,12 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 |---|---|
 | `make sim` | function and tuned40 benches at the typical corner (`CORNER=ss_cold` for another) |
 | `make layout` | draws the core into `build/layout/gmc_core.gds` |
+| `make model` | compiles the model's unit cell with OpenVAF into `build/model/gm_unit.osdi` |
 | `make png` | redraws `doc/gmc_core.png` from that layout |
-| `make test` | unit tests, the core's layout, then `signoff run` whole on every configuration in `signoff/` |
+| `make test` | unit tests, the model, the core's layout, then `signoff run` whole on every configuration in `signoff/` |
 | `make crossings` | the shortest benches once at eight crossings of the specification's ranges, outside CI, into `doc/crossings.rst` |
 | `make settle-comparison` | the 20 mismatch samples at ss_cold with a 2 us and a 5 us settle, outside CI, into its section of `doc/records.rst` |
+| `make datasheet` | the datasheet's plots in `doc/` from three tt runs (`signoff sim` into `build/datasheet/`) and from the model records in `build/records/`, which must exist |
 
 `.ci/run` installs what it needs and calls `make test`.
 
