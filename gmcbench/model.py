@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .spice import ROOT, SimulationError, log, run, subcircuit, table
+from .spice import ROOT, SimulationError, drive_and_load, log, run, subcircuit, table
 
 OSDI = ROOT / "build/model/gm_unit.osdi"
 LADDER = ROOT / "model/filter_model.spice"
@@ -302,15 +302,7 @@ vd vdd 0 {vdd}
 vq vddq 0 {vddq}
 vcm vcm 0 {unit.values['middle'] * vdd:.6f}
 
-* differential input, 100 Ohm per side, and the output load, as in the macro benches
-vin in_diff 0 dc 0 ac 1
-ein_p src_p vcm in_diff 0 0.5
-ein_n src_n vcm in_diff 0 -0.5
-rin_p src_p inp 100
-rin_n src_n inn 100
-cout_p outp 0 100f
-cout_n outn 0 100f
-
+{drive_and_load()}
 xmodel inp inn outp outn vdd vddq 0 filter_model {unit.line()}
 """
     control = f"pre_osdi {OSDI}\nac dec 100 0.5meg 1g\nwrdata {name}.txt vdb(outp,outn)"

@@ -57,6 +57,21 @@ def includes(corner):
     return "\n".join(lines)
 
 
+def drive_and_load(input_source=""):
+    """Differential input from vcm through 100 Ohm per side, and 100 fF on each output."""
+    return f"""* differential input, 100 Ohm per side, biased from vcm
+vin in_diff 0 dc 0 ac 1 {input_source}
+ein_p src_p vcm in_diff 0 0.5
+ein_n src_n vcm in_diff 0 -0.5
+rin_p src_p inp 100
+rin_n src_n inn 100
+
+* output load
+cout_p outp 0 100f
+cout_n outn 0 100f
+"""
+
+
 def macro(corner, vtune_source, input_source="", extra="", top="gmc_filter", extra_nodes="", vtune_ohms=10e3):
     """Sources, loads and the macro as a user's chip connects them."""
     return f"""
@@ -72,17 +87,7 @@ rpd pd_drive pd 50
 {vtune_source}
 rtune vtune_source vtune {vtune_ohms:g}
 
-* differential input, 100 Ohm per side, biased from vcm
-vin in_diff 0 dc 0 ac 1 {input_source}
-ein_p src_p vcm in_diff 0 0.5
-ein_n src_n vcm in_diff 0 -0.5
-rin_p src_p inp 100
-rin_n src_n inn 100
-
-* output load
-cout_p outp 0 100f
-cout_n outn 0 100f
-cout_osc osc_out 0 100f
+{drive_and_load(input_source)}cout_osc osc_out 0 100f
 
 xdut vpp vccd 0 pd vtune inp inn outp outn vcm osc_out {extra_nodes} {top}
 {extra}
