@@ -191,6 +191,7 @@ def wakeup(corner):
         log(f"{corner.name}: no {edge_mhz:g} MHz setting: {error}")
         return
     vtune = setting.figures["vtune_v"]
+    emit_all("", setting.figures, DIAGNOSTICS + ["edge_mhz"])
     quiet = setting.waves
     quiet_output = np.abs(quiet["v(outp)"] - quiet["v(outn)"])
     emit("burst_peak_mv", 1e3 * quiet_output[quiet["time"] >= RELEASE].max())
@@ -246,7 +247,6 @@ def wakeup(corner):
         around = (time >= moment - period) & (time <= moment + period)
         emit("seed_mv", 1e3 * np.max(np.abs(difference[around])))
     emit("rail_peak_v", max(waves[r].max() for r in ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")))
-    emit("vtune_v", vtune)
     if restart:
         stopped = measure.amplitude(everything, master_difference(waves), back - 2 * period, back)
         emit("restart_low_amplitude_mv", 1e3 * stopped)
