@@ -175,12 +175,12 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ss_3v6_cold
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - -8.7864
+     - -8.7873
      - mV
      - missed on the schematic
    * - ss_3v6_cold
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - -0.025179
+     - -0.0037604
      - %
      - met on the schematic
    * - ss_3v6_cold
@@ -190,7 +190,7 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ss_3v6_cold
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - -0.021968
+     - -0.02233
      - dB
      - met on the schematic
    * - ss_3v6_cold
@@ -199,8 +199,18 @@ is listed as failed, with the reason taken from its log.
      - mV
      - met on the schematic
    * - ss_3v6_cold
+     - highest differential output in the quiet wake-up at the setting, which a burst of the filter would take to hundreds of mV (at most 2)
+     - 0.044634
+     - mV
+     - met on the schematic
+   * - ss_3v6_cold
+     - from vtune's return to the 45 MHz setting, after 1 us at 0.5 V, until the master's amplitude stays within 10% of its settled value (at most 3)
+     - 1.5556
+     - us
+     - met on the schematic
+   * - ss_3v6_cold
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 1.6144
+     - 1.6146
      - V
      - met on the schematic
    * - ff_3v0_hot
@@ -360,32 +370,42 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ff_3v0_hot
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - -9.6055
+     - -9.6052
      - mV
      - missed on the schematic
    * - ff_3v0_hot
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - -0.025664
+     - -0.02478
      - %
      - met on the schematic
    * - ff_3v0_hot
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 50.7
+     - 50.95
      - %
      - met on the schematic
    * - ff_3v0_hot
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - -0.052854
+     - -0.052915
      - dB
      - met on the schematic
    * - ff_3v0_hot
      - master differential voltage when vddm first reaches its final value (at least 1)
-     - 4.0833
+     - 4.0836
      - mV
      - met on the schematic
    * - ff_3v0_hot
+     - highest differential output in the quiet wake-up at the setting, which a burst of the filter would take to hundreds of mV (at most 2)
+     - 0.075571
+     - mV
+     - met on the schematic
+   * - ff_3v0_hot
+     - from vtune's return to the 45 MHz setting, after 1 us at 0.5 V, until the master's amplitude stays within 10% of its settled value (at most 3)
+     - 1.1111
+     - us
+     - met on the schematic
+   * - ff_3v0_hot
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 1.2947
+     - 1.2976
      - V
      - met on the schematic
    * - ss_rc_low
@@ -545,28 +565,38 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ss_rc_low
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - -8.2882
+     - -8.2875
      - mV
      - missed on the schematic
    * - ss_rc_low
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 0.00028024
+     - -0.0013945
      - %
      - met on the schematic
    * - ss_rc_low
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 49.44
+     - 49.55
      - %
      - met on the schematic
    * - ss_rc_low
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - -0.021392
+     - -0.020659
      - dB
      - met on the schematic
    * - ss_rc_low
      - master differential voltage when vddm first reaches its final value (at least 1)
      - 2.4546
      - mV
+     - met on the schematic
+   * - ss_rc_low
+     - highest differential output in the quiet wake-up at the setting, which a burst of the filter would take to hundreds of mV (at most 2)
+     - 0.057778
+     - mV
+     - met on the schematic
+   * - ss_rc_low
+     - from vtune's return to the 45 MHz setting, after 1 us at 0.5 V, until the master's amplitude stays within 10% of its settled value (at most 3)
+     - 0.82222
+     - us
      - met on the schematic
    * - ss_rc_low
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
@@ -730,32 +760,42 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - ff_rc_high
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - -8.5606
+     - -8.5608
      - mV
      - missed on the schematic
    * - ff_rc_high
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 0.0025053
+     - -0.034301
      - %
      - met on the schematic
    * - ff_rc_high
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 51.09
+     - 51.19
      - %
      - met on the schematic
    * - ff_rc_high
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - -0.048467
+     - -0.048475
      - dB
      - met on the schematic
    * - ff_rc_high
      - master differential voltage when vddm first reaches its final value (at least 1)
-     - 2.3057
+     - 2.3056
      - mV
      - met on the schematic
    * - ff_rc_high
+     - highest differential output in the quiet wake-up at the setting, which a burst of the filter would take to hundreds of mV (at most 2)
+     - 0.056781
+     - mV
+     - met on the schematic
+   * - ff_rc_high
+     - from vtune's return to the 45 MHz setting, after 1 us at 0.5 V, until the master's amplitude stays within 10% of its settled value (at most 3)
+     - 1.7778
+     - us
+     - met on the schematic
+   * - ff_rc_high
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 1.3967
+     - 1.3968
      - V
      - met on the schematic
    * - sf_cold
@@ -915,22 +955,22 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - sf_cold
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - -7.9564
+     - -7.9551
      - mV
      - missed on the schematic
    * - sf_cold
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - -0.002759
+     - 0.009176
      - %
      - met on the schematic
    * - sf_cold
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 49.09
+     - 48.95
      - %
      - met on the schematic
    * - sf_cold
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - -0.023287
+     - -0.023038
      - dB
      - met on the schematic
    * - sf_cold
@@ -939,8 +979,18 @@ is listed as failed, with the reason taken from its log.
      - mV
      - met on the schematic
    * - sf_cold
+     - highest differential output in the quiet wake-up at the setting, which a burst of the filter would take to hundreds of mV (at most 2)
+     - 0.049308
+     - mV
+     - met on the schematic
+   * - sf_cold
+     - from vtune's return to the 45 MHz setting, after 1 us at 0.5 V, until the master's amplitude stays within 10% of its settled value (at most 3)
+     - 1.1778
+     - us
+     - met on the schematic
+   * - sf_cold
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
-     - 1.5745
+     - 1.5746
      - V
      - met on the schematic
    * - sf_hot
@@ -1095,33 +1145,43 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - sf_hot
      - from pd release until the master oscillator amplitude is within 10% of its final value, noiseless (at most 3)
-     - 2.2222
+     - 2.2444
      - us
      - met on the schematic
    * - sf_hot
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - -12.039
+     - -12.038
      - mV
      - missed on the schematic
    * - sf_hot
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 0.016318
+     - 0.0077379
      - %
      - met on the schematic
    * - sf_hot
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 50.055
+     - 49.85
      - %
      - met on the schematic
    * - sf_hot
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - -0.024138
+     - -0.023488
      - dB
      - met on the schematic
    * - sf_hot
      - master differential voltage when vddm first reaches its final value (at least 1)
      - 3.0533
      - mV
+     - met on the schematic
+   * - sf_hot
+     - highest differential output in the quiet wake-up at the setting, which a burst of the filter would take to hundreds of mV (at most 2)
+     - 0.065496
+     - mV
+     - met on the schematic
+   * - sf_hot
+     - from vtune's return to the 45 MHz setting, after 1 us at 0.5 V, until the master's amplitude stays within 10% of its settled value (at most 3)
+     - 1.3778
+     - us
      - met on the schematic
    * - sf_hot
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
@@ -1290,23 +1350,33 @@ is listed as failed, with the reason taken from its log.
      - missed on the schematic
    * - fs_cold
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 0.0067671
+     - -0.010377
      - %
      - met on the schematic
    * - fs_cold
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 50.63
+     - 50.855
      - %
      - met on the schematic
    * - fs_cold
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - -0.037868
+     - -0.038167
      - dB
      - met on the schematic
    * - fs_cold
      - master differential voltage when vddm first reaches its final value (at least 1)
      - 1.7092
      - mV
+     - met on the schematic
+   * - fs_cold
+     - highest differential output in the quiet wake-up at the setting, which a burst of the filter would take to hundreds of mV (at most 2)
+     - 0.055045
+     - mV
+     - met on the schematic
+   * - fs_cold
+     - from vtune's return to the 45 MHz setting, after 1 us at 0.5 V, until the master's amplitude stays within 10% of its settled value (at most 3)
+     - 0.95556
+     - us
      - met on the schematic
    * - fs_cold
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)
@@ -1470,28 +1540,38 @@ is listed as failed, with the reason taken from its log.
      - met on the schematic
    * - fs_hot
      - settled vddm minus the filter cell's small-signal lossless vdd (at least -5, at most 5)
-     - -7.6385
+     - -7.6379
      - mV
      - missed on the schematic
    * - fs_hot
      - frequency at osc_out against the master's own, settled (at least -0.1, at most 0.1)
-     - 0.041491
+     - -0.010141
      - %
      - met on the schematic
    * - fs_hot
      - duty cycle of osc_out, settled (at least 40, at most 60)
-     - 52.075
+     - 52.04
      - %
      - met on the schematic
    * - fs_hot
      - gain of a settled tone at the edge less the AC gain at the held point (at least -0.2, at most 0.2)
-     - -0.075342
+     - -0.075199
      - dB
      - met on the schematic
    * - fs_hot
      - master differential voltage when vddm first reaches its final value (at least 1)
      - 2.7581
      - mV
+     - met on the schematic
+   * - fs_hot
+     - highest differential output in the quiet wake-up at the setting, which a burst of the filter would take to hundreds of mV (at most 2)
+     - 0.064379
+     - mV
+     - met on the schematic
+   * - fs_hot
+     - from vtune's return to the 45 MHz setting, after 1 us at 0.5 V, until the master's amplitude stays within 10% of its settled value (at most 3)
+     - 1.4889
+     - us
      - met on the schematic
    * - fs_hot
      - highest of vdd, vddq and vddm in the wake-up transient (at most 1.98)

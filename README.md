@@ -147,7 +147,9 @@ Every row of the specification and of the project was met at every corner in tha
 `lossless_error` (-12.2 to -4.7 mV against 5 mV) and `model_gain` (the model is not built yet), which
 stand in `signoff/pending` with the items that are not built yet. The crossings of the
 specification's ranges outside the four corners are in `doc/crossings.rst` (`make crossings` at
-commit b0211d5), where every row was measured and met except `lossless_error` (-12.0 to -7.6 mV).
+commit 7212b6f, with the four wakeup runs whose quiet-output row signoff had not yet read as printed in
+mV repeated at commit e8f532c), where every row was measured and met except `lossless_error` (-12.0
+to -7.6 mV).
 
 ## Testbenches
 
