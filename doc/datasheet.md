@@ -189,13 +189,13 @@ master net and a filter net.
 ## Known limits
 
 - The master settles vddm 4.7 to 12.2 mV below the filter cell's small-signal lossless vdd over the
-  four corners, where the project's own limit is 5 mV. The ripple still meets the specification's row.
-- The blocks around the core are schematics with estimated wire loads, so every figure comes from the
-  extracted core inside the schematic macro and none from a fully extracted macro.
-- The Verilog-A model is not built yet, so the edge and linearity plots above cannot be made, and
-  the model's agreement with the transistors is not measured.
-- A wake-up with no signal at the input, a restart after `vtune` falls below its range and returns,
-  and the mismatch samples with a 2 us settle against a 5 us settle are not simulated yet.
+  four corners, and 7.6 to 12.0 mV below it at the crossings of the specification's ranges, where the
+  project's own limit is 5 mV. A stronger shunt pair in the master meets that limit but slows the
+  master's start past 3 us at ss_hot. The ripple meets the specification's row with margin.
+- The blocks around the core are schematics with estimated wire loads, so every transistor figure
+  comes from the extracted core inside the schematic macro and none from a fully extracted macro.
 - The rails wait for the reference's ready signal, which adds 0.6 to 0.8 us to every wake-up.
 - In the tuning, tuned40 and wakeup runs at tt the edge sat between 0.2% above and 2.2% below the
   master's frequency. A loop that counts only `osc_out` sets the edge no closer than that.
+- The Verilog-A model has no noise, no supply buffers and no Q loop. It takes vdd and vddq as inputs,
+  so a system simulation must supply the rails that the macro would settle.
