@@ -9,6 +9,7 @@ from collections import defaultdict
 MACRO = "extracted core in the schematic macro"
 BLOCK = "schematic block"
 CORE = "extracted core alone"
+MODEL = "Verilog-A model against the extracted core in the schematic macro"
 ROWS = [
     ("edge_top", "Passband edge, vtune 1.8 V", "Q loop settled", MACRO),
     ("edge_bottom", "Lowest passband edge", "vtune stepped down, master oscillating", MACRO),
@@ -24,6 +25,9 @@ ROWS = [
     ("vco_start", "Master start to 10% of amplitude", "25 and 45 MHz settings", MACRO),
     ("bias_start", "Bias start to 10%", "25 and 45 MHz settings", MACRO),
     ("seed", "Master's offset when vddm first reaches its final value", "25 and 45 MHz settings", MACRO),
+    ("burst_peak", "Highest output in a quiet wake-up", "25 and 45 MHz settings, input quiet", MACRO),
+    ("restart", "Master restart after vtune at 0.5 V for 1 us", "45 MHz setting, to 10% of amplitude", MACRO),
+    ("lossless_error", "vddm less the filter cell's small-signal lossless vdd", "25 and 45 MHz settings", MACRO),
     ("osc_out_frequency", "osc_out frequency against the master's", "25 and 45 MHz settings", MACRO),
     ("osc_out_duty", "osc_out duty cycle", "25 and 45 MHz settings", MACRO),
     ("function", "Gain 5 MHz less gain 200 MHz", "vtune 1.5 V", MACRO),
@@ -39,6 +43,7 @@ ROWS = [
     ("vref_sigma", "vref mismatch sigma", "20 samples at tt", BLOCK),
     ("vtune_wake_charge", "Charge drawn from vtune at wake-up", "pin from 1.8 V through 10 kOhm", MACRO),
     ("clamp_peak_step", "Buffer output peak, input stepped to vpp", "block alone", BLOCK),
+    ("model_gain", "Model's gain at the edge against the transistors'", "40 MHz setting, magnitude", MODEL),
     ("mismatch_ripple_25", "Mismatch samples with ripple within 1.5 dB", "ss, -40 C, 3.0 V, 25 MHz", MACRO),
 ]
 
