@@ -82,7 +82,7 @@ a clean clone of commit 1783afa.
 The AC figures (edge, ripple, stopband, noise) are taken at a held operating point, where a 1 Ohm
 bench resistor holds vddm at its transient mean after the Q loop has settled. The hold is part of the
 testbench, not of the macro. The wakeup bench checks it by comparing a transient tone at the edge
-with the AC gain, and the two agreed within 0.03 dB in both tt runs named under Tuning.
+with the AC gain, and the two agreed within 0.03 dB in both wakeup runs named under Tuning.
 
 ![Gain against frequency at tt](gain.png)
 
@@ -90,7 +90,7 @@ The gain at the 25, 40 and 45 MHz settings at tt is plotted above against the pr
 scaled to each measured edge (the edge is the 3 dB frequency divided by 1.2218). The curves come from
 the runs listed in the table under Tuning, on the extracted core in the schematic macro. The passband
 sits 0.67 to 0.78 dB below the prototype's 0 dB at 1 MHz, the shape follows the prototype through the
-passband and the stopband peak, and the notch reaches -47 to -49 dB.
+passband and the stopband peak, and the notch reaches -46.9 to -48.6 dB.
 
 ## Power-down and wake-up
 
@@ -102,9 +102,10 @@ When `pd` falls, the bias starts first (about 0.23 us at tt) and the bandgap ref
 rails wait for the reference's ready signal, which rises 0.1 to 0.5 us after vref has settled, so
 they start about 0.85 us (tt) to 1.0 us (ss_cold) after `pd` falls. vddq rises first, and vddm and vdd
 follow as the master oscillator starts. While the master's amplitude is still growing, vdd and vddm
-sit 20 to 30 mV above their final value and the filter's Q is too high. In the tt runs the gain of a
-tone at the edge rose 3.4 dB (45 MHz setting) and 4.0 dB (25 MHz setting) above its final value for
-about 0.6 us, until the master's amplitude settled near 2.1 us. You should therefore not use the
+sit 20 to 30 mV above their final value and the filter's Q is too high. In the tt runs named under
+Tuning the gain of a tone at the edge rose 3.4 dB (45 MHz setting) and 3.9 dB (25 MHz setting) above
+its final value, and stayed more than 0.5 dB above it for about 0.8 us, until the master's amplitude
+settled near 2.2 us. You should therefore not use the
 output until the wake-up time in the table has passed.
 
 ![Wake-up at tt, 45 MHz setting](wakeup.png)
@@ -121,18 +122,18 @@ the master's cells are lossless, and supply buffer A copies vddm onto the filter
 of the filter therefore follows every change of `vtune`, temperature and supply without your
 action.
 
-| Setting | vtune (V) | Edge (MHz) | Master (MHz) | Edge / master | vddq (V) | vdd (V) | Run |
+| Setting | vtune (V) | Edge (MHz) | Master (MHz) | Edge / master | vddq (V) | vdd (V) | Bench |
 |---|---|---|---|---|---|---|---|
-| 25 MHz | 1.259 | 25.07 | 25.01 | 1.002 | 1.223 | 1.213 | `signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=25 --corner tt`, commit 7a71081 |
-| 40 MHz | 1.425 | 39.78 | 40.13 | 0.991 | 1.389 | 1.373 | `signoff sim signoff/gmc_filter.toml tuned40 --corner tt`, commit 7a71081 |
-| 45 MHz | 1.484 | 45.00 | 45.56 | 0.988 | 1.448 | 1.430 | `signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=45 --corner tt`, commit c31b5d8 |
+| 25 MHz | 1.259 | 25.07 | 24.98 | 1.003 | 1.223 | 1.213 | `wakeup --at edge_mhz=25` |
+| 40 MHz | 1.425 | 39.78 | 40.13 | 0.991 | 1.389 | 1.373 | `tuned40` |
+| 45 MHz | 1.484 | 45.00 | 45.44 | 0.990 | 1.448 | 1.430 | `wakeup --at edge_mhz=45` |
 
 The table comes from the extracted core in the schematic macro at tt, with `vtune` driven through
-10 kOhm. The 40 MHz setting lies near vtune 1.4 V at tt, and the master's frequency rises by about
-90 MHz/V around it. vddq sits about 35 mV below the pin, mostly from the pull-down current in the
-pin's source resistance and the 20 kOhm series resistor of the input limit. The edge and the master's
-frequency are read from the last settle of each run. The master's frequency of the wakeup runs was
-read from their settles' transients over the last 0.5 us, as the tuned40 bench reads it.
+10 kOhm, in the runs of `signoff sim signoff/gmc_filter.toml BENCH --corner tt` that `make datasheet`
+made at commit 298c6dc. Each bench prints the figures of its accepted settle. The 40 MHz setting lies
+near vtune 1.4 V at tt, and the master's frequency rises by about 90 MHz/V around it. vddq sits about
+35 mV below the pin, mostly from the pull-down current in the pin's source resistance and the 20 kOhm
+series resistor of the input limit.
 
 ![Passband edge against vtune](edge_vtune.png)
 
@@ -141,8 +142,8 @@ The edge against `vtune` at the four corners comes from the model.
 ## Frequency loop
 
 A frequency loop on your chip sets the edge by counting `osc_out` against a reference clock and
-driving `vtune`. The edge sits at a fixed ratio to the master's frequency, near 1.0 at tt (0.988 to
-1.002 in the runs above), because the master is built from the same cell and capacitor unit as the
+driving `vtune`. The edge sits at a fixed ratio to the master's frequency, near 1.0 at tt (0.990 to
+1.003 in the runs above), because the master is built from the same cell and capacitor unit as the
 filter and is drawn beside it. `osc_out` follows the master's frequency within 0.04% and its duty
 cycle stays between 49% and 53%.
 
