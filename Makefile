@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 GDS := build/layout/gmc_core.gds
 OSDI := build/model/gm_unit.osdi
 
-.PHONY: sim test unit model signoff pending layout png crossings datasheet settle-comparison clean
+.PHONY: sim test unit model signoff pending layout png crossings datasheet settle-comparison records record-runs clean
 
 # function and 40 MHz setting at one corner
 sim:
@@ -95,6 +95,41 @@ settle-comparison: layout
 		echo "signoff sim exited non-zero (a failed run), see build/records/settle.log"
 	python3 scripts/settle_table.py build/records/settle --samples $(SETTLE_SAMPLES) \
 		--commit "$$(cat build/records/settle.commit)" --into doc/records.rst
+
+# model records outside CI, each checked against the three tt runs of the datasheet, which it reruns;
+# at most three runs at once, each with one ngspice at a time
+RECORD_RUNS := $(RECORDS)/runs
+RECORD_CORNERS := tt ss_cold ss_hot ff_hot
+RECORD_SAMPLES := 20
+$(foreach corner,$(RECORD_CORNERS),$(eval RECORD_edge_vtune_$(corner) := edge_vtune --corner $(corner)))
+RECORD_distortion := distortion --corner tt
+RECORD_long_spectrum := long_spectrum --corner tt
+RECORD_unit_mismatch := unit_mismatch --corner ss_cold --samples $(RECORD_SAMPLES) -j 1
+RECORD_ripple_spread := ripple_spread --corner ss_cold
+RECORD_ENV_ripple_spread := UNIT_SAMPLES=$(RECORD_RUNS)/unit_mismatch
+records: layout model
+	rm -rf $(RECORD_RUNS) $(DATASHEET_RUNS)/tuned40 $(DATASHEET_RUNS)/wakeup25 $(DATASHEET_RUNS)/wakeup45
+	mkdir -p $(RECORD_RUNS)
+	$(MAKE) -j 3 record-runs
+	python3 scripts/model_records.py $(RECORD_RUNS) $(DATASHEET_RUNS) --into doc/records.rst --out $(RECORDS)
+
+# the transistor runs first, because they take longest
+record-runs: $(DATASHEET_RUNS)/tuned40/run.txt $(DATASHEET_RUNS)/wakeup25/run.txt $(DATASHEET_RUNS)/wakeup45/run.txt \
+	$(foreach corner,$(RECORD_CORNERS),$(RECORD_RUNS)/edge_vtune_$(corner)/run.txt) \
+	$(RECORD_RUNS)/distortion/run.txt $(RECORD_RUNS)/long_spectrum/run.txt $(RECORD_RUNS)/ripple_spread/run.txt
+
+$(RECORD_RUNS)/ripple_spread/run.txt: $(RECORD_RUNS)/unit_mismatch/run.txt
+
+# a failed run leaves its log, which the record names
+$(RECORD_RUNS)/%/run.txt:
+	@commit=$$(git describe --always --dirty); \
+	command="$(strip $(RECORD_ENV_$*) signoff sim records/records.toml $(RECORD_$*) --out $(RECORD_RUNS)/$*)"; \
+	echo "$$command"; \
+	sh -c "$$command" > $(RECORD_RUNS)/$*.log 2>&1 || echo "record run $* exited non-zero, see $(RECORD_RUNS)/$*.log"; \
+	mkdir -p $(@D); \
+	corner=$$(echo "$(RECORD_$*)" | sed 's/.*--corner \([a-z_]*\).*/\1/'); \
+	printf 'command = %s\ncorner = %s\ncommit = %s\nnetlist = %s\n' "$$command" "$$corner" "$$commit" \
+		"Verilog-A model" > $@
 
 pending:
 	@echo "Open items (signoff/pending):"

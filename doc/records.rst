@@ -6,8 +6,12 @@ the master's frequency and one confirming settle before it holds vddm and runs A
 of the specification at the four corners. The runs kept here answer design questions that CI does not
 run, each made once outside CI by its own make target from ``records/records.toml``.
 
-Each section is written by its own script between two marker comments, so you can rerun one record
-without touching the others.
+The settle comparison runs the whole macro on transistors. The records of ``make records`` after it
+run the Verilog-A model of the filter, which takes seconds where the macro takes minutes, and each of
+them checks a few of its points against transistor runs at tt.
+
+Each section lies between two marker comments of its own and is rewritten only by its own make target,
+so you can rerun one record without touching the others.
 
 .. begin settle comparison
 
@@ -290,3 +294,15 @@ After 2 us the held vddm lay between 0.721 and 1.228 V and the gain at 1 MHz bet
 After 5 us the held vddm lay between 1.422 and 1.427 V and the gain at 1 MHz between -1.18 and -0.04 dB.
 
 .. end settle comparison
+
+.. begin edge against vtune
+.. end edge against vtune
+
+.. begin distortion
+.. end distortion
+
+.. begin long spectrum
+.. end long spectrum
+
+.. begin ripple spread
+.. end ripple spread

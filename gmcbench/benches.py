@@ -9,6 +9,7 @@ from . import measure
 from .macro import (REFERENCE, RELEASE, STEP_HARMONICS, WINDOW, SettingError, bottom_search, edge_to_master,
                     find_setting, lossless_vdd, master_difference, settle, staircase)
 from .model import characterise, compare, simulate
+from .records import RECORD_BENCHES, RIPPLE_LIMIT_DB
 from .spice import ROOT, Corner, break_at_gate, log, open_top, table
 
 TOP_VTUNE = 1.8
@@ -119,7 +120,7 @@ def mismatch(corner):
     ripple = measure.ripple_db(freq, gain, measure.edge_hz(freq, gain))
     emit_all("", result.figures, DIAGNOSTICS + ["edge_mhz"])
     emit("ripple_db", ripple)
-    emit("ripple_ok", 1 if ripple <= 1.5 else 0)
+    emit("ripple_ok", 1 if ripple <= RIPPLE_LIMIT_DB else 0)
 
 
 SETTLE_FIGURES = ["window_difference_mv", "master_amplitude_v", "master_amplitude_change_mv", "held_vddm_v",
@@ -359,7 +360,7 @@ def model(corner):
 
 
 BENCHES = {"tuning": tuning, "tuned40": tuned40, "mismatch": mismatch, "wakeup": wakeup, "loop": loop, "model": model,
-           "settle_comparison": settle_comparison}
+           "settle_comparison": settle_comparison, **RECORD_BENCHES}
 
 
 def main(name):

@@ -197,13 +197,14 @@ class Unit:
     gm: float = float("nan")
     go: float = float("nan")
     go_edge: float = float("nan")
+    mim: dict = field(default_factory=dict)
 
     def line(self):
         return " ".join(f"{name}={value:.9g}" for name, value in self.values.items())
 
 
-def characterise(corner, vdd, vddq, freq, name="model_cell"):
-    """DC and AC runs of one gm_cell around the held rails, and of each MIM unit of the core."""
+def characterise(corner, vdd, vddq, freq, name="model_cell", cell="gm_cell"):
+    """DC and AC runs of one gm cell around the held rails, and of each MIM unit of the core."""
     netlist = Path(corner.netlist).read_text()
     sizes = mim_sizes(subcircuit(netlist, "gmc_core"))
     if not sizes:
@@ -219,16 +220,19 @@ xvcm vdd 0 vc vcm_ref
 vid in_diff 0 dc 0 ac 1
 ein_p inp vc in_diff 0 0.5
 ein_n inn vc in_diff 0 -0.5
-xgm inp inn gmp gmn vdd vddq 0 gm_cell
+xgm inp inn gmp gmn vdd vddq 0 {cell}
 vshort gmp gmn dc 0
 
 * output admittance, inputs held at vc and a differential test current
+* The inductor ties the outputs together at DC only, so that a mismatch sample does not latch where
+* the cell's conductance is negative. It is an open circuit at the test frequencies.
 ehold vch 0 vc 0 1
-xgo vch vch gop gon vdd vddq 0 gm_cell
+xgo vch vch gop gon vdd vddq 0 {cell}
 itest gon gop dc 0 ac 1u
+lhold gop gon 1e9
 
 * common mode, the same test current into both outputs
-xcm vch vch cmp cmn vdd vddq 0 gm_cell
+xcm vch vch cmp cmn vdd vddq 0 {cell}
 icm_p 0 cmp dc 0 ac 1u
 icm_n 0 cmn dc 0 ac 1u
 
@@ -279,7 +283,8 @@ icm_n 0 cmn dc 0 ac 1u
     # the source's current runs against the capacitor's
     unit_farads = {size: capacitance(complex(0, -values[f"ymim{index}"]), freq) for index, size in enumerate(sizes)}
     overdrive = vdd - vt
-    unit = Unit(gm=k * overdrive, go=shunt * (vddq - vt) - cross * overdrive + offset, go_edge=values["y22_re"])
+    unit = Unit(gm=k * overdrive, go=shunt * (vddq - vt) - cross * overdrive + offset, go_edge=values["y22_re"],
+                mim=unit_farads)
     unit.values = {"k": k, "vt": vt, "cubic": cubic, "kshunt": shunt, "kcross": cross, "gout": offset,
                    "kcommon": values["gcm"] / overdrive, "middle": values["middle"] / vdd,
                    "cin": values["yin_im"] / omega, "cout": values["y22_im"] / omega, "tau": tau}
@@ -287,7 +292,7 @@ icm_n 0 cmn dc 0 ac 1u
         if unit.values[key] <= 0:
             raise FitError(f"{name}: {key} is {unit.values[key]:.3g}, not positive")
     unit.values.update(node_capacitances(capacitors(subcircuit(netlist, "gmc_core"), unit_farads)))
-    log(f"{corner.name}: unit at vdd {vdd:.4f} V, vddq {vddq:.4f} V: gm {1e3 * unit.gm:.4f} mS, "
+    log(f"{corner.name}: {cell} at vdd {vdd:.4f} V, vddq {vddq:.4f} V: gm {1e3 * unit.gm:.4f} mS, "
         f"go {1e6 * unit.go:.2f} uS, excess delay {1e12 * tau:.1f} ps")
     return unit
 
