@@ -296,13 +296,481 @@ After 5 us the held vddm lay between 1.422 and 1.427 V and the gain at 1 MHz bet
 .. end settle comparison
 
 .. begin edge against vtune
+
+Passband edge against vtune
+---------------------------
+
+The Verilog-A model gives the passband edge over the whole range of ``vtune`` at the four corners.
+At every 10 mV of vtune from 0.8 to 1.8 V, vddq is set to vtune and vdd to the small-signal
+lossless point of the master's cell at that vddq. Each corner's model is fitted once, by the model
+bench's code, to DC and AC runs of the schematic ``gm_cell`` and ``gm_cell_master`` at vddq
+1.5 V and vdd 1.49 V, with the node capacitances of the extracted core. Away from those
+rails the model extrapolates its linear laws, and below the fitted threshold sum vt it has no gm.
+The edge is f_3dB / 1.2218 of the model's AC, with the macro benches' source and load.
+
+The figures come from the model, run by ``make records`` (``signoff sim records/records.toml edge_vtune --corner tt --out build/records/runs/edge_vtune_tt`` at commit 233c2a4, and the same at
+ss_cold, ss_hot and ff_hot). The checks at tt come from the extracted core in the schematic macro.
+This section is written by ``scripts/model_records.py``, and edits by hand are lost on its next run. The
+points at every 0.05 V are kept in ``build/records/edge_vtune.csv`` and drawn in ``doc/edge_vtune.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtune (V)
+     - Edge at tt (MHz)
+     - Edge at ss_cold (MHz)
+     - Edge at ss_hot (MHz)
+     - Edge at ff_hot (MHz)
+   * - 0.80
+     - none
+     - none
+     - none
+     - none
+   * - 0.85
+     - none
+     - none
+     - none
+     - 8.21
+   * - 0.90
+     - none
+     - none
+     - none
+     - 12.24
+   * - 0.95
+     - none
+     - none
+     - none
+     - 16.29
+   * - 1.00
+     - none
+     - none
+     - none
+     - 20.36
+   * - 1.05
+     - 6.27
+     - none
+     - 8.16
+     - 24.46
+   * - 1.10
+     - 11.09
+     - none
+     - 11.66
+     - 28.57
+   * - 1.15
+     - 15.93
+     - none
+     - 15.18
+     - 32.70
+   * - 1.20
+     - 20.81
+     - none
+     - 18.71
+     - 36.85
+   * - 1.25
+     - 25.71
+     - none
+     - 22.26
+     - 41.03
+   * - 1.30
+     - 30.65
+     - 6.92
+     - 25.84
+     - 45.21
+   * - 1.35
+     - 35.62
+     - 13.50
+     - 29.42
+     - 49.42
+   * - 1.40
+     - 40.60
+     - 20.14
+     - 33.02
+     - 53.64
+   * - 1.45
+     - 45.62
+     - 26.85
+     - 36.65
+     - 57.90
+   * - 1.50
+     - 50.67
+     - 33.61
+     - 40.28
+     - 62.16
+   * - 1.55
+     - 55.74
+     - 40.42
+     - 43.94
+     - 66.44
+   * - 1.60
+     - 60.85
+     - 47.30
+     - 47.60
+     - 70.72
+   * - 1.65
+     - 65.97
+     - 54.23
+     - 51.29
+     - 75.04
+   * - 1.70
+     - 71.14
+     - 61.21
+     - 54.99
+     - 79.36
+   * - 1.75
+     - 76.32
+     - 68.25
+     - 58.71
+     - 83.73
+   * - 1.80
+     - 81.52
+     - 75.32
+     - 62.44
+     - 88.08
+
+A figure shown as none was not measured:
+
+- tt, vtune 0.80 to 0.98 V: vdd at or below the fitted threshold sum
+- tt, vtune 0.99 to 1.03 V: edge below 5 MHz, where 1 MHz is no passband reference
+- ss_cold, vtune 0.80 to 1.24 V: vdd at or below the fitted threshold sum
+- ss_cold, vtune 1.25 to 1.28 V: edge below 5 MHz, where 1 MHz is no passband reference
+- ss_hot, vtune 0.80 to 0.93 V: vdd at or below the fitted threshold sum
+- ss_hot, vtune 0.94 to 1.00 V: edge below 5 MHz, where 1 MHz is no passband reference
+- ff_hot, vtune 0.80 to 0.81 V: edge below 5 MHz, where 1 MHz is no passband reference
+
+The fit of each corner sets the model's threshold sum and its lossless points, and with them the
+model's settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vt (V)
+     - Master's lossless vdd less vddq at 1.5 V (mV)
+     - Filter unit's lossless vdd less the master's (mV)
+     - vtune of 25 / 40 / 45 MHz (V)
+   * - tt (3.3 V, 27 C)
+     - 0.977
+     - -12.2
+     - +5.8
+     - 1.243 / 1.394 / 1.444
+   * - ss_cold (3.0 V, -40 C)
+     - 1.244
+     - -8.8
+     - +3.2
+     - 1.436 / 1.547 / 1.583
+   * - ss_hot (3.0 V, 85 C)
+     - 0.924
+     - -12.0
+     - +6.0
+     - 1.288 / 1.496 / 1.565
+   * - ff_hot (3.6 V, 85 C)
+     - 0.733
+     - -5.9
+     - +7.7
+     - 1.057 / 1.238 / 1.297
+
+On transistors the Q loop does not hold vddm at a small-signal lossless point. The master settles
+where its cells are lossless at their own amplitude, 5 to 12 mV below the filter cell's small-signal
+lossless vdd, as the README's Known issues describe. The model's vdd, the master cell's own
+small-signal point, lies 3.2 to 7.7 mV below the filter cell's in these fits, so the
+model's vdd stands a few mV above the transistors' held vdd, which the checks below measure.
+
+Checks at tt
+^^^^^^^^^^^^
+
+The transistor runs found the 25, 40 and 45 MHz settings and held their rails for AC. The model is
+read from its grid at tt (vtune in 10 mV steps, vdd in 5 mV steps from the lossless point) by
+bilinear interpolation: at vddq equal to the run's vtune, at the run's held vddq with vdd at the
+model's lossless point, and at both held rails. The difference is the last of these against the
+transistors' edge.
+
+The transistor figures come from the extracted core in the schematic macro, run by ``signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=25 --corner tt --out build/datasheet/wakeup25`` and ``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` and ``signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=45 --corner tt --out build/datasheet/wakeup45`` at commit 233c2a4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - vtune (V)
+     - Edge, transistors (MHz)
+     - Held vddq / vdd (V)
+     - Model at vddq = vtune (MHz)
+     - Model at the held vddq (MHz)
+     - Held vdd less the model's (mV)
+     - Model at the held rails (MHz)
+     - Difference (%)
+   * - 25 MHz
+     - 1.2589
+     - 25.068
+     - 1.2234 / 1.2128
+     - 26.588
+     - 23.104
+     - -0.9
+     - 22.951
+     - -8.45
+   * - 40 MHz
+     - 1.4249
+     - 39.777
+     - 1.3890 / 1.3731
+     - 43.097
+     - 39.503
+     - -4.7
+     - 38.699
+     - -2.71
+   * - 45 MHz
+     - 1.4837
+     - 44.998
+     - 1.4477 / 1.4303
+     - 49.018
+     - 45.388
+     - -5.6
+     - 44.425
+     - -1.27
+
+In the macro vddq sits 35.4 to 36.0 mV below vtune, because the pin's 1 uA pull-down
+flows through the bench's 10 kOhm and the limit's 20 kOhm, and buffer B sits a few mV low. The
+model's curve sets vddq to vtune, so against the macro's pin driven through 10 kOhm it lies about
+that much vtune to the left.
+The held vdd lies -5.6 to -0.9 mV from the model's lossless vdd at the same vddq,
+and at the held rails the model's edge lies -8.45% to -1.27% from the transistors'.
+
+The model and the transistors disagree by more than 2% at the 25 MHz (-8.45%) and 40 MHz (-2.71%) settings.
+The model's laws come from one fit at vddq 1.5 V. On transistors the cells' own capacitances
+and their gm change with the rails in ways that the fit's constants and straight lines do not
+follow, and the further vtune lies below the fit, the further the model's edge falls behind.
+
 .. end edge against vtune
 
 .. begin distortion
+
+HD3 and IM3 against input level
+-------------------------------
+
+The Verilog-A model was driven at tt at its own 40 MHz setting: vtune 1.3940 V (vddq), vdd 1.3827 V
+at the master cell's small-signal lossless point, edge 40.009 MHz. One tone at a third of the edge (13.336 MHz)
+gives HD3. Two tones of half the level each, so that their sum peaks at the level of the single
+tone, at 13.4 and 14.4 MHz give IM3, the larger product at 2 f1 - f2 or 2 f2 - f1 against the smaller
+tone. Each is read from the transient after 1 us, over whole periods with a Hann window, and every
+level and test runs as its own copy of the model in one transient.
+
+The figures come from the model, run by ``make records`` (``signoff sim records/records.toml distortion --corner tt --out build/records/runs/distortion`` at commit 233c2a4).
+This section is written by ``scripts/model_records.py``, and edits by hand are lost on its next run. The
+figures are kept in ``build/records/hd3.csv`` and drawn in ``doc/hd3.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (mVpp)
+     - HD3 (dBc)
+     - IM3 (dBc)
+     - Gain at the tone (dB)
+   * - 50
+     - -96.21
+     - -108.39
+     - -0.513
+   * - 71
+     - -90.09
+     - -102.28
+     - -0.513
+   * - 100
+     - -84.13
+     - -96.33
+     - -0.513
+   * - 141
+     - -78.16
+     - -90.35
+     - -0.514
+   * - 200
+     - -72.07
+     - -84.28
+     - -0.514
+   * - 283
+     - -66.03
+     - -78.24
+     - -0.514
+   * - 400
+     - -60.00
+     - -72.21
+     - -0.515
+
+Check at tt
+^^^^^^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - HD3 at 200 mVpp (dBc)
+     - Run
+   * - Verilog-A model
+     - -72.07
+     - above
+   * - extracted core alone, rails of the model's setting from bench sources
+     - -57.45
+     - the distortion run above
+   * - extracted core in the schematic macro
+     - -50.65
+     - ``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` at commit 233c2a4
+
+The model's HD3 is 21.4 dB below the macro's and 14.6 dB below the core's alone. That is far
+more than a fit error, and the model's HD3 and IM3 do not stand for the macro's. The unit's one
+nonlinearity is the cubic term of its V-I pair, fitted with its outputs held together. A DC sweep of
+``gm_cell`` at the same rails gives a third-order output current of 45.0 uA/V³ against the output
+swing, beside 37.9 uA/V³ against the input swing, and the unit has no term for the output swing.
+The step from the core alone to the macro comes with the macro itself: its rails are driven by
+the supply buffers and settle a few mV lower, and its master runs.
+
 .. end distortion
 
 .. begin long spectrum
+
+Long spectrum
+-------------
+
+A 200 mVpp tone at a third of the edge (13.3362 MHz) drove the Verilog-A model at tt at its 40 MHz
+setting (vtune 1.3940 V, vdd 1.3827 V, edge 40.009 MHz) for 21.02 us. One FFT with a Hann
+window spans the 267 whole periods after the first 1 us, 49.9 kHz a bin. The highest other
+component is the largest bin outside two bins of DC, the fundamental and HD2 to HD5.
+
+The figures come from the model, run by ``make records`` (``signoff sim records/records.toml long_spectrum --corner tt --out build/records/runs/long_spectrum`` at commit 233c2a4).
+This section is written by ``scripts/model_records.py``, and edits by hand are lost on its next run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Component
+     - Frequency (MHz)
+     - Level
+   * - Fundamental
+     - 13.3362
+     - 94.26 mV peak, gain -0.514 dB
+   * - HD2
+     - 26.6724
+     - -217.5 dBc
+   * - HD3
+     - 40.0086
+     - -72.1 dBc
+   * - HD4
+     - 53.3448
+     - -230.7 dBc
+   * - HD5
+     - 66.6810
+     - -137.5 dBc
+   * - Highest other (not a harmonic)
+     - 255.5350
+     - -115.1 dBc
+
+The model holds no noise and its two halves match exactly, so the even harmonics and the other
+components show the numerical floor of the transient and of its interpolation onto the FFT grid,
+not the macro's.
+
+The HD3 of the same tone in the macro's tuned40 run at tt was -50.65 dBc, 21.4 dB above the model's
+(``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` at commit 233c2a4, extracted core in the schematic macro).
+The record on HD3 and IM3 above says why.
+
 .. end long spectrum
 
 .. begin ripple spread
+
+Ripple spread over mismatch draws
+---------------------------------
+
+The Verilog-A model was drawn 200 times at ss_cold (ss, -40 C, 3.0 V) at its own 25 MHz setting: vtune
+1.4363 V (vddq), edge 24.998 MHz without mismatch. Each draw gives each of the eight units its own k,
+kshunt and kcross and each of the eight node capacitors its own value, independently, with a fixed
+NumPy seed. The vdd of every draw stays at the nominal master cell's small-signal lossless point
+(1.4288 V), so the draws hold no mismatch of the master or of buffer A. The ripple is the
+span of the gain from 1 MHz to each draw's own edge.
+
+The sigmas come from 20 fixed-seed mismatch samples of the unit's characterisation at ss_cold at vddq 1.5 V and
+vdd 1.49 V (schematic ``gm_cell`` and the kit's MIM units). A fit puts a unit's mismatch into its offset gout, not
+into its slopes, so the sigmas of kshunt and kcross are referred from the spread of the output
+conductance, shared equally between the two pairs, whose devices have equal areas.
+
+The figures come from the model, run by ``make records`` (``UNIT_SAMPLES=build/records/runs/unit_mismatch signoff sim records/records.toml ripple_spread --corner ss_cold --out build/records/runs/ripple_spread`` at commit 233c2a4),
+with the samples from ``signoff sim records/records.toml unit_mismatch --corner ss_cold --samples 20 -j 1 --out build/records/runs/unit_mismatch``. This section is written by ``scripts/model_records.py``,
+and edits by hand are lost on its next run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Sigma
+     - From
+   * - k of each unit
+     - 0.533%
+     - spread of gm at the centre rails
+   * - kshunt of each unit
+     - 0.811%
+     - half the variance of go at the centre rails (sigma 9.00 uS), over the shunt pair's slope (0.115% by itself)
+   * - kcross of each unit
+     - 0.836%
+     - the other half, over the cross pair's slope (0.155% by itself)
+   * - MIM unit 5.2 by 22.91 um
+     - 0.0495%
+     - spread of the unit's capacitance
+   * - MIM unit 7.62 by 7.62 um
+     - 0.0436%
+     - spread of the unit's capacitance
+   * - c1p
+     - 0.262 fF
+     - its MIM units' sigmas added in power
+   * - c1n
+     - 0.262 fF
+     - its MIM units' sigmas added in power
+   * - clp
+     - 0.276 fF
+     - its MIM units' sigmas added in power
+   * - cln
+     - 0.276 fF
+     - its MIM units' sigmas added in power
+   * - c3p
+     - 0.313 fF
+     - its MIM units' sigmas added in power
+   * - c3n
+     - 0.313 fF
+     - its MIM units' sigmas added in power
+   * - c2p
+     - 0.197 fF
+     - its MIM units' sigmas added in power
+   * - c2n
+     - 0.197 fF
+     - its MIM units' sigmas added in power
+
+Check at ss_cold
+^^^^^^^^^^^^^^^^
+
+The transistor column holds the 20 mismatch samples of the settle comparison above, after their 5 us
+settles (commit 4449198, extracted core in the schematic macro).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model, 200 draws
+     - Transistors, 20 samples
+   * - Ripple without mismatch
+     - 0.270 dB
+     -
+   * - Least ripple
+     - 0.251 dB
+     - 0.280 dB
+   * - Median ripple
+     - 0.308 dB
+     - 0.404 dB
+   * - Greatest ripple
+     - 0.517 dB
+     - 0.639 dB
+   * - Within 1.5 dB
+     - 200 of 200
+     - 20 of 20
+   * - Edge
+     - 24.703 to 25.274 MHz
+     - each sample's own setting
+
+The specification's limit is a share of 0.9 of the samples within 1.5 dB (18 of 20), which the
+model meets with 200 of 200. The model's ripple spans 0.25 to 0.52 dB, with a median of 0.31 dB,
+against 0.28 to 0.64 dB and 0.40 dB for the transistors. Their samples also carry the mismatch of
+the master, buffer A and the qbias copy, and a Q loop that settles below the small-signal lossless
+point, which the draws leave out.
+
 .. end ripple spread
