@@ -170,6 +170,7 @@ to -7.6 mV).
 | vref | deck | vref level, start time, ready margin, supply and power-down leakage; level and spread over 20 mismatch samples at tt |
 | core | deck | the drawn core alone (`signoff/gmc_core.toml`), rails from bench sources: gain at 5 MHz less gain at 200 MHz |
 | osc_buffer | deck | outside CI (`crossings/crossings.toml`), the oscillator output on the master alone: cycles missed over a vddq ramp, frequency error, duty cycle, input capacitance of each master node and vccd current at 25 and 45 MHz, level and current in power-down |
+| edge_vtune, distortion, long_spectrum, unit_mismatch, ripple_spread | command | outside CI (`records/records.toml`, `make records`), the Verilog-A model fitted at the run's corner: edge against `vtune`, HD3 and IM3 against level, a long spectrum, the unit's mismatch from one fixed-seed sample, and the ripple over 200 draws |
 | settle_comparison | command | outside CI (`records/records.toml`), each mismatch sample at ss, -40 C: its 25 MHz setting found as in `mismatch`, then a 2 us settle at the same `vtune`, held and swept in AC whether or not it is accepted; both settles' window difference, amplitude, held vddm, hold error, edge, ripple and acceptance |
 
 The command benches are `python3 -m gmcbench BENCH`. They build their decks from the netlists that
@@ -268,6 +269,7 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 | `make test` | unit tests, the model, the core's layout, then `signoff run` whole on every configuration in `signoff/` |
 | `make crossings` | the shortest benches once at eight crossings of the specification's ranges, outside CI, into `doc/crossings.rst` |
 | `make settle-comparison` | the 20 mismatch samples at ss_cold with a 2 us and a 5 us settle, outside CI, into its section of `doc/records.rst` |
+| `make records` | the model's records outside CI: the edge against `vtune` at the four corners, HD3 and IM3 against input level at tt, a long spectrum, and the ripple over 200 mismatch draws of the model's parameters at ss_cold, each checked against transistor runs at tt that it repeats; into their sections of `doc/records.rst` and the data behind `doc/edge_vtune.png` and `doc/hd3.png` |
 | `make datasheet` | the datasheet's plots in `doc/` from three tt runs (`signoff sim` into `build/datasheet/`) and from the model records in `build/records/`, which must exist |
 
 `.ci/run` installs what it needs and calls `make test`.
