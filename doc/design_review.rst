@@ -43,7 +43,8 @@ First review
        in the filter and 0.94 in the master, which places vddm near the integrators' zero-phase point
        (see the design failures).
      - Row ``lossless_error`` (settled vddm minus the small-signal lossless vdd of one filter cell at
-       the same vddq, at the 25 and 45 MHz settings). Row ``ripple_40``.
+       the same vddq, at the 25 and 45 MHz settings), unmet and listed in ``signoff/pending`` after
+       three recorded attempts. Row ``ripple_40``.
    * - DR4
      - high
      - A search that stops anywhere within 1% of 25 MHz can read 25.2 MHz when ``vtune`` could go lower.
@@ -76,10 +77,10 @@ First review
    * - DR8
      - high
      - The benches' CPU time exceeds the 30 minute target.
-     - One staircase and one confirming settle per setting, 3 us settles (5 us for the mismatch
-       samples), the tone merged into the
-       tuned40 settle.
-     - The wall time of the whole run is recorded in the README.
+     - One staircase and one confirming settle per setting, the tone merged into the tuned40 settle.
+       The settles grew to 4 and 5 us once the rails waited for vref's ready signal.
+     - The CPU and wall time of the whole ``.ci/run`` on a clean clone, recorded in the README with
+       its commit.
    * - DR9
      - high
      - A pMOS diode cannot hold the replica pair at Vdd'; a supply 10 to 30 mV low moves vddm.
@@ -124,7 +125,8 @@ First review
      - low
      - A dc-gain budget of 50 at 3 sigma needs 12 times the gate area.
      - Per-inverter gm sigma and buffer A offset budgets.
-     - Row ``mismatch_ripple_25`` with the first-cut cell.
+     - Row ``mismatch_ripple_25`` with the first-cut cell. Outside CI, the ripple over 200 draws of
+       the model's parameters (Records, ``make records``).
 
 Second review
 -------------
