@@ -343,6 +343,7 @@ def model(corner):
     unit = characterise(corner, vdd, vddq, 1e6 * result.figures["edge_mhz"])
     for key, scale, unit_name in (("k", 1e3, "ms_per_v"), ("vt", 1, "v"), ("kshunt", 1e3, "ms_per_v"),
                                   ("kcross", 1e3, "ms_per_v"), ("gout", 1e6, "us"), ("cubic", 1, "per_v2"),
+                                  ("cubic_out", 1e6, "ua_per_v3"),
                                   ("cin", 1e15, "ff"), ("cout", 1e15, "ff"), ("tau", 1e12, "ps"),
                                   ("c1", 1e12, "pf"), ("cl", 1e12, "pf"), ("c3", 1e12, "pf"), ("c2", 1e12, "pf")):
         emit(f"model_{key}_{unit_name}", scale * unit.values[key])

@@ -83,6 +83,18 @@ def fit_cubic(vid, current):
     return float(first), float(-third / first)
 
 
+def fit_output_cubic(vod, current):
+    """Slope and cubic coefficient (A/V^3) of a cell's differential output current against its output swing."""
+    vod, current = _vectors("output cubic", vod, current, least=7)
+    if vod.min() >= 0 or vod.max() <= 0:
+        raise FitError("output cubic: the sweep must span both signs")
+    if np.ptp(current) <= 0:
+        raise FitError("output cubic: the current does not move with the output")
+    matrix = np.column_stack([vod, vod ** 3, vod ** 5, np.ones_like(vod), vod ** 2])
+    (first, third, _, _, _), *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    return float(first), float(third)
+
+
 def excess_delay(admittance, freq):
     """Time constant of one pole that gives the transadmittance its phase lag at freq."""
     admittance = complex(admittance)
@@ -205,12 +217,26 @@ class Unit:
 
 def characterise(corner, vdd, vddq, freq, name="model_cell", cell="gm_cell"):
     """DC and AC runs of one gm cell around the held rails, and of each MIM unit of the core."""
+    unit = characterise_rails(corner, [(vdd, vddq)], freq, name, cell)[0]
+    if isinstance(unit, FitError):
+        raise unit
+    return unit
+
+
+def characterise_rails(corner, rails, freq, name="model_cell", cell="gm_cell"):
+    """One gm cell fitted around each (vdd, vddq) of rails in one run, with each MIM unit of the core.
+
+    Each entry of the list returned is the Unit at those rails, or the FitError that stopped its fit.
+    """
     netlist = Path(corner.netlist).read_text()
     sizes = mim_sizes(subcircuit(netlist, "gmc_core"))
     if not sizes:
         raise SimulationError("gmc_core holds no MIM unit")
+    if not rails:
+        raise SimulationError(f"{name}: no rails to fit at")
     units = "\n".join(f"vmim{index} mim{index} 0 dc 0 ac 1\nxmim{index} mim{index} 0 {MIM} w={w} l={l}"
                       for index, (w, l) in enumerate(sizes))
+    vdd, vddq = rails[0]
     body = f"""
 vq vddq 0 {vddq}
 vd vdd 0 {vdd}
@@ -236,38 +262,79 @@ xcm vch vch cmp cmn vdd vddq 0 {cell}
 icm_p 0 cmp dc 0 ac 1u
 icm_n 0 cmn dc 0 ac 1u
 
+* output swing, inputs held at vc and the outputs driven about vc
+vod od 0 dc 0
+eop op vc od 0 0.5
+eon on vc od 0 -0.5
+vop op odp dc 0
+von on odn dc 0
+xod vch vch odp odn vdd vddq 0 {cell}
+
 {units}
 """
-    control = []
+    span = f"{-CUBIC_SPAN_V} {CUBIC_SPAN_V + CUBIC_STEP_V / 2:.6f} {CUBIC_STEP_V}"
     points = [(d, q) for q in VDDQ_OFFSETS_MV for d in VDD_OFFSETS_MV]
-    for index, (offset, offset_q) in enumerate(points):
-        control += [f"alter vd dc = {vdd + offset / 1e3:.6f}", f"alter vq dc = {vddq + offset_q / 1e3:.6f}",
-                    "ac lin 1 1k 1k",
-                    f"let gm{index} = 2 * real(i(vshort))",
-                    f"let go{index} = real(2u / (v(gop) - v(gon)))",
-                    f"print gm{index} go{index}"]
-    control += [f"alter vd dc = {vdd:.6f}", f"alter vq dc = {vddq:.6f}",
-                "op",
-                "let middle = (v(gop) + v(gon)) / 2",
-                "print middle",
-                f"ac lin 1 {freq:.9g} {freq:.9g}",
-                "let y21_re = 2 * real(i(vshort))", "let y21_im = 2 * imag(i(vshort))",
-                "let yin_im = -2 * imag(i(ein_p))",
-                "let y22_re = real(2u / (v(gop) - v(gon)))", "let y22_im = imag(2u / (v(gop) - v(gon)))",
-                "let gcm = real(1u / v(cmp))",
-                "print y21_re y21_im yin_im y22_re y22_im gcm"]
-    control += [f"let ymim{index} = imag(i(vmim{index}))" for index in range(len(sizes))]
-    control += [f"print {' '.join(f'ymim{index}' for index in range(len(sizes)))}",
-                f"dc vid {-CUBIC_SPAN_V} {CUBIC_SPAN_V + CUBIC_STEP_V / 2:.6f} {CUBIC_STEP_V}",
-                f"wrdata {name}_dc.txt i(vshort)"]
+    control = []
+    for rail, (vdd, vddq) in enumerate(rails):
+        for index, (offset, offset_q) in enumerate(points):
+            control += [f"alter vd dc = {vdd + offset / 1e3:.6f}", f"alter vq dc = {vddq + offset_q / 1e3:.6f}",
+                        "ac lin 1 1k 1k",
+                        f"let gm{rail}_{index} = 2 * real(i(vshort))",
+                        f"let go{rail}_{index} = real(2u / (v(gop) - v(gon)))",
+                        f"print gm{rail}_{index} go{rail}_{index}"]
+        control += [f"alter vd dc = {vdd:.6f}", f"alter vq dc = {vddq:.6f}",
+                    "op",
+                    f"let middle{rail} = (v(gop) + v(gon)) / 2",
+                    f"print middle{rail}",
+                    f"ac lin 1 {freq:.9g} {freq:.9g}",
+                    f"let y21_re{rail} = 2 * real(i(vshort))", f"let y21_im{rail} = 2 * imag(i(vshort))",
+                    f"let yin_im{rail} = -2 * imag(i(ein_p))",
+                    f"let y22_re{rail} = real(2u / (v(gop) - v(gon)))",
+                    f"let y22_im{rail} = imag(2u / (v(gop) - v(gon)))",
+                    f"let gcm{rail} = real(1u / v(cmp))",
+                    f"print y21_re{rail} y21_im{rail} yin_im{rail} y22_re{rail} y22_im{rail} gcm{rail}"]
+        if rail == 0:
+            control += [f"let ymim{index} = imag(i(vmim{index}))" for index in range(len(sizes))]
+            control += [f"print {' '.join(f'ymim{index}' for index in range(len(sizes)))}"]
+        control += [f"dc vid {span}", f"wrdata {name}_dc{rail}.txt i(vshort)",
+                    f"dc vod {span}", f"wrdata {name}_out{rail}.txt i(vop) i(von)"]
     values = run(corner, name, body, "\n".join(control))
-    wanted = ([f"gm{index}" for index in range(len(points))] + [f"go{index}" for index in range(len(points))]
-              + ["middle", "y21_re", "y21_im", "yin_im", "y22_re", "y22_im", "gcm"]
-              + [f"ymim{index}" for index in range(len(sizes))])
+    wanted = [f"ymim{index}" for index in range(len(sizes))]
+    for rail in range(len(rails)):
+        wanted += ([f"gm{rail}_{index}" for index in range(len(points))]
+                   + [f"go{rail}_{index}" for index in range(len(points))]
+                   + [f"{key}{rail}" for key in ("middle", "y21_re", "y21_im", "yin_im", "y22_re", "y22_im", "gcm")])
     missing = [key for key in wanted if key not in values]
     if missing:
-        raise SimulationError(f"{name}: not printed: {', '.join(missing)}")
+        raise SimulationError(f"{name}: not printed: {', '.join(missing[:8])}")
 
+    # the source's current runs against the capacitor's
+    unit_farads = {size: capacitance(complex(0, -values[f"ymim{index}"]), freq) for index, size in enumerate(sizes)}
+    nodes = node_capacitances(capacitors(subcircuit(netlist, "gmc_core"), unit_farads))
+    found = []
+    for rail, (vdd, vddq) in enumerate(rails):
+        figures = {key: values[f"{key}{rail}"]
+                   for key in ("middle", "y21_re", "y21_im", "yin_im", "y22_re", "y22_im", "gcm")}
+        for index in range(len(points)):
+            figures[f"gm{index}"] = values[f"gm{rail}_{index}"]
+            figures[f"go{index}"] = values[f"go{rail}_{index}"]
+        try:
+            unit = fit_unit(corner, figures, points, vdd, vddq, freq, f"{name}_dc{rail}.txt", f"{name}_out{rail}.txt")
+        except FitError as error:
+            log(f"{corner.name}: {cell} at vdd {vdd:.4f} V, vddq {vddq:.4f} V: no fit, {error}")
+            found.append(FitError(f"{name} at vdd {vdd:.4f} V, vddq {vddq:.4f} V: {error}"))
+            continue
+        unit.mim = unit_farads
+        unit.values.update(nodes)
+        log(f"{corner.name}: {cell} at vdd {vdd:.4f} V, vddq {vddq:.4f} V: gm {1e3 * unit.gm:.4f} mS, "
+            f"go {1e6 * unit.go:.2f} uS, excess delay {1e12 * unit.values['tau']:.1f} ps, "
+            f"output cubic {1e6 * unit.values['cubic_out']:.1f} uA/V^3")
+        found.append(unit)
+    return found
+
+
+def fit_unit(corner, values, points, vdd, vddq, freq, input_sweep, output_sweep):
+    """The unit's parameters at one pair of rails, from that pair's printed figures and DC sweeps."""
     rails = np.array([(vdd + d / 1e3, vddq + q / 1e3) for d, q in points])
     gm = np.array([values[f"gm{index}"] for index in range(len(points))])
     go = np.array([values[f"go{index}"] for index in range(len(points))])
@@ -275,25 +342,23 @@ icm_n 0 cmn dc 0 ac 1u
     k, vt = fit_transconductance(rails[held_vddq, 0], gm[held_vddq])
     shunt, cross, offset = fit_conductance(rails[:, 0], rails[:, 1], go, vt)
 
-    sweep = table(corner.workdir / f"{name}_dc.txt")
+    sweep = table(corner.workdir / input_sweep)
     _, cubic = fit_cubic(sweep[next(iter(sweep))], 2 * sweep["i(vshort)"])
+    sweep = table(corner.workdir / output_sweep)
+    _, cubic_out = fit_output_cubic(sweep[next(iter(sweep))], (sweep["i(vop)"] - sweep["i(von)"]) / 2)
 
     omega = 2 * np.pi * freq
     tau = excess_delay(complex(values["y21_re"], values["y21_im"]), freq)
-    # the source's current runs against the capacitor's
-    unit_farads = {size: capacitance(complex(0, -values[f"ymim{index}"]), freq) for index, size in enumerate(sizes)}
     overdrive = vdd - vt
-    unit = Unit(gm=k * overdrive, go=shunt * (vddq - vt) - cross * overdrive + offset, go_edge=values["y22_re"],
-                mim=unit_farads)
+    if overdrive <= 0:
+        raise FitError(f"vdd {vdd:.4f} V lies at or below the fitted threshold sum {vt:.4f} V")
+    unit = Unit(gm=k * overdrive, go=shunt * (vddq - vt) - cross * overdrive + offset, go_edge=values["y22_re"])
     unit.values = {"k": k, "vt": vt, "cubic": cubic, "kshunt": shunt, "kcross": cross, "gout": offset,
-                   "kcommon": values["gcm"] / overdrive, "middle": values["middle"] / vdd,
+                   "cubic_out": cubic_out, "kcommon": values["gcm"] / overdrive, "middle": values["middle"] / vdd,
                    "cin": values["yin_im"] / omega, "cout": values["y22_im"] / omega, "tau": tau}
     for key in ("cin", "cout", "kcommon"):
         if unit.values[key] <= 0:
-            raise FitError(f"{name}: {key} is {unit.values[key]:.3g}, not positive")
-    unit.values.update(node_capacitances(capacitors(subcircuit(netlist, "gmc_core"), unit_farads)))
-    log(f"{corner.name}: {cell} at vdd {vdd:.4f} V, vddq {vddq:.4f} V: gm {1e3 * unit.gm:.4f} mS, "
-        f"go {1e6 * unit.go:.2f} uS, excess delay {1e12 * tau:.1f} ps")
+            raise FitError(f"{key} is {unit.values[key]:.3g}, not positive")
     return unit
 
 

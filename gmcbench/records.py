@@ -8,13 +8,19 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .model import CUBIC_SPAN_V, CUBIC_STEP_V, LADDER, MIM, OSDI, characterise, spice_number
+from .model import (CUBIC_SPAN_V, CUBIC_STEP_V, LADDER, MIM, OSDI, FitError, characterise,
+                    characterise_rails, spice_number)
 from .spice import SimulationError, log, run, subcircuit, table
 
-# Every characterisation sits at these rails, which lie inside the tuning range at every corner and
-# keep the fit's lowest vdd (60 mV below) well above the threshold sum at ss, -40 C.
+# The unit's mismatch samples sit at these rails, which lie inside the tuning range at every corner and
+# keep the fit's lowest vdd (60 mV below) well above the threshold sum at ss, -40 C. The model's fits
+# sit at every FIT_VDDQ with vdd the same 10 mV lower.
 CENTRE_VDDQ = 1.5
 CENTRE_VDD = 1.49
+FIT_VDDQ = [round(0.8 + 0.1 * k, 1) for k in range(11)]
+# vddq below vtune with the pin driven through 10 kOhm: the 1 uA pull-down through that source and the
+# input limit's 20 kOhm
+VTUNE_DROP = 0.03
 VTUNE_LOW = 0.8
 VTUNE_HIGH = 1.8
 VTUNE_STEP = 0.01
@@ -84,31 +90,80 @@ def lossless_vdd(values, vddq):
     return vt + (values["kshunt"] * (np.asarray(vddq, dtype=float) - vt) + values["gout"]) / values["kcross"]
 
 
+def interpolate(fits, vddq):
+    """Parameters at vddq, linear between the two fits around it, or those of the nearest fit outside them.
+
+    fits is a list of (vddq, parameters) with rising vddq. Returns the parameters and whether vddq lies
+    outside the fitted span.
+    """
+    if not fits:
+        raise RecordError("interpolate: no fit")
+    rails = np.array([rail for rail, _ in fits], dtype=float)
+    if not np.all(np.isfinite(rails)) or np.any(np.diff(rails) <= 0):
+        raise RecordError("interpolate: the fits' vddq must be finite and rising")
+    keys = set(fits[0][1])
+    if any(set(values) != keys for _, values in fits):
+        raise RecordError("interpolate: the fits hold different parameters")
+    for _, values in fits:
+        if not all(np.isfinite(value) for value in values.values()):
+            raise RecordError("interpolate: a fit holds nan or inf")
+    if not np.isfinite(vddq):
+        raise RecordError("interpolate: vddq is not finite")
+    outside = not rails[0] <= vddq <= rails[-1]
+    return {key: float(np.interp(vddq, rails, [values[key] for _, values in fits])) for key in fits[0][1]}, outside
+
+
 @dataclass
 class Fit:
-    """The filter's unit and the master's cell, each fitted once at the corner."""
-    unit: object
-    master: object
+    """The filter's unit and the master's cell, each fitted at every vddq of FIT_VDDQ that allowed it."""
+    units: list
+    masters: list
+    mim: dict
+
+    def unit(self, vddq):
+        return interpolate(self.units, vddq)[0]
+
+    def outside(self, vddq):
+        return interpolate(self.units, vddq)[1] or interpolate(self.masters, vddq)[1]
 
     def vdd(self, vddq):
-        return float(lossless_vdd(self.master.values, vddq))
+        return float(lossless_vdd(interpolate(self.masters, vddq)[0], vddq))
 
 
 def fit_cells(corner, freq):
-    """Characterise the master's cell and the filter's unit at the centre rails, and print both fits."""
-    master = characterise(corner, CENTRE_VDD, CENTRE_VDDQ, freq, name="master_cell", cell="gm_cell_master")
-    unit = characterise(corner, CENTRE_VDD, CENTRE_VDDQ, freq, name="model_cell")
-    fit = Fit(unit, master)
+    """Characterise the master's cell and the filter's unit at every vddq of FIT_VDDQ, and print the fits."""
+    rails = [(vddq + CENTRE_VDD - CENTRE_VDDQ, vddq) for vddq in FIT_VDDQ]
+    masters = characterise_rails(corner, rails, freq, name="master_cell", cell="gm_cell_master")
+    units = characterise_rails(corner, rails, freq, name="model_cell")
+    kept_units, kept_masters, mim = [], [], {}
+    for (_, vddq), unit, master in zip(rails, units, masters):
+        for name, found, kept in (("unit", unit, kept_units), ("master", master, kept_masters)):
+            if isinstance(found, FitError):
+                say(f"{name}_fit_{vddq:.1f}_v", f"not fitted, {found}")
+                continue
+            kept.append((vddq, found.values))
+            mim = found.mim
+    if len(kept_units) < 2 or len(kept_masters) < 2:
+        raise RecordError("fewer than two vddq points gave a fit of the unit and of the master")
+    fit = Fit(kept_units, kept_masters, mim)
+    emit("fits_unit", len(kept_units))
+    emit("fits_master", len(kept_masters))
+    emit("fit_lowest_vddq_v", max(kept_units[0][0], kept_masters[0][0]))
+    emit("fit_highest_vddq_v", min(kept_units[-1][0], kept_masters[-1][0]))
+
+    # parameters at the centre rails
+    unit, master = fit.unit(CENTRE_VDDQ), interpolate(kept_masters, CENTRE_VDDQ)[0]
     for key, scale, suffix in (("k", 1e3, "ms_per_v"), ("vt", 1, "v"), ("kshunt", 1e3, "ms_per_v"),
                                ("kcross", 1e3, "ms_per_v"), ("gout", 1e6, "us"), ("cubic", 1, "per_v2"),
+                               ("cubic_out", 1e6, "ua_per_v3"),
                                ("cin", 1e15, "ff"), ("cout", 1e15, "ff"), ("tau", 1e12, "ps"),
                                ("c1", 1e12, "pf"), ("cl", 1e12, "pf"), ("c3", 1e12, "pf"), ("c2", 1e12, "pf")):
-        emit(f"model_{key}_{suffix}", scale * unit.values[key])
+        emit(f"model_{key}_{suffix}", scale * unit[key])
     for key, scale, suffix in (("kshunt", 1e3, "ms_per_v"), ("kcross", 1e3, "ms_per_v"), ("gout", 1e6, "us")):
-        emit(f"master_{key}_{suffix}", scale * master.values[key])
+        emit(f"master_{key}_{suffix}", scale * master[key])
     master_vdd = fit.vdd(CENTRE_VDDQ)
     emit("master_lossless_minus_vddq_mv", 1e3 * (master_vdd - CENTRE_VDDQ))
-    emit("unit_lossless_minus_master_mv", 1e3 * (float(lossless_vdd(unit.values, CENTRE_VDDQ)) - master_vdd))
+    emit("unit_lossless_minus_master_mv", 1e3 * (float(lossless_vdd(unit, CENTRE_VDDQ)) - master_vdd))
     return fit
 
 
@@ -140,7 +195,7 @@ def read_ladder(text):
     return Ladder(ports, units, capacitors)
 
 
-UNIT_KEYS = ["k", "vt", "cubic", "kshunt", "kcross", "gout", "kcommon", "middle", "cin", "cout", "tau"]
+UNIT_KEYS = ["k", "vt", "cubic", "kshunt", "kcross", "gout", "cubic_out", "kcommon", "middle", "cin", "cout", "tau"]
 
 
 class Copies:
@@ -253,25 +308,28 @@ def edge_or_reason(freq, gain):
 
 
 def edge_grid(corner, fit, ladder, vtunes, offsets_mv, name):
-    """Model edge at each vtune (vddq = vtune) and vdd offset from the master's lossless point.
+    """Model edge at each vtune (vddq = vtune - VTUNE_DROP) and vdd offset from the master's lossless point.
 
-    Rows are dicts of vtune_v, vdd_offset_mv, vddq_v, vdd_v, edge_mhz and reason; a point whose vdd
-    is at or below the fitted threshold sum is not simulated.
+    Rows are dicts of vtune_v, vdd_offset_mv, vddq_v, vdd_v, edge_mhz, fit and reason; fit says whether
+    vddq lies within the fitted span or the nearest fit is extrapolated. A point whose vdd is at or
+    below the fitted threshold sum is not simulated.
     """
-    units, capacitors = nominal(ladder, fit.unit.values)
     copies = Copies(ladder, "vin in_diff 0 dc 0 ac 1")
     rows, tags = [], []
     for vtune in vtunes:
+        vddq = float(vtune) - VTUNE_DROP
+        values = fit.unit(vddq)
+        units, capacitors = nominal(ladder, values)
         for offset in offsets_mv:
-            vdd = fit.vdd(vtune) + offset / 1e3
-            row = {"vtune_v": float(vtune), "vdd_offset_mv": float(offset), "vddq_v": float(vtune), "vdd_v": vdd,
-                   "edge_mhz": float("nan"), "reason": ""}
+            vdd = fit.vdd(vddq) + offset / 1e3
+            row = {"vtune_v": float(vtune), "vdd_offset_mv": float(offset), "vddq_v": vddq, "vdd_v": vdd,
+                   "edge_mhz": float("nan"), "fit": "extrapolated" if fit.outside(vddq) else "within", "reason": ""}
             rows.append(row)
-            if vdd - fit.unit.values["vt"] <= 0:
+            if vdd - values["vt"] <= 0:
                 row["reason"] = "vdd at or below the fitted threshold sum"
                 tags.append(None)
                 continue
-            tags.append(copies.add(vdd, vtune, units, capacitors, [("in_diff", 1.0)]))
+            tags.append(copies.add(vdd, vddq, units, capacitors, [("in_diff", 1.0)]))
     if copies.tags:
         freq, gains = run_ac(corner, copies, name)
         for row, tag in zip(rows, tags):
@@ -295,7 +353,7 @@ def crossing(vtunes, edges_hz, target_hz):
 
 
 def model_setting(corner, fit, ladder, target_hz, name):
-    """vtune, vdd and edge of the model's setting for a target edge: a grid, then at most three
+    """vtune, vddq, vdd and edge of the model's setting for a target edge: a grid, then at most three
     confirming runs, each accepted within 0.1%."""
     vtunes = vtune_grid()
     rows = edge_grid(corner, fit, ladder, vtunes, [0], f"{name}_grid")
@@ -309,7 +367,7 @@ def model_setting(corner, fit, ladder, target_hz, name):
             raise RecordError(f"{name}: no edge at vtune {vtune:.4f} V: {row['reason']}")
         log(f"{corner.name}: model edge {edge / 1e6:.4f} MHz at vtune {vtune:.4f} V")
         if abs(edge / target_hz - 1) <= SETTING_TOLERANCE:
-            return vtune, row["vdd_v"], edge
+            return vtune, row["vddq_v"], row["vdd_v"], edge
         vtune += (target_hz - edge) / slope
     raise RecordError(f"{name}: the model's edge is still more than 0.1% from {target_hz / 1e6:g} MHz")
 
@@ -329,7 +387,7 @@ def edge_vtune(corner):
     ladder = read_ladder(LADDER.read_text())
     rows = edge_grid(corner, fit, ladder, vtune_grid(), VDD_OFFSETS_MV, "edge_vtune")
     write_rows(corner.workdir / "edge_vtune.csv", rows,
-               ["vtune_v", "vdd_offset_mv", "vddq_v", "vdd_v", "edge_mhz", "reason"])
+               ["vtune_v", "vdd_offset_mv", "vddq_v", "vdd_v", "edge_mhz", "fit", "reason"])
 
     # report the lossless curve, its ends and the settings
     lossless = [row for row in rows if row["vdd_offset_mv"] == 0]
@@ -373,9 +431,10 @@ def distortion(corner):
     """HD3 and IM3 of the model against input level at its 40 MHz setting."""
     fit = fit_cells(corner, 40e6)
     ladder = read_ladder(LADDER.read_text())
-    vtune, vdd, edge = model_setting(corner, fit, ladder, 40e6, "setting40")
+    vtune, vddq, vdd, edge = model_setting(corner, fit, ladder, 40e6, "setting40")
     single, first, second = tone_plan(edge)
     emit("vtune_v", vtune)
+    emit("vddq_v", vddq)
     emit("vdd_v", vdd)
     emit("edge_mhz", edge / 1e6)
     emit("tone_mhz", single / 1e6)
@@ -386,12 +445,15 @@ def distortion(corner):
     sources = "\n".join([f"vsingle single 0 dc 0 sin(0 1 {single:.9g})", f"vfirst first 0 dc 0 sin(0 1 {first:.9g})",
                          f"vsecond second 0 dc 0 sin(0 1 {second:.9g})"])
     copies = Copies(ladder, sources)
-    units, capacitors = nominal(ladder, fit.unit.values)
+    values = fit.unit(vddq)
+    emit("setting_cubic_per_v2", values["cubic"])
+    emit("setting_cubic_out_ua_per_v3", 1e6 * values["cubic_out"])
+    units, capacitors = nominal(ladder, values)
     tags = {}
     for level in LEVELS_MVPP:
         peak = level / 2e3
-        tags[level] = (copies.add(vdd, vtune, units, capacitors, [("single", peak)]),
-                       copies.add(vdd, vtune, units, capacitors, [("first", peak / 2), ("second", peak / 2)]))
+        tags[level] = (copies.add(vdd, vddq, units, capacitors, [("single", peak)]),
+                       copies.add(vdd, vddq, units, capacitors, [("first", peak / 2), ("second", peak / 2)]))
     stop = SETTLE_TIME + WINDOW_TIME
     time, outputs = run_transient(corner, copies, "distortion", stop, STEP_DISTORTION)
 
@@ -410,8 +472,8 @@ def distortion(corner):
     emit("im3_dbc", full["im3_dbc"])
 
     # the same tone through the extracted core at the model's rails, and the cell's own cubic terms
-    emit("core_hd3_dbc", core_hd3(corner, vdd, vtune, single))
-    input_third, output_third = cell_cubics(corner, vdd, vtune)
+    emit("core_hd3_dbc", core_hd3(corner, vdd, vddq, single))
+    input_third, output_third = cell_cubics(corner, vdd, vddq)
     emit("cell_input_cubic_ua_per_v3", 1e6 * input_third)
     emit("cell_output_cubic_ua_per_v3", 1e6 * output_third)
 
@@ -544,19 +606,20 @@ def long_spectrum(corner):
     """A long FFT of the model's output for a 200 mVpp tone at a third of the edge, 40 MHz setting."""
     fit = fit_cells(corner, 40e6)
     ladder = read_ladder(LADDER.read_text())
-    vtune, vdd, edge = model_setting(corner, fit, ladder, 40e6, "setting40")
+    vtune, vddq, vdd, edge = model_setting(corner, fit, ladder, 40e6, "setting40")
     single = edge / 3
     periods = int(np.ceil(SPECTRUM_TIME * single))
     stop = SETTLE_TIME + periods / single
     emit("vtune_v", vtune)
+    emit("vddq_v", vddq)
     emit("vdd_v", vdd)
     emit("edge_mhz", edge / 1e6)
     emit("tone_mhz", single / 1e6)
     emit("periods", periods)
 
     copies = Copies(ladder, f"vsingle single 0 dc 0 sin(0 1 {single:.9g})")
-    units, capacitors = nominal(ladder, fit.unit.values)
-    tag = copies.add(vdd, vtune, units, capacitors, [("single", FULL_SCALE_MVPP / 2e3)])
+    units, capacitors = nominal(ladder, fit.unit(vddq))
+    tag = copies.add(vdd, vddq, units, capacitors, [("single", FULL_SCALE_MVPP / 2e3)])
     time, outputs = run_transient(corner, copies, "spectrum", stop, STEP_DISTORTION)
     emit("transient_us", 1e6 * stop)
 
@@ -717,33 +780,34 @@ def ripple_spread(corner):
     samples = [read_figures(path) for path in sample_logs(folder, corner.name)]
 
     fit = fit_cells(corner, 25e6)
-    values = fit.unit.values
-    sigmas = unit_sigmas(samples, values["vt"])
+    sigmas = unit_sigmas(samples, fit.unit(CENTRE_VDDQ)["vt"])
     for key in ("k", "kshunt", "kcross", "kshunt_slope", "kcross_slope"):
         emit(f"sigma_{key}_pct", 100 * sigmas[key])
     emit("sigma_go_us", sigmas["go_us"])
     emit("samples", sigmas["count"])
     ladder = read_ladder(LADDER.read_text())
     units = ladder_units(ladder, mim_units(subcircuit(Path(corner.netlist).read_text(), "gmc_core")))
-    capacitor_sigma = capacitor_sigmas(units, fit.unit.mim, sigmas)
+    capacitor_sigma = capacitor_sigmas(units, fit.mim, sigmas)
     for size in sorted({size for sizes in units.values() for size in sizes}):
         emit(f"sigma_{mim_name(size)[:-3]}_pct", 100 * sigmas[mim_name(size)])
     for name, farads in capacitor_sigma.items():
         emit(f"sigma_{name}_ff", 1e15 * farads)
 
-    vtune, vdd, edge = model_setting(corner, fit, ladder, 25e6, "setting25")
+    vtune, vddq, vdd, edge = model_setting(corner, fit, ladder, 25e6, "setting25")
     emit("vtune_v", vtune)
+    emit("vddq_v", vddq)
     emit("vdd_v", vdd)
     emit("edge_mhz", edge / 1e6)
+    values = fit.unit(vddq)
 
     # the nominal copy first, then the draws
     rng = np.random.default_rng(DRAW_SEED)
     copies = Copies(ladder, "vin in_diff 0 dc 0 ac 1")
     units, capacitors = nominal(ladder, values)
-    tags = [copies.add(vdd, vtune, units, capacitors, [("in_diff", 1.0)])]
+    tags = [copies.add(vdd, vddq, units, capacitors, [("in_diff", 1.0)])]
     for _ in range(DRAWS):
         units, capacitors = draw(rng, ladder, values, sigmas, capacitor_sigma)
-        tags.append(copies.add(vdd, vtune, units, capacitors, [("in_diff", 1.0)]))
+        tags.append(copies.add(vdd, vddq, units, capacitors, [("in_diff", 1.0)]))
     freq, gains = run_ac(corner, copies, "ripple_draws")
 
     rows = []

@@ -5,11 +5,12 @@
 * (vdd 1.3731 V, vddq 1.3890 V).
 
 .subckt filter_model inp inn outp outn vdd vddq vss
-+ k=2.676m vt=0.9752 cubic=0.0588 kshunt=2.298m kcross=2.292m gout=-16.73u kcommon=5.422m middle=0.487
++ k=2.589m vt=0.9609 cubic=0.0596 kshunt=2.306m kcross=2.300m gout=-16.33u cubic_out=44.55u kcommon=5.422m
++ middle=0.487
 + cin=241.5f cout=546.1f tau=72.8p c1=2.702p cl=2.832p c3=3.618p c2=0.5179p
 
 .model unit gm_unit k={k} vt={vt} cubic={cubic} kshunt={kshunt} kcross={kcross} gout={gout}
-+ kcommon={kcommon} middle={middle} cin={cin} cout={cout} tau={tau}
++ cubic_out={cubic_out} kcommon={kcommon} middle={middle} cin={cin} cout={cout} tau={tau}
 
 * input, two units for 0 dB passband gain
 ng1a inp inn n1p n1n vdd vddq vss unit

@@ -18,6 +18,8 @@ module gm_unit(inp, inn, outp, outn, vdd, vddq, vss);
     parameter real kshunt = 2.4e-3 from [0:inf);
     parameter real kcross = 2.5e-3 from [0:inf);
     parameter real gout = 0.0;
+    // third-order output current against the differential output swing, A/V^3, inputs at vc
+    parameter real cubic_out = 0.0;
 
     // common mode held by the load inverters at a share of vdd
     parameter real kcommon = 5e-3 from [0:inf);
@@ -43,8 +45,8 @@ module gm_unit(inp, inn, outp, outn, vdd, vddq, vss);
 
         // differential output current into outp, out of outn
         vod = V(outp, outn);
-        I(outp, vss) <+ -0.5 * (gm * V(lag, vss) - go * vod);
-        I(outn, vss) <+ 0.5 * (gm * V(lag, vss) - go * vod);
+        I(outp, vss) <+ -0.5 * (gm * V(lag, vss) - go * vod) + cubic_out * vod * vod * vod;
+        I(outn, vss) <+ 0.5 * (gm * V(lag, vss) - go * vod) - cubic_out * vod * vod * vod;
 
         // hold the common mode
         vc = middle * V(vdd, vss);

@@ -265,8 +265,13 @@ def plot_wakeup(output, folder):
 def plot_edge_vtune(output, path):
     path = Path(path)
     print(f"reading {path}")
-    records = read_records(path, ["corner", "vtune_v", "edge_mhz"])
+    records = read_records(path, ["corner", "vtune_v", "vddq_v", "edge_mhz"])
     run = read_run(path.with_suffix(".run.txt"))
+    drops = records["vtune_v"] - records["vddq_v"]
+    if np.ptp(drops) > 1e-3:
+        raise PlotError(f"{path}: vddq does not follow vtune by one drop ({1e3 * drops.min():.1f} to "
+                        f"{1e3 * drops.max():.1f} mV)")
+    drop_mv = 1e3 * float(np.mean(drops))
     corners = records["corner"]
     unknown = sorted(set(corners) - set(CORNERS))
     missing = [corner for corner in CORNERS if corner not in corners]
@@ -290,7 +295,7 @@ def plot_edge_vtune(output, path):
     axes.set_ylabel("passband edge (MHz)")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left")
-    axes.set_title("Passband edge against vtune")
+    axes.set_title(f"Passband edge against vtune, model with vddq = vtune - {drop_mv:.0f} mV")
     save(fig, output, caption_lines([run]))
 
 

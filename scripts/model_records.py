@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gmcbench import measure  # noqa: E402
-from gmcbench.records import (CENTRE_VDD, CENTRE_VDDQ, RECORD_STEP, RIPPLE_LIMIT_DB, SPECTRUM_HARMONICS,  # noqa: E402
-                              RecordError, read_figures)
+from gmcbench.records import (CENTRE_VDD, CENTRE_VDDQ, FIT_VDDQ, RECORD_STEP, RIPPLE_LIMIT_DB,  # noqa: E402
+                              SPECTRUM_HARMONICS, VTUNE_DROP, RecordError, read_figures)
 from gmcbench.spice import SimulationError, table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -170,13 +170,13 @@ def vtune_ranges(points, step):
 
 
 def grid(rows):
-    """vtune values, vdd offsets, the edge in MHz on both, and the lossless vdd at each vtune."""
-    vtunes = np.array(sorted({row["vtune_v"] for row in rows}))
+    """vddq values, vdd offsets, the edge in MHz on both, and the lossless vdd at each vddq."""
+    vtunes = np.array(sorted({row["vddq_v"] for row in rows}))
     offsets = np.array(sorted({row["vdd_offset_mv"] for row in rows}))
     edges = np.full((vtunes.size, offsets.size), np.nan)
     vdd = np.full(vtunes.size, np.nan)
     for row in rows:
-        i = int(np.searchsorted(vtunes, row["vtune_v"]))
+        i = int(np.searchsorted(vtunes, row["vddq_v"]))
         j = int(np.searchsorted(offsets, row["vdd_offset_mv"]))
         edges[i, j] = row["edge_mhz"]
         if row["vdd_offset_mv"] == 0:
@@ -238,16 +238,18 @@ def transistor_setting(folder):
 
 
 def edge_section(runs_folder, transistors, out, outputs, problems):
-    runs, curves, fits, failures = [], {}, {}, []
+    runs, curves, fits, failures, extrapolated = [], {}, {}, [], []
     for corner in CORNERS:
         folder = runs_folder / f"edge_vtune_{corner}"
         runs.append(read_run(folder / "run.txt"))
         print(f"reading the edge against vtune at {corner}", file=sys.stderr)
         fits[corner] = bench_figures(folder, "edge_vtune", corner,
                                      ["model_vt_v", "master_lossless_minus_vddq_mv", "unit_lossless_minus_master_mv",
-                                      "points", "points_measured"])
+                                      "points", "points_measured", "fits_unit", "fits_master", "fit_lowest_vddq_v",
+                                      "fit_highest_vddq_v"])
         curves[corner] = read_csv(folder / "spec" / "edge_vtune" / corner / "edge_vtune.csv",
-                                  ["vtune_v", "vdd_offset_mv", "vddq_v", "vdd_v", "edge_mhz", "reason"], ["reason"])
+                                  ["vtune_v", "vdd_offset_mv", "vddq_v", "vdd_v", "edge_mhz", "fit", "reason"],
+                                  ["fit", "reason"])
     record_vtunes = [round(0.8 + RECORD_STEP * k, 2) for k in range(21)]
 
     # table of the lossless curve at every 0.05 V, and the CSV of the plot
@@ -262,19 +264,24 @@ def edge_section(runs_folder, transistors, out, outputs, problems):
                 raise RecordError(f"edge_vtune at {corner}: no point at vtune {vtune:.2f} V")
             cells.append(number(row["edge_mhz"], "{:.2f}"))
             if np.isfinite(row["edge_mhz"]):
-                csv_rows.append([corner, f"{vtune:.2f}", f"{row['edge_mhz']:.4f}"])
+                csv_rows.append([corner, f"{vtune:.2f}", f"{row['vddq_v']:.4f}", f"{row['edge_mhz']:.4f}"])
         table_rows.append(cells)
     for corner in CORNERS:
         step = float(np.min(np.diff(sorted(lossless[corner]))))
-        reasons = {}
+        reasons, outside = {}, {}
+        ends = (fits[corner]["fit_lowest_vddq_v"], fits[corner]["fit_highest_vddq_v"])
         for vtune, row in lossless[corner].items():
             if not np.isfinite(row["edge_mhz"]):
                 reasons.setdefault(row["reason"] or "no reason printed", []).append(vtune)
+            elif row["fit"] != "within":
+                outside.setdefault(ends[0] if row["vddq_v"] < ends[0] else ends[1], []).append(vtune)
         failures += [f"- {corner}, vtune {vtune_ranges(points, step)}: {reason}" for reason, points in reasons.items()]
+        extrapolated += [f"- {corner}, vtune {vtune_ranges(points, step)}: from the fit at vddq {end:.1f} V"
+                         for end, points in outside.items()]
         measured = [row for row in lossless[corner].values() if np.isfinite(row["edge_mhz"])]
         if len(measured) < 2:
             raise Failed(f"edge_vtune at {corner}: fewer than two points with an edge")
-    outputs[out / "edge_vtune.csv"] = csv_text(["corner", "vtune_v", "edge_mhz"], csv_rows)
+    outputs[out / "edge_vtune.csv"] = csv_text(["corner", "vtune_v", "vddq_v", "edge_mhz"], csv_rows)
     outputs[out / "edge_vtune.run.txt"] = run_text(
         "make records, signoff sim records/records.toml edge_vtune at each corner", ", ".join(CORNERS),
         runs[0]["commit"])
@@ -285,7 +292,9 @@ def edge_section(runs_folder, transistors, out, outputs, problems):
         figures = fits[corner]
         settings = " / ".join(number(figures.get(f"vtune_{target}_v", float("nan")), "{:.3f}")
                               for target in (25, 40, 45))
-        fit_rows.append([f"{corner} ({CONDITIONS[corner]})", f"{figures['model_vt_v']:.3f}",
+        fit_rows.append([f"{corner} ({CONDITIONS[corner]})",
+                         f"{figures['fit_lowest_vddq_v']:.1f} to {figures['fit_highest_vddq_v']:.1f}",
+                         f"{figures['model_vt_v']:.3f}",
                          f"{figures['master_lossless_minus_vddq_mv']:+.1f}",
                          f"{figures['unit_lossless_minus_master_mv']:+.1f}", settings])
 
@@ -299,7 +308,7 @@ def edge_section(runs_folder, transistors, out, outputs, problems):
         settings = {}
     for setting, found in settings.items():
         transistor_runs.append(found["run"])
-        at_pin, _ = model_at(curves["tt"], found["vtune"])
+        at_pin, _ = model_at(curves["tt"], found["vtune"] - VTUNE_DROP)
         at_vddq, lossless_vdd = model_at(curves["tt"], found["vddq"])
         at_rails, _ = model_at(curves["tt"], found["vddq"], found["vdd"])
         error = 100 * (at_rails / found["edge_mhz"] - 1)
@@ -310,17 +319,28 @@ def edge_section(runs_folder, transistors, out, outputs, problems):
                            f"{found['vddq']:.4f} / {found['vdd']:.4f}", f"{at_pin:.3f}", f"{at_vddq:.3f}",
                            f"{held_below[-1]:+.1f}", f"{at_rails:.3f}", f"{error:+.2f}"])
 
+    drop = f"{1e3 * VTUNE_DROP:.0f} mV"
+    fit_step = f"{1e3 * (FIT_VDDQ[1] - FIT_VDDQ[0]):.0f} mV"
     lines = [
         "Passband edge against vtune",
         "---------------------------",
         "",
         "The Verilog-A model gives the passband edge over the whole range of ``vtune`` at the four corners.",
-        "At every 10 mV of vtune from 0.8 to 1.8 V, vddq is set to vtune and vdd to the small-signal",
-        "lossless point of the master's cell at that vddq. Each corner's model is fitted once, by the model",
-        "bench's code, to DC and AC runs of the schematic ``gm_cell`` and ``gm_cell_master`` at vddq",
-        f"{CENTRE_VDDQ} V and vdd {CENTRE_VDD} V, with the node capacitances of the extracted core. Away from those",
-        "rails the model extrapolates its linear laws, and below the fitted threshold sum vt it has no gm.",
-        "The edge is f_3dB / 1.2218 of the model's AC, with the macro benches' source and load.",
+        f"At every 10 mV of vtune from 0.8 to 1.8 V, vddq is set to vtune less {drop}, the drop of the pin's",
+        "1 uA pull-down through a 10 kOhm source and the input limit's 20 kOhm, and vdd is set to the",
+        "small-signal lossless point of the master's cell at that vddq. The curve therefore holds for a pin",
+        "driven through 10 kOhm, as in the datasheet. With another source resistance R, vddq moves by",
+        "1 uA times the change in R. The model has no supply buffers, so buffer B's own offset is not in",
+        "the curve, and the checks at tt below measure it.",
+        "",
+        f"Each corner's model is fitted by the model bench's code at every {fit_step} of vddq from "
+        f"{FIT_VDDQ[0]:.1f} to {FIT_VDDQ[-1]:.1f} V, with vdd",
+        f"{1e3 * (CENTRE_VDDQ - CENTRE_VDD):.0f} mV lower, to DC and AC runs of the schematic ``gm_cell`` and "
+        "``gm_cell_master``, and with the node",
+        "capacitances of the extracted core. Between two fits every parameter is interpolated linearly in",
+        "vddq. A fit fails where gm is no longer linear in vdd near the threshold sum, and below the lowest",
+        "fit the model extrapolates that fit's linear laws. The edge is f_3dB / 1.2218 of the model's AC,",
+        "with the macro benches' source and load.",
         "",
         f"The figures come from the model, run by ``make records`` ({runs_sentence(runs[:1])}, and the same at",
         "ss_cold, ss_hot and ff_hot). The checks at tt come from the extracted core in the schematic macro.",
@@ -331,9 +351,12 @@ def edge_section(runs_folder, transistors, out, outputs, problems):
     lines += list_table(["vtune (V)"] + [f"Edge at {corner} (MHz)" for corner in CORNERS], table_rows)
     if failures:
         lines += ["", "A figure shown as none was not measured:", ""] + failures
-    lines += ["", "The fit of each corner sets the model's threshold sum and its lossless points, and with them the",
-              "model's settings.", ""]
-    lines += list_table(["Corner", "vt (V)", "Master's lossless vdd less vddq at 1.5 V (mV)",
+    if extrapolated:
+        lines += ["", "These figures lie outside the fitted span of vddq and extrapolate the nearest fit:", ""]
+        lines += extrapolated
+    lines += ["", "The fits of each corner set the model's threshold sum and its lossless points, and with them the",
+              "model's settings. The parameters shown are those at vddq 1.5 V.", ""]
+    lines += list_table(["Corner", "Fitted vddq (V)", "vt (V)", "Master's lossless vdd less vddq (mV)",
                          "Filter unit's lossless vdd less the master's (mV)", "vtune of 25 / 40 / 45 MHz (V)"],
                         fit_rows)
     spread = [fits[corner]["unit_lossless_minus_master_mv"] for corner in CORNERS]
@@ -342,17 +365,17 @@ def edge_section(runs_folder, transistors, out, outputs, problems):
         "On transistors the Q loop does not hold vddm at a small-signal lossless point. The master settles",
         "where its cells are lossless at their own amplitude, 5 to 12 mV below the filter cell's small-signal",
         "lossless vdd, as the README's Known issues describe. The model's vdd, the master cell's own",
-        f"small-signal point, lies {span(spread, 'mV', '{:.1f}')} below the filter cell's in these fits, so the",
+        f"small-signal point, lies {span(spread, 'mV', '{:.1f}')} below the filter cell's at vddq 1.5 V, so the",
         "model's vdd stands a few mV above the transistors' held vdd, which the checks below measure.",
         "",
         "Checks at tt",
         "^^^^^^^^^^^^",
         "",
         "The transistor runs found the 25, 40 and 45 MHz settings and held their rails for AC. The model is",
-        "read from its grid at tt (vtune in 10 mV steps, vdd in 5 mV steps from the lossless point) by",
-        "bilinear interpolation: at vddq equal to the run's vtune, at the run's held vddq with vdd at the",
-        "model's lossless point, and at both held rails. The difference is the last of these against the",
-        "transistors' edge.",
+        "read from its grid at tt (vddq in 10 mV steps, vdd in 5 mV steps from the lossless point) by",
+        f"bilinear interpolation: at the run's vtune (vddq {drop} lower), at the run's held vddq with vdd at",
+        "the model's lossless point, and at both held rails. The difference is the last of these against",
+        "the transistors' edge.",
         "",
     ]
     if settings:
@@ -361,15 +384,15 @@ def edge_section(runs_folder, transistors, out, outputs, problems):
     if not settings:
         return lines + [f"The checks were not made: {problems[-1].split(': ', 2)[-1]}"]
     lines += list_table(["Setting", "vtune (V)", "Edge, transistors (MHz)", "Held vddq / vdd (V)",
-                         "Model at vddq = vtune (MHz)", "Model at the held vddq (MHz)",
+                         "Model at the run's vtune (MHz)", "Model at the held vddq (MHz)",
                          "Held vdd less the model's (mV)", "Model at the held rails (MHz)", "Difference (%)"],
                         check_rows)
     lines += [
         "",
-        f"In the macro vddq sits {span(offsets, 'mV', '{:.1f}')} below vtune, because the pin's 1 uA pull-down",
-        "flows through the bench's 10 kOhm and the limit's 20 kOhm, and buffer B sits a few mV low. The",
-        "model's curve sets vddq to vtune, so against the macro's pin driven through 10 kOhm it lies about",
-        "that much vtune to the left.",
+        f"In the macro vddq sits {span(offsets, 'mV', '{:.1f}')} below vtune, {drop} from the pull-down and the "
+        "rest from buffer B,",
+        "which sits a few mV low. The model's curve leaves out buffer B's part, so at a given vtune it",
+        "stands that much vddq above the macro's.",
         f"The held vdd lies {span(held_below, 'mV', '{:+.1f}')} from the model's lossless vdd at the same vddq,",
         f"and at the held rails the model's edge lies {span(errors, '%', '{:+.2f}')} from the transistors'.",
     ]
@@ -379,9 +402,8 @@ def edge_section(runs_folder, transistors, out, outputs, problems):
             "",
             f"The model and the transistors disagree by more than {EXPECTED_EDGE_PCT:g}% at the "
             f"{' and '.join(beyond)} setting{'s' if len(beyond) > 1 else ''}.",
-            f"The model's laws come from one fit at vddq {CENTRE_VDDQ} V. On transistors the cells' own capacitances",
-            "and their gm change with the rails in ways that the fit's constants and straight lines do not",
-            "follow, and the further vtune lies below the fit, the further the model's edge falls behind.",
+            f"Between fits {fit_step} apart the model's parameters are straight lines in vddq, and each fit's",
+            "laws are straight lines in vdd, which the transistors follow only near the fit.",
         ]
     return lines
 
@@ -402,7 +424,7 @@ def distortion_section(runs_folder, transistors, out, outputs, problems):
     figures = bench_figures(folder, "distortion", "tt",
                             ["vtune_v", "vdd_v", "edge_mhz", "tone_mhz", "tone_first_mhz", "tone_second_mhz",
                              "hd3_dbc", "im3_dbc", "core_hd3_dbc", "cell_input_cubic_ua_per_v3",
-                             "cell_output_cubic_ua_per_v3"])
+                             "cell_output_cubic_ua_per_v3", "vddq_v", "setting_cubic_out_ua_per_v3"])
     rows = read_csv(folder / "spec" / "distortion" / "tt" / "distortion.csv",
                     ["level_mvpp", "hd3_dbc", "im3_dbc", "gain_db"])
     if any(not np.all(np.isfinite(list(row.values()))) for row in rows):
@@ -418,8 +440,8 @@ def distortion_section(runs_folder, transistors, out, outputs, problems):
         "-------------------------------",
         "",
         "The Verilog-A model was driven at tt at its own 40 MHz setting: vtune "
-        f"{figures['vtune_v']:.4f} V (vddq), vdd {figures['vdd_v']:.4f} V",
-        f"at the master cell's small-signal lossless point, edge {figures['edge_mhz']:.3f} MHz. One tone at a third "
+        f"{figures['vtune_v']:.4f} V, vddq {figures['vddq_v']:.4f} V,",
+        f"vdd {figures['vdd_v']:.4f} V at the master cell's small-signal lossless point, edge {figures['edge_mhz']:.3f} MHz. One tone at a third "
         f"of the edge ({figures['tone_mhz']:.3f} MHz)",
         "gives HD3. Two tones of half the level each, so that their sum peaks at the level of the single",
         f"tone, at {figures['tone_first_mhz']:.1f} and {figures['tone_second_mhz']:.1f} MHz give IM3, the larger "
@@ -441,30 +463,42 @@ def distortion_section(runs_folder, transistors, out, outputs, problems):
         "^^^^^^^^^^^",
         "",
     ]
-    checks = [["Verilog-A model", f"{figures['hd3_dbc']:.2f}", "above"],
-              ["extracted core alone, rails of the model's setting from bench sources",
+    checks = [["Verilog-A model, rails from ideal sources", f"{figures['hd3_dbc']:.2f}", "above"],
+              ["extracted core alone, the model's rails from ideal sources",
                f"{figures['core_hd3_dbc']:.2f}", "the distortion run above"]]
-    against = f"{core_gap:.1f} dB below the core's alone"
+    macro_lines = []
     try:
         macro_hd3, tuned = transistor_hd3(transistors)
-        checks.append([MACRO, f"{macro_hd3:.2f}", f"``{tuned['run']['command']}`` at commit {tuned['run']['commit']}"])
-        against = f"{macro_hd3 - figures['hd3_dbc']:.1f} dB below the macro's and " + against
+        checks.append([f"{MACRO}, rails from the supply buffers", f"{macro_hd3:.2f}",
+                       f"``{tuned['run']['command']}`` at commit {tuned['run']['commit']}"])
+        macro_lines = [
+            f"The macro's HD3 lies {macro_hd3 - figures['core_hd3_dbc']:.1f} dB above the core's alone and "
+            f"{macro_hd3 - figures['hd3_dbc']:.1f} dB above the model's.",
+            "In the macro vdd and vddq come from the supply buffers and carry their ripple, and the master",
+            "runs at 40 MHz. Neither the model nor the core alone with ideal rails holds those paths, so their",
+            "HD3 stands for the cells and the ladder only. The datasheet gives the macro's HD3 from tuned40.",
+        ]
     except Failed as error:
         problems.append(f"distortion, check against tuned40: {error}")
-        checks.append([MACRO, "none", f"not made: {error}"])
+        checks.append([f"{MACRO}, rails from the supply buffers", "none", f"not made: {error}"])
     lines += list_table(["Netlist", "HD3 at 200 mVpp (dBc)", "Run"], checks)
     lines += [
         "",
-        f"The model's HD3 is {against}. That is far",
-        "more than a fit error, and the model's HD3 and IM3 do not stand for the macro's. The unit's one",
-        "nonlinearity is the cubic term of its V-I pair, fitted with its outputs held together. A DC sweep of",
-        "``gm_cell`` at the same rails gives a third-order output current of "
-        f"{figures['cell_output_cubic_ua_per_v3']:.1f} uA/V³ against the output",
-        f"swing, beside {figures['cell_input_cubic_ua_per_v3']:.1f} uA/V³ against the input swing, and the unit "
-        "has no term for the output swing.",
-        "The step from the core alone to the macro comes with the macro itself: its rails are driven by",
-        "the supply buffers and settle a few mV lower, and its master runs.",
+        "Like is compared with like in the first two rows. Both hold vdd and vddq from ideal sources at",
+        f"the model's setting, and the model's HD3 lies {abs(core_gap):.1f} dB "
+        f"{'below' if core_gap > 0 else 'above'} the core's alone.",
+        "The unit has two odd terms, each fitted at every fit's rails from a DC sweep of ``gm_cell``: the",
+        "relative cubic of its V-I pair against the input swing with its outputs held together, and the",
+        "cubic of its output current against the differential output swing with its inputs at vc, from the",
+        f"shunt and cross pairs. At the setting the model's output term is "
+        f"{figures['setting_cubic_out_ua_per_v3']:.1f} uA/V³, and the cell's own",
+        f"sweeps at the same rails give {figures['cell_output_cubic_ua_per_v3']:.1f} uA/V³ against the output "
+        f"swing and {figures['cell_input_cubic_ua_per_v3']:.1f} uA/V³ against the",
+        "input swing. The rest of the gap comes from the cells' higher-order and cross terms, which the",
+        "unit leaves out.",
     ]
+    if macro_lines:
+        lines += [""] + macro_lines
     return lines
 
 
@@ -572,7 +606,8 @@ def ripple_section(runs_folder, document, out, outputs, problems):
     print("reading the ripple spread", file=sys.stderr)
     figures = bench_figures(folder, "ripple_spread", "ss_cold",
                             ["samples", "sigma_k_pct", "sigma_kshunt_pct", "sigma_kcross_pct", "sigma_go_us",
-                             "sigma_kshunt_slope_pct", "sigma_kcross_slope_pct", "vtune_v", "vdd_v", "edge_mhz",
+                             "sigma_kshunt_slope_pct", "sigma_kcross_slope_pct", "vtune_v", "vddq_v", "vdd_v",
+                             "edge_mhz",
                              "nominal_ripple_db", "draws", "draws_measured", "ripple_min_db", "ripple_median_db",
                              "ripple_max_db", "ripple_within", "edge_min_mhz", "edge_max_mhz"])
     draws = read_csv(folder / "spec" / "ripple_spread" / "ss_cold" / "ripple_spread.csv",
@@ -619,7 +654,7 @@ def ripple_section(runs_folder, document, out, outputs, problems):
         "---------------------------------",
         "",
         f"The Verilog-A model was drawn {count} times at ss_cold (ss, -40 C, 3.0 V) at its own 25 MHz setting: vtune",
-        f"{figures['vtune_v']:.4f} V (vddq), edge {figures['edge_mhz']:.3f} MHz without mismatch. Each draw gives "
+        f"{figures['vtune_v']:.4f} V (vddq {figures['vddq_v']:.4f} V), edge {figures['edge_mhz']:.3f} MHz without mismatch. Each draw gives "
         "each of the eight units its own k,",
         "kshunt and kcross and each of the eight node capacitors its own value, independently, with a fixed",
         "NumPy seed. The vdd of every draw stays at the nominal master cell's small-signal lossless point",

@@ -98,6 +98,14 @@ def test_model_plots_from_the_cases(tmp_path):
         assert 5_000 < (tmp_path / name).stat().st_size < 60_000
 
 
+def test_edge_plot_needs_one_drop_from_vtune_to_vddq(tmp_path):
+    shutil.copy(CASES / "edge_vtune.run.txt", tmp_path / "edge_vtune.run.txt")
+    text = (CASES / "edge_vtune.csv").read_text().replace("tt,1.2,1.17,", "tt,1.2,1.2,")
+    (tmp_path / "edge_vtune.csv").write_text(text)
+    with pytest.raises(plots.PlotError, match="one drop"):
+        plots.plot_edge_vtune(tmp_path / "edge_vtune.png", tmp_path / "edge_vtune.csv")
+
+
 def test_model_plots_fail_without_a_plot(tmp_path):
     shutil.copy(CASES / "edge_vtune.run.txt", tmp_path / "edge_vtune_no_ff.run.txt")
     shutil.copy(CASES / "edge_vtune_no_ff.csv", tmp_path)

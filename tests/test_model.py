@@ -95,6 +95,26 @@ def test_cubic_fit_sees_an_expanding_cell():
     assert found == pytest.approx(-0.5, rel=1e-4)
 
 
+@pytest.mark.parametrize("third", [45e-6, 90e-6, -45e-6])
+def test_output_cubic_fit_gives_the_coefficient(third):
+    current = -10e-6 * VID + third * VID ** 3 + 20e-6 * VID ** 5 + 1e-7 + 3e-6 * VID ** 2
+    slope, found = model.fit_output_cubic(VID, current)
+    assert slope == pytest.approx(-10e-6, rel=1e-6)
+    assert found == pytest.approx(third, rel=1e-4)
+
+
+@pytest.mark.parametrize("vod, current", [
+    (VID[VID >= 0], 1e-5 * VID[VID >= 0]),
+    (VID[:5], 1e-5 * VID[:5]),
+    (VID, np.zeros_like(VID)),
+    (VID, np.full_like(VID, np.nan)),
+    (VID, 1e-5 * VID[:-1]),
+])
+def test_garbled_output_sweep_fails(vod, current):
+    with pytest.raises(FitError):
+        model.fit_output_cubic(vod, current)
+
+
 @pytest.mark.parametrize("vid, current", [
     (VID[VID >= 0], 1e-3 * VID[VID >= 0]),
     (VID, -1e-3 * VID),

@@ -49,19 +49,20 @@ def test_edge_table_csv_and_checks_at_tt(case):
     assert "   * - 1.40\n     - 40.00\n     - 42.00\n     - 44.00\n     - 46.00\n" in edge
     assert "- tt, vtune 0.80 to 1.00 V: vdd at or below the fitted threshold sum" in edge
     assert "at commit abc1234" in edge and "at commit def5678" in edge
+    assert "- tt, vtune 1.05 to 1.15 V: from the fit at vddq 1.2 V" in edge
 
     # model at the held rails: vddq 1.40 V, vdd 4 mV below the lossless point, 0.5 MHz per mV
     row = check_row(text, 40)
     assert row[1] == "1.4300" and float(row[2]) == pytest.approx(40.0, abs=0.02)
     assert row[3] == "1.4000 / 1.3860"
-    assert row[4:9] == ["43.000", "40.000", "-4.0", "38.000", row[8]]
+    assert row[4:9] == ["40.000", "40.000", "-4.0", "38.000", row[8]]
     assert float(row[8]) == pytest.approx(-5.0, abs=0.06)
     assert check_row(text, 45)[7] == "42.500"
     assert "more than 2% at the 25 MHz" in edge
 
     lines = (case / "out" / "edge_vtune.csv").read_text().splitlines()
-    assert lines[0] == "corner,vtune_v,edge_mhz"
-    assert "ss_hot,1.40,44.0000" in lines
+    assert lines[0] == "corner,vtune_v,vddq_v,edge_mhz"
+    assert "ss_hot,1.40,1.4000,44.0000" in lines
     assert not any(line.startswith("tt,1.00,") for line in lines)
     assert "corner = tt, ss_cold, ss_hot, ff_hot" in (case / "out" / "edge_vtune.run.txt").read_text()
 
@@ -88,7 +89,9 @@ def test_distortion_spectrum_and_ripple(case):
     text, _ = write_records(case)
     distortion = section(text, "distortion")
     assert "   * - 200\n     - -72.00\n     - -84.00\n     - -0.510\n" in distortion
-    assert "The model's HD3 is 21.5 dB below the macro's and 14.5 dB below the core's alone." in distortion
+    assert "the model's HD3 lies 14.5 dB below the core's alone" in distortion
+    assert "The macro's HD3 lies 7.0 dB above the core's alone and 21.5 dB above the model's." in distortion
+    assert "output term is 44.8 uA/V³" in distortion
     assert (case / "out" / "hd3.csv").read_text() == ("level_mvpp,hd3_dbc,im3_dbc\n100,-84.000,-96.000\n"
                                                      "200,-72.000,-84.000\n400,-60.000,-72.000\n")
     assert "Highest other (harmonic 7)" in section(text, "long spectrum")

@@ -44,6 +44,7 @@ def test_garbled_ladder_fails():
 
 
 VALUES = {"k": 2.7e-3, "vt": 0.97, "cubic": 0.05, "kshunt": 2.4e-3, "kcross": 2.4e-3, "gout": -18e-6,
+          "cubic_out": 45e-6,
           "kcommon": 5.4e-3, "middle": 0.48, "cin": 260e-15, "cout": 580e-15, "tau": 62e-12,
           "c1": 2.7e-12, "cl": 2.8e-12, "c3": 3.6e-12, "c2": 0.5e-12}
 
@@ -266,3 +267,33 @@ def test_read_figures_and_sample_logs(tmp_path):
         path.write_text("gm_ms = 1\n")
     with pytest.raises(RecordError, match="need samples 1 to N"):
         records.sample_logs(tmp_path, "ss_cold")
+
+
+FITS = [(1.2, {"k": 2.0e-3, "vt": 0.94}), (1.3, {"k": 2.5e-3, "vt": 0.96}), (1.5, {"k": 2.7e-3, "vt": 0.97})]
+
+
+def test_interpolate_between_fits_and_beyond_them():
+    values, outside = records.interpolate(FITS, 1.4)
+    assert values["k"] == pytest.approx(2.6e-3) and values["vt"] == pytest.approx(0.965) and not outside
+    values, outside = records.interpolate(FITS, 1.225)
+    assert values["k"] == pytest.approx(2.125e-3) and not outside
+    assert records.interpolate(FITS, 1.3)[0]["k"] == pytest.approx(2.5e-3)
+    assert records.interpolate(FITS, 1.1) == ({"k": 2.0e-3, "vt": 0.94}, True)
+    assert records.interpolate(FITS, 1.8) == ({"k": 2.7e-3, "vt": 0.97}, True)
+
+
+def test_interpolate_follows_doubled_parameters():
+    doubled = [(rail, {key: 2 * value for key, value in values.items()}) for rail, values in FITS]
+    assert records.interpolate(doubled, 1.4)[0]["k"] == pytest.approx(2 * records.interpolate(FITS, 1.4)[0]["k"])
+
+
+@pytest.mark.parametrize("fits, vddq", [
+    ([], 1.4),
+    (FITS[::-1], 1.4),
+    (FITS[:2] + [(1.5, {"k": 2.7e-3})], 1.4),
+    (FITS[:2] + [(1.5, {"k": float("nan"), "vt": 0.97})], 1.4),
+    (FITS, float("nan")),
+])
+def test_garbled_fits_fail(fits, vddq):
+    with pytest.raises(RecordError):
+        records.interpolate(fits, vddq)

@@ -184,7 +184,9 @@ The model of the filter is the ladder of `ip/filter.spice` built from a Verilog-
 (`model/gm_unit.va`) and plain node capacitors (`model/filter_model.spice`). The unit's differential
 transconductance follows the inverter's square law, gm_d = k (vdd - vt). Its output conductance is
 kshunt (vddq - vt) - kcross (vdd - vt) + gout, so the unit is lossless where the shunt and cross pairs
-cancel. A cubic term on the input gives HD3, one pole gives the excess phase, and the unit carries its
+cancel. Two cubic terms give HD3, one of the converted input and one of the output current against the
+differential output swing (the shunt and cross pairs), each fitted from a DC sweep of `gm_cell`. Both
+are flat at the operating point, so the small-signal model does not change. One pole gives the excess phase, and the unit carries its
 own input and output capacitance and holds its output common mode at a share of vdd. OpenVAF compiles
 the unit (`make model`), and ngspice loads it with `pre_osdi`.
 
@@ -194,7 +196,8 @@ and it reads the node capacitances (MIM units and wiring) from the extracted `gm
 the model's AC with the same source and loads, and prints `gain_error_db`, the magnitude of the
 model's gain at the transistors' edge less the transistors' gain there, judged by `model_gain`
 (0.5 dB), with the signed `gain_difference_db` beside it. The model has no noise and no supply
-buffers, bias or master. Records that use it name the rails that they apply.
+buffers, bias or master. Records that use it name the rails that they apply. The records fit the unit
+and the master's cell at every 0.1 V of vddq and interpolate the parameters between fits.
 
 ## Planted faults
 
