@@ -301,14 +301,21 @@ Passband edge against vtune
 ---------------------------
 
 The Verilog-A model gives the passband edge over the whole range of ``vtune`` at the four corners.
-At every 10 mV of vtune from 0.8 to 1.8 V, vddq is set to vtune and vdd to the small-signal
-lossless point of the master's cell at that vddq. Each corner's model is fitted once, by the model
-bench's code, to DC and AC runs of the schematic ``gm_cell`` and ``gm_cell_master`` at vddq
-1.5 V and vdd 1.49 V, with the node capacitances of the extracted core. Away from those
-rails the model extrapolates its linear laws, and below the fitted threshold sum vt it has no gm.
-The edge is f_3dB / 1.2218 of the model's AC, with the macro benches' source and load.
+At every 10 mV of vtune from 0.8 to 1.8 V, vddq is set to vtune less 30 mV, the drop of the pin's
+1 uA pull-down through a 10 kOhm source and the input limit's 20 kOhm, and vdd is set to the
+small-signal lossless point of the master's cell at that vddq. The curve therefore holds for a pin
+driven through 10 kOhm, as in the datasheet. With another source resistance R, vddq moves by
+1 uA times the change in R. The model has no supply buffers, so buffer B's own offset is not in
+the curve, and the checks at tt below measure it.
 
-The figures come from the model, run by ``make records`` (``signoff sim records/records.toml edge_vtune --corner tt --out build/records/runs/edge_vtune_tt`` at commit 233c2a4, and the same at
+Each corner's model is fitted by the model bench's code at every 100 mV of vddq from 0.8 to 1.8 V, with vdd
+10 mV lower, to DC and AC runs of the schematic ``gm_cell`` and ``gm_cell_master``, and with the node
+capacitances of the extracted core. Between two fits every parameter is interpolated linearly in
+vddq. A fit fails where gm is no longer linear in vdd near the threshold sum, and below the lowest
+fit the model extrapolates that fit's linear laws. The edge is f_3dB / 1.2218 of the model's AC,
+with the macro benches' source and load.
+
+The figures come from the model, run by ``make records`` (``signoff sim records/records.toml edge_vtune --corner tt --out build/records/runs/edge_vtune_tt`` at commit e27b105, and the same at
 ss_cold, ss_hot and ff_hot). The checks at tt come from the extracted core in the schematic macro.
 This section is written by ``scripts/model_records.py``, and edits by hand are lost on its next run. The
 points at every 0.05 V are kept in ``build/records/edge_vtune.csv`` and drawn in ``doc/edge_vtune.png``.
@@ -325,166 +332,177 @@ points at every 0.05 V are kept in ``build/records/edge_vtune.csv`` and drawn in
      - none
      - none
      - none
-     - none
+     - 7.32
    * - 0.85
      - none
      - none
      - none
-     - 8.21
+     - 10.77
    * - 0.90
      - none
      - none
      - none
-     - 12.24
+     - 14.25
    * - 0.95
      - none
      - none
      - none
-     - 16.29
+     - 17.75
    * - 1.00
      - none
      - none
      - none
-     - 20.36
+     - 21.40
    * - 1.05
-     - 6.27
+     - 7.16
      - none
-     - 8.16
-     - 24.46
+     - 7.48
+     - 25.21
    * - 1.10
-     - 11.09
+     - 11.63
      - none
-     - 11.66
-     - 28.57
+     - 10.91
+     - 29.04
    * - 1.15
-     - 15.93
+     - 16.15
      - none
-     - 15.18
-     - 32.70
+     - 14.36
+     - 32.92
    * - 1.20
-     - 20.81
+     - 20.70
      - none
-     - 18.71
-     - 36.85
+     - 17.85
+     - 36.77
    * - 1.25
-     - 25.71
+     - 25.21
      - none
-     - 22.26
-     - 41.03
+     - 21.29
+     - 40.62
    * - 1.30
-     - 30.65
-     - 6.92
-     - 25.84
-     - 45.21
+     - 29.72
+     - none
+     - 24.72
+     - 44.45
    * - 1.35
-     - 35.62
-     - 13.50
-     - 29.42
-     - 49.42
+     - 34.30
+     - 10.71
+     - 28.18
+     - 48.28
    * - 1.40
-     - 40.60
-     - 20.14
-     - 33.02
-     - 53.64
+     - 38.86
+     - 17.04
+     - 31.59
+     - 52.11
    * - 1.45
-     - 45.62
-     - 26.85
-     - 36.65
-     - 57.90
+     - 43.43
+     - 23.42
+     - 34.98
+     - 55.95
    * - 1.50
-     - 50.67
-     - 33.61
-     - 40.28
-     - 62.16
+     - 48.00
+     - 29.86
+     - 38.33
+     - 59.83
    * - 1.55
-     - 55.74
-     - 40.42
-     - 43.94
-     - 66.44
+     - 52.56
+     - 36.16
+     - 41.63
+     - 63.73
    * - 1.60
-     - 60.85
-     - 47.30
-     - 47.60
-     - 70.72
+     - 57.13
+     - 42.24
+     - 44.92
+     - 67.66
    * - 1.65
-     - 65.97
-     - 54.23
-     - 51.29
-     - 75.04
+     - 61.74
+     - 48.34
+     - 48.19
+     - 71.62
    * - 1.70
-     - 71.14
-     - 61.21
-     - 54.99
-     - 79.36
+     - 66.36
+     - 54.34
+     - 51.44
+     - 75.59
    * - 1.75
-     - 76.32
-     - 68.25
-     - 58.71
-     - 83.73
+     - 71.00
+     - 60.30
+     - 54.68
+     - 79.61
    * - 1.80
-     - 81.52
-     - 75.32
-     - 62.44
-     - 88.08
+     - 75.64
+     - 66.24
+     - 57.94
+     - 83.64
 
 A figure shown as none was not measured:
 
-- tt, vtune 0.80 to 0.98 V: vdd at or below the fitted threshold sum
-- tt, vtune 0.99 to 1.03 V: edge below 5 MHz, where 1 MHz is no passband reference
-- ss_cold, vtune 0.80 to 1.24 V: vdd at or below the fitted threshold sum
-- ss_cold, vtune 1.25 to 1.28 V: edge below 5 MHz, where 1 MHz is no passband reference
-- ss_hot, vtune 0.80 to 0.93 V: vdd at or below the fitted threshold sum
-- ss_hot, vtune 0.94 to 1.00 V: edge below 5 MHz, where 1 MHz is no passband reference
-- ff_hot, vtune 0.80 to 0.81 V: edge below 5 MHz, where 1 MHz is no passband reference
+- tt, vtune 0.80 to 0.96 V: vdd at or below the fitted threshold sum
+- tt, vtune 0.97 to 1.02 V: edge below 5 MHz, where 1 MHz is no passband reference
+- ss_cold, vtune 0.80 to 1.26 V: vdd at or below the fitted threshold sum
+- ss_cold, vtune 1.27 to 1.30 V: edge below 5 MHz, where 1 MHz is no passband reference
+- ss_hot, vtune 0.80 to 0.94 V: vdd at or below the fitted threshold sum
+- ss_hot, vtune 0.95 to 1.01 V: edge below 5 MHz, where 1 MHz is no passband reference
 
-The fit of each corner sets the model's threshold sum and its lossless points, and with them the
-model's settings.
+These figures lie outside the fitted span of vddq and extrapolate the nearest fit:
+
+- tt, vtune 1.03 to 1.22 V: from the fit at vddq 1.2 V
+- ss_cold, vtune 1.31 to 1.52 V: from the fit at vddq 1.5 V
+- ss_hot, vtune 1.02 to 1.22 V: from the fit at vddq 1.2 V
+- ff_hot, vtune 0.80 to 0.92 V: from the fit at vddq 0.9 V
+
+The fits of each corner set the model's threshold sum and its lossless points, and with them the
+model's settings. The parameters shown are those at vddq 1.5 V.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Fitted vddq (V)
      - vt (V)
-     - Master's lossless vdd less vddq at 1.5 V (mV)
+     - Master's lossless vdd less vddq (mV)
      - Filter unit's lossless vdd less the master's (mV)
      - vtune of 25 / 40 / 45 MHz (V)
    * - tt (3.3 V, 27 C)
-     - 0.977
-     - -12.2
-     - +5.8
-     - 1.243 / 1.394 / 1.444
-   * - ss_cold (3.0 V, -40 C)
-     - 1.244
-     - -8.8
-     - +3.2
-     - 1.436 / 1.547 / 1.583
-   * - ss_hot (3.0 V, 85 C)
-     - 0.924
+     - 1.2 to 1.8
+     - 0.969
      - -12.0
+     - +5.8
+     - 1.248 / 1.412 / 1.467
+   * - ss_cold (3.0 V, -40 C)
+     - 1.5 to 1.8
+     - 1.232
+     - -8.5
+     - +3.2
+     - 1.462 / 1.582 / 1.623
+   * - ss_hot (3.0 V, 85 C)
+     - 1.2 to 1.8
+     - 0.924
+     - -11.9
      - +6.0
-     - 1.288 / 1.496 / 1.565
+     - 1.304 / 1.525 / 1.601
    * - ff_hot (3.6 V, 85 C)
-     - 0.733
-     - -5.9
+     - 0.9 to 1.8
+     - 0.740
+     - -5.8
      - +7.7
-     - 1.057 / 1.238 / 1.297
+     - 1.047 / 1.242 / 1.307
 
 On transistors the Q loop does not hold vddm at a small-signal lossless point. The master settles
 where its cells are lossless at their own amplitude, 5 to 12 mV below the filter cell's small-signal
 lossless vdd, as the README's Known issues describe. The model's vdd, the master cell's own
-small-signal point, lies 3.2 to 7.7 mV below the filter cell's in these fits, so the
+small-signal point, lies 3.2 to 7.7 mV below the filter cell's at vddq 1.5 V, so the
 model's vdd stands a few mV above the transistors' held vdd, which the checks below measure.
 
 Checks at tt
 ^^^^^^^^^^^^
 
 The transistor runs found the 25, 40 and 45 MHz settings and held their rails for AC. The model is
-read from its grid at tt (vtune in 10 mV steps, vdd in 5 mV steps from the lossless point) by
-bilinear interpolation: at vddq equal to the run's vtune, at the run's held vddq with vdd at the
-model's lossless point, and at both held rails. The difference is the last of these against the
-transistors' edge.
+read from its grid at tt (vddq in 10 mV steps, vdd in 5 mV steps from the lossless point) by
+bilinear interpolation: at the run's vtune (vddq 30 mV lower), at the run's held vddq with vdd at
+the model's lossless point, and at both held rails. The difference is the last of these against
+the transistors' edge.
 
-The transistor figures come from the extracted core in the schematic macro, run by ``signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=25 --corner tt --out build/datasheet/wakeup25`` and ``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` and ``signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=45 --corner tt --out build/datasheet/wakeup45`` at commit 233c2a4.
+The transistor figures come from the extracted core in the schematic macro, run by ``signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=25 --corner tt --out build/datasheet/wakeup25`` and ``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` and ``signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=45 --corner tt --out build/datasheet/wakeup45`` at commit e27b105.
 
 .. list-table::
    :header-rows: 1
@@ -493,7 +511,7 @@ The transistor figures come from the extracted core in the schematic macro, run 
      - vtune (V)
      - Edge, transistors (MHz)
      - Held vddq / vdd (V)
-     - Model at vddq = vtune (MHz)
+     - Model at the run's vtune (MHz)
      - Model at the held vddq (MHz)
      - Held vdd less the model's (mV)
      - Model at the held rails (MHz)
@@ -502,41 +520,35 @@ The transistor figures come from the extracted core in the schematic macro, run 
      - 1.2589
      - 25.068
      - 1.2234 / 1.2128
-     - 26.588
-     - 23.104
-     - -0.9
-     - 22.951
-     - -8.45
+     - 25.995
+     - 25.515
+     - -2.1
+     - 25.192
+     - +0.49
    * - 40 MHz
      - 1.4249
      - 39.777
      - 1.3890 / 1.3731
-     - 43.097
-     - 39.503
-     - -4.7
-     - 38.699
-     - -2.71
+     - 41.141
+     - 40.604
+     - -4.9
+     - 39.784
+     - +0.02
    * - 45 MHz
      - 1.4837
      - 44.998
      - 1.4477 / 1.4303
-     - 49.018
-     - 45.388
-     - -5.6
-     - 44.425
-     - -1.27
+     - 46.508
+     - 45.958
+     - -5.7
+     - 44.985
+     - -0.03
 
-In the macro vddq sits 35.4 to 36.0 mV below vtune, because the pin's 1 uA pull-down
-flows through the bench's 10 kOhm and the limit's 20 kOhm, and buffer B sits a few mV low. The
-model's curve sets vddq to vtune, so against the macro's pin driven through 10 kOhm it lies about
-that much vtune to the left.
-The held vdd lies -5.6 to -0.9 mV from the model's lossless vdd at the same vddq,
-and at the held rails the model's edge lies -8.45% to -1.27% from the transistors'.
-
-The model and the transistors disagree by more than 2% at the 25 MHz (-8.45%) and 40 MHz (-2.71%) settings.
-The model's laws come from one fit at vddq 1.5 V. On transistors the cells' own capacitances
-and their gm change with the rails in ways that the fit's constants and straight lines do not
-follow, and the further vtune lies below the fit, the further the model's edge falls behind.
+In the macro vddq sits 35.4 to 36.0 mV below vtune, 30 mV from the pull-down and the rest from buffer B,
+which sits a few mV low. The model's curve leaves out buffer B's part, so at a given vtune it
+stands that much vddq above the macro's.
+The held vdd lies -5.7 to -2.1 mV from the model's lossless vdd at the same vddq,
+and at the held rails the model's edge lies -0.03% to +0.49% from the transistors'.
 
 .. end edge against vtune
 
@@ -545,14 +557,14 @@ follow, and the further vtune lies below the fit, the further the model's edge f
 HD3 and IM3 against input level
 -------------------------------
 
-The Verilog-A model was driven at tt at its own 40 MHz setting: vtune 1.3940 V (vddq), vdd 1.3827 V
-at the master cell's small-signal lossless point, edge 40.009 MHz. One tone at a third of the edge (13.336 MHz)
+The Verilog-A model was driven at tt at its own 40 MHz setting: vtune 1.4124 V, vddq 1.3824 V,
+vdd 1.3715 V at the master cell's small-signal lossless point, edge 40.007 MHz. One tone at a third of the edge (13.336 MHz)
 gives HD3. Two tones of half the level each, so that their sum peaks at the level of the single
 tone, at 13.4 and 14.4 MHz give IM3, the larger product at 2 f1 - f2 or 2 f2 - f1 against the smaller
 tone. Each is read from the transient after 1 us, over whole periods with a Hann window, and every
 level and test runs as its own copy of the model in one transient.
 
-The figures come from the model, run by ``make records`` (``signoff sim records/records.toml distortion --corner tt --out build/records/runs/distortion`` at commit 233c2a4).
+The figures come from the model, run by ``make records`` (``signoff sim records/records.toml distortion --corner tt --out build/records/runs/distortion`` at commit e27b105).
 This section is written by ``scripts/model_records.py``, and edits by hand are lost on its next run. The
 figures are kept in ``build/records/hd3.csv`` and drawn in ``doc/hd3.png``.
 
@@ -564,33 +576,33 @@ figures are kept in ``build/records/hd3.csv`` and drawn in ``doc/hd3.png``.
      - IM3 (dBc)
      - Gain at the tone (dB)
    * - 50
-     - -96.21
-     - -108.39
-     - -0.513
+     - -84.46
+     - -89.05
+     - -0.509
    * - 71
-     - -90.09
-     - -102.28
-     - -0.513
+     - -78.38
+     - -82.96
+     - -0.510
    * - 100
-     - -84.13
-     - -96.33
-     - -0.513
+     - -72.44
+     - -77.01
+     - -0.512
    * - 141
-     - -78.16
-     - -90.35
-     - -0.514
+     - -66.48
+     - -71.05
+     - -0.517
    * - 200
-     - -72.07
-     - -84.28
-     - -0.514
+     - -60.43
+     - -64.98
+     - -0.527
    * - 283
-     - -66.03
-     - -78.24
-     - -0.514
+     - -54.45
+     - -58.97
+     - -0.546
    * - 400
-     - -60.00
-     - -72.21
-     - -0.515
+     - -48.53
+     - -53.00
+     - -0.585
 
 Check at tt
 ^^^^^^^^^^^
@@ -601,23 +613,30 @@ Check at tt
    * - Netlist
      - HD3 at 200 mVpp (dBc)
      - Run
-   * - Verilog-A model
-     - -72.07
+   * - Verilog-A model, rails from ideal sources
+     - -60.43
      - above
-   * - extracted core alone, rails of the model's setting from bench sources
-     - -57.45
+   * - extracted core alone, the model's rails from ideal sources
+     - -57.19
      - the distortion run above
-   * - extracted core in the schematic macro
+   * - extracted core in the schematic macro, rails from the supply buffers
      - -50.65
-     - ``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` at commit 233c2a4
+     - ``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` at commit e27b105
 
-The model's HD3 is 21.4 dB below the macro's and 14.6 dB below the core's alone. That is far
-more than a fit error, and the model's HD3 and IM3 do not stand for the macro's. The unit's one
-nonlinearity is the cubic term of its V-I pair, fitted with its outputs held together. A DC sweep of
-``gm_cell`` at the same rails gives a third-order output current of 45.0 uA/V³ against the output
-swing, beside 37.9 uA/V³ against the input swing, and the unit has no term for the output swing.
-The step from the core alone to the macro comes with the macro itself: its rails are driven by
-the supply buffers and settle a few mV lower, and its master runs.
+Like is compared with like in the first two rows. Both hold vdd and vddq from ideal sources at
+the model's setting, and the model's HD3 lies 3.2 dB below the core's alone.
+The unit has two odd terms, each fitted at the rails of every fit from a DC sweep of ``gm_cell``:
+the relative cubic of its V-I pair against the input swing with its outputs held together, and the
+cubic of its output current against the differential output swing with its inputs at vc, from the
+shunt and cross pairs. At the setting the model's output term is 44.7 uA/V³, and the cell's own
+sweeps at the same rails give 44.4 uA/V³ against the output swing and 35.4 uA/V³ against the
+input swing. The rest of the gap comes from the cells' higher-order and cross terms, which the
+unit leaves out.
+
+The macro's HD3 lies 6.5 dB above the core's alone and 9.8 dB above the model's.
+In the macro vdd and vddq come from the supply buffers and carry their ripple, and the master
+runs at 40 MHz. Neither the model nor the core alone with ideal rails holds those paths, so their
+HD3 stands for the cells and the ladder only. The datasheet gives the macro's HD3 from tuned40.
 
 .. end distortion
 
@@ -626,12 +645,12 @@ the supply buffers and settle a few mV lower, and its master runs.
 Long spectrum
 -------------
 
-A 200 mVpp tone at a third of the edge (13.3362 MHz) drove the Verilog-A model at tt at its 40 MHz
-setting (vtune 1.3940 V, vdd 1.3827 V, edge 40.009 MHz) for 21.02 us. One FFT with a Hann
+A 200 mVpp tone at a third of the edge (13.3356 MHz) drove the Verilog-A model at tt at its 40 MHz
+setting (vtune 1.4124 V, vdd 1.3715 V, edge 40.007 MHz) for 21.02 us. One FFT with a Hann
 window spans the 267 whole periods after the first 1 us, 49.9 kHz a bin. The highest other
 component is the largest bin outside two bins of DC, the fundamental and HD2 to HD5.
 
-The figures come from the model, run by ``make records`` (``signoff sim records/records.toml long_spectrum --corner tt --out build/records/runs/long_spectrum`` at commit 233c2a4).
+The figures come from the model, run by ``make records`` (``signoff sim records/records.toml long_spectrum --corner tt --out build/records/runs/long_spectrum`` at commit e27b105).
 This section is written by ``scripts/model_records.py``, and edits by hand are lost on its next run.
 
 .. list-table::
@@ -641,30 +660,30 @@ This section is written by ``scripts/model_records.py``, and edits by hand are l
      - Frequency (MHz)
      - Level
    * - Fundamental
-     - 13.3362
-     - 94.26 mV peak, gain -0.514 dB
+     - 13.3356
+     - 94.11 mV peak, gain -0.527 dB
    * - HD2
-     - 26.6724
-     - -217.5 dBc
+     - 26.6712
+     - -211.6 dBc
    * - HD3
-     - 40.0086
-     - -72.1 dBc
+     - 40.0068
+     - -60.4 dBc
    * - HD4
-     - 53.3448
-     - -230.7 dBc
+     - 53.3424
+     - -224.4 dBc
    * - HD5
-     - 66.6810
-     - -137.5 dBc
+     - 66.6780
+     - -118.5 dBc
    * - Highest other (not a harmonic)
-     - 255.5350
-     - -115.1 dBc
+     - 255.1250
+     - -115.9 dBc
 
 The model holds no noise and its two halves match exactly, so the even harmonics and the other
 components show the numerical floor of the transient and of its interpolation onto the FFT grid,
 not the macro's.
 
-The HD3 of the same tone in the macro's tuned40 run at tt was -50.65 dBc, 21.4 dB above the model's
-(``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` at commit 233c2a4, extracted core in the schematic macro).
+The HD3 of the same tone in the macro's tuned40 run at tt was -50.65 dBc, 9.8 dB above the model's
+(``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` at commit e27b105, extracted core in the schematic macro).
 The record on HD3 and IM3 above says why.
 
 .. end long spectrum
@@ -675,10 +694,10 @@ Ripple spread over mismatch draws
 ---------------------------------
 
 The Verilog-A model was drawn 200 times at ss_cold (ss, -40 C, 3.0 V) at its own 25 MHz setting: vtune
-1.4363 V (vddq), edge 24.998 MHz without mismatch. Each draw gives each of the eight units its own k,
+1.4623 V (vddq 1.4323 V), edge 24.994 MHz without mismatch. Each draw gives each of the eight units its own k,
 kshunt and kcross and each of the eight node capacitors its own value, independently, with a fixed
 NumPy seed. The vdd of every draw stays at the nominal master cell's small-signal lossless point
-(1.4288 V), so the draws hold no mismatch of the master or of buffer A. The ripple is the
+(1.4252 V), so the draws hold no mismatch of the master or of buffer A. The ripple is the
 span of the gain from 1 MHz to each draw's own edge.
 
 The sigmas come from 20 fixed-seed mismatch samples of the unit's characterisation at ss_cold at vddq 1.5 V and
@@ -686,7 +705,7 @@ vdd 1.49 V (schematic ``gm_cell`` and the kit's MIM units). A fit puts a unit's 
 into its slopes, so the sigmas of kshunt and kcross are referred from the spread of the output
 conductance, shared equally between the two pairs, whose devices have equal areas.
 
-The figures come from the model, run by ``make records`` (``UNIT_SAMPLES=build/records/runs/unit_mismatch signoff sim records/records.toml ripple_spread --corner ss_cold --out build/records/runs/ripple_spread`` at commit 233c2a4),
+The figures come from the model, run by ``make records`` (``UNIT_SAMPLES=build/records/runs/unit_mismatch signoff sim records/records.toml ripple_spread --corner ss_cold --out build/records/runs/ripple_spread`` at commit e27b105),
 with the samples from ``signoff sim records/records.toml unit_mismatch --corner ss_cold --samples 20 -j 1 --out build/records/runs/unit_mismatch``. This section is written by ``scripts/model_records.py``,
 and edits by hand are lost on its next run.
 
@@ -697,43 +716,43 @@ and edits by hand are lost on its next run.
      - Sigma
      - From
    * - k of each unit
-     - 0.533%
+     - 0.496%
      - spread of gm at the centre rails
    * - kshunt of each unit
-     - 0.811%
-     - half the variance of go at the centre rails (sigma 9.00 uS), over the shunt pair's slope (0.115% by itself)
+     - 0.771%
+     - half the variance of go at the centre rails (sigma 8.98 uS), over the shunt pair's slope (0.096% by itself)
    * - kcross of each unit
-     - 0.836%
-     - the other half, over the cross pair's slope (0.155% by itself)
+     - 0.793%
+     - the other half, over the cross pair's slope (0.141% by itself)
    * - MIM unit 5.2 by 22.91 um
-     - 0.0495%
+     - 0.0290%
      - spread of the unit's capacitance
    * - MIM unit 7.62 by 7.62 um
-     - 0.0436%
+     - 0.0630%
      - spread of the unit's capacitance
    * - c1p
-     - 0.262 fF
+     - 0.379 fF
      - its MIM units' sigmas added in power
    * - c1n
-     - 0.262 fF
+     - 0.379 fF
      - its MIM units' sigmas added in power
    * - clp
-     - 0.276 fF
+     - 0.398 fF
      - its MIM units' sigmas added in power
    * - cln
-     - 0.276 fF
+     - 0.398 fF
      - its MIM units' sigmas added in power
    * - c3p
-     - 0.313 fF
+     - 0.452 fF
      - its MIM units' sigmas added in power
    * - c3n
-     - 0.313 fF
+     - 0.452 fF
      - its MIM units' sigmas added in power
    * - c2p
-     - 0.197 fF
+     - 0.115 fF
      - its MIM units' sigmas added in power
    * - c2n
-     - 0.197 fF
+     - 0.115 fF
      - its MIM units' sigmas added in power
 
 Check at ss_cold
@@ -749,22 +768,22 @@ settles (commit 4449198, extracted core in the schematic macro).
      - Model, 200 draws
      - Transistors, 20 samples
    * - Ripple without mismatch
-     - 0.270 dB
+     - 0.269 dB
      -
    * - Least ripple
      - 0.251 dB
      - 0.280 dB
    * - Median ripple
-     - 0.308 dB
+     - 0.306 dB
      - 0.404 dB
    * - Greatest ripple
-     - 0.517 dB
+     - 0.519 dB
      - 0.639 dB
    * - Within 1.5 dB
      - 200 of 200
      - 20 of 20
    * - Edge
-     - 24.703 to 25.274 MHz
+     - 24.712 to 25.264 MHz
      - each sample's own setting
 
 The specification's limit is a share of 0.9 of the samples within 1.5 dB (18 of 20), which the

@@ -487,8 +487,8 @@ def distortion_section(runs_folder, transistors, out, outputs, problems):
         "Like is compared with like in the first two rows. Both hold vdd and vddq from ideal sources at",
         f"the model's setting, and the model's HD3 lies {abs(core_gap):.1f} dB "
         f"{'below' if core_gap > 0 else 'above'} the core's alone.",
-        "The unit has two odd terms, each fitted at every fit's rails from a DC sweep of ``gm_cell``: the",
-        "relative cubic of its V-I pair against the input swing with its outputs held together, and the",
+        "The unit has two odd terms, each fitted at the rails of every fit from a DC sweep of ``gm_cell``:",
+        "the relative cubic of its V-I pair against the input swing with its outputs held together, and the",
         "cubic of its output current against the differential output swing with its inputs at vc, from the",
         f"shunt and cross pairs. At the setting the model's output term is "
         f"{figures['setting_cubic_out_ua_per_v3']:.1f} uA/V³, and the cell's own",
