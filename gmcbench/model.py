@@ -262,10 +262,12 @@ xcm vch vch cmp cmn vdd vddq 0 {cell}
 icm_p 0 cmp dc 0 ac 1u
 icm_n 0 cmn dc 0 ac 1u
 
-* output swing, inputs held at vc and the outputs driven about vc
+* output swing, inputs held at vc and the outputs driven about the buffered copy of vc
+* The sources sit on vch, not vc, so that the cell's output current does not load vcm_ref and move
+* the operating point of the other cells.
 vod od 0 dc 0
-eop op vc od 0 0.5
-eon on vc od 0 -0.5
+eop op vch od 0 0.5
+eon on vch od 0 -0.5
 vop op odp dc 0
 von on odn dc 0
 xod vch vch odp odn vdd vddq 0 {cell}
