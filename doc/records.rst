@@ -315,7 +315,7 @@ vddq. A fit fails where gm is no longer linear in vdd near the threshold sum, an
 fit the model extrapolates that fit's linear laws. The edge is f_3dB / 1.2218 of the model's AC,
 with the macro benches' source and load.
 
-The figures come from the model, run by ``make records`` (``signoff sim records/records.toml edge_vtune --corner tt --out build/records/runs/edge_vtune_tt`` at commit e27b105, and the same at
+The figures come from the model, run by ``make records`` (``signoff sim records/records.toml edge_vtune --corner tt --out build/records/runs/edge_vtune_tt`` at commit 72c3dda, and the same at
 ss_cold, ss_hot and ff_hot). The checks at tt come from the extracted core in the schematic macro.
 This section is written by ``scripts/model_records.py``, and edits by hand are lost on its next run. The
 points at every 0.05 V are kept in ``build/records/edge_vtune.csv`` and drawn in ``doc/edge_vtune.png``.
@@ -332,122 +332,123 @@ points at every 0.05 V are kept in ``build/records/edge_vtune.csv`` and drawn in
      - none
      - none
      - none
-     - 7.32
+     - 6.56
    * - 0.85
      - none
      - none
      - none
-     - 10.77
+     - 10.26
    * - 0.90
      - none
      - none
      - none
-     - 14.25
+     - 14.01
    * - 0.95
      - none
      - none
      - none
-     - 17.75
+     - 17.66
    * - 1.00
      - none
      - none
-     - none
-     - 21.40
+     - 5.01
+     - 21.31
    * - 1.05
-     - 7.16
+     - 6.10
      - none
-     - 7.48
-     - 25.21
+     - 8.19
+     - 25.13
    * - 1.10
-     - 11.63
+     - 10.83
      - none
-     - 10.91
-     - 29.04
+     - 11.41
+     - 28.97
    * - 1.15
-     - 16.15
+     - 15.60
      - none
-     - 14.36
-     - 32.92
+     - 14.58
+     - 32.86
    * - 1.20
-     - 20.70
+     - 20.42
      - none
-     - 17.85
-     - 36.77
+     - 17.81
+     - 36.73
    * - 1.25
-     - 25.21
+     - 25.10
      - none
-     - 21.29
-     - 40.62
+     - 21.22
+     - 40.58
    * - 1.30
-     - 29.72
+     - 29.62
      - none
-     - 24.72
-     - 44.45
+     - 24.66
+     - 44.42
    * - 1.35
-     - 34.30
-     - 10.71
-     - 28.18
-     - 48.28
+     - 34.23
+     - 9.54
+     - 28.13
+     - 48.25
    * - 1.40
-     - 38.86
-     - 17.04
-     - 31.59
-     - 52.11
+     - 38.80
+     - 16.15
+     - 31.56
+     - 52.09
    * - 1.45
-     - 43.43
-     - 23.42
-     - 34.98
-     - 55.95
+     - 43.38
+     - 22.82
+     - 34.96
+     - 55.94
    * - 1.50
-     - 48.00
-     - 29.86
-     - 38.33
-     - 59.83
+     - 47.96
+     - 29.55
+     - 38.32
+     - 59.82
    * - 1.55
-     - 52.56
-     - 36.16
-     - 41.63
-     - 63.73
+     - 52.52
+     - 36.06
+     - 41.62
+     - 63.72
    * - 1.60
-     - 57.13
-     - 42.24
-     - 44.92
+     - 57.12
+     - 42.16
+     - 44.93
      - 67.66
    * - 1.65
-     - 61.74
-     - 48.34
-     - 48.19
-     - 71.62
+     - 61.72
+     - 48.27
+     - 48.20
+     - 71.61
    * - 1.70
      - 66.36
-     - 54.34
-     - 51.44
+     - 54.29
+     - 51.46
      - 75.59
    * - 1.75
      - 71.00
-     - 60.30
-     - 54.68
+     - 60.26
+     - 54.70
      - 79.61
    * - 1.80
-     - 75.64
-     - 66.24
-     - 57.94
+     - 75.66
+     - 66.22
+     - 57.97
      - 83.64
 
 A figure shown as none was not measured:
 
-- tt, vtune 0.80 to 0.96 V: vdd at or below the fitted threshold sum
-- tt, vtune 0.97 to 1.02 V: edge below 5 MHz, where 1 MHz is no passband reference
-- ss_cold, vtune 0.80 to 1.26 V: vdd at or below the fitted threshold sum
-- ss_cold, vtune 1.27 to 1.30 V: edge below 5 MHz, where 1 MHz is no passband reference
-- ss_hot, vtune 0.80 to 0.94 V: vdd at or below the fitted threshold sum
-- ss_hot, vtune 0.95 to 1.01 V: edge below 5 MHz, where 1 MHz is no passband reference
+- tt, vtune 0.80 to 0.98 V: vdd at or below the fitted threshold sum
+- tt, vtune 0.99 to 1.03 V: edge below 5 MHz, where 1 MHz is no passband reference
+- ss_cold, vtune 0.80 to 1.27 V: vdd at or below the fitted threshold sum
+- ss_cold, vtune 1.28 to 1.31 V: edge below 5 MHz, where 1 MHz is no passband reference
+- ss_hot, vtune 0.80 to 0.92 V: vdd at or below the fitted threshold sum
+- ss_hot, vtune 0.93 to 0.99 V: edge below 5 MHz, where 1 MHz is no passband reference
 
 These figures lie outside the fitted span of vddq and extrapolate the nearest fit:
 
-- tt, vtune 1.03 to 1.22 V: from the fit at vddq 1.2 V
-- ss_cold, vtune 1.31 to 1.52 V: from the fit at vddq 1.5 V
-- ss_hot, vtune 1.02 to 1.22 V: from the fit at vddq 1.2 V
+- tt, vtune 1.04 to 1.22 V: from the fit at vddq 1.2 V
+- ss_cold, vtune 1.32 to 1.52 V: from the fit at vddq 1.5 V
+- ss_hot, vtune 1.00 to 1.12 V: from the fit at vddq 1.1 V
+- ss_hot, vtune 1.13 V: from the fit at vddq 1.8 V
 - ff_hot, vtune 0.80 to 0.92 V: from the fit at vddq 0.9 V
 
 The fits of each corner set the model's threshold sum and its lossless points, and with them the
@@ -464,28 +465,28 @@ model's settings. The parameters shown are those at vddq 1.5 V.
      - vtune of 25 / 40 / 45 MHz (V)
    * - tt (3.3 V, 27 C)
      - 1.2 to 1.8
-     - 0.969
-     - -12.0
+     - 0.977
+     - -12.2
      - +5.8
-     - 1.248 / 1.412 / 1.467
+     - 1.249 / 1.413 / 1.468
    * - ss_cold (3.0 V, -40 C)
      - 1.5 to 1.8
-     - 1.232
-     - -8.5
+     - 1.244
+     - -8.8
      - +3.2
-     - 1.462 / 1.582 / 1.623
+     - 1.466 / 1.582 / 1.623
    * - ss_hot (3.0 V, 85 C)
-     - 1.2 to 1.8
+     - 1.1 to 1.8
      - 0.924
-     - -11.9
+     - -12.0
      - +6.0
-     - 1.304 / 1.525 / 1.601
+     - 1.305 / 1.526 / 1.601
    * - ff_hot (3.6 V, 85 C)
      - 0.9 to 1.8
-     - 0.740
-     - -5.8
+     - 0.733
+     - -5.9
      - +7.7
-     - 1.047 / 1.242 / 1.307
+     - 1.048 / 1.243 / 1.308
 
 On transistors the Q loop does not hold vddm at a small-signal lossless point. The master settles
 where its cells are lossless at their own amplitude, 5 to 12 mV below the filter cell's small-signal
@@ -502,7 +503,7 @@ bilinear interpolation: at the run's vtune (vddq 30 mV lower), at the run's held
 the model's lossless point, and at both held rails. The difference is the last of these against
 the transistors' edge.
 
-The transistor figures come from the extracted core in the schematic macro, run by ``signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=25 --corner tt --out build/datasheet/wakeup25`` and ``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` and ``signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=45 --corner tt --out build/datasheet/wakeup45`` at commit e27b105.
+The transistor figures come from the extracted core in the schematic macro, run by ``signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=25 --corner tt --out build/datasheet/wakeup25`` and ``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` and ``signoff sim signoff/gmc_filter.toml wakeup --at edge_mhz=45 --corner tt --out build/datasheet/wakeup45`` at commit 72c3dda.
 
 .. list-table::
    :header-rows: 1
@@ -520,35 +521,35 @@ The transistor figures come from the extracted core in the schematic macro, run 
      - 1.2589
      - 25.068
      - 1.2234 / 1.2128
-     - 25.995
-     - 25.515
-     - -2.1
-     - 25.192
-     - +0.49
+     - 25.897
+     - 25.412
+     - -1.7
+     - 25.137
+     - +0.28
    * - 40 MHz
      - 1.4249
      - 39.777
      - 1.3890 / 1.3731
-     - 41.141
-     - 40.604
-     - -4.9
-     - 39.784
-     - +0.02
+     - 41.062
+     - 40.529
+     - -4.7
+     - 39.728
+     - -0.12
    * - 45 MHz
      - 1.4837
      - 44.998
      - 1.4477 / 1.4303
-     - 46.508
-     - 45.958
-     - -5.7
-     - 44.985
-     - -0.03
+     - 46.472
+     - 45.921
+     - -5.6
+     - 44.967
+     - -0.07
 
 In the macro vddq sits 35.4 to 36.0 mV below vtune, 30 mV from the pull-down and the rest from buffer B,
 which sits a few mV low. The model's curve leaves out buffer B's part, so at a given vtune it
 stands that much vddq above the macro's.
-The held vdd lies -5.7 to -2.1 mV from the model's lossless vdd at the same vddq,
-and at the held rails the model's edge lies -0.03% to +0.49% from the transistors'.
+The held vdd lies -5.6 to -1.7 mV from the model's lossless vdd at the same vddq,
+and at the held rails the model's edge lies -0.12% to +0.28% from the transistors'.
 
 .. end edge against vtune
 
@@ -557,14 +558,14 @@ and at the held rails the model's edge lies -0.03% to +0.49% from the transistor
 HD3 and IM3 against input level
 -------------------------------
 
-The Verilog-A model was driven at tt at its own 40 MHz setting: vtune 1.4124 V, vddq 1.3824 V,
-vdd 1.3715 V at the master cell's small-signal lossless point, edge 40.007 MHz. One tone at a third of the edge (13.336 MHz)
+The Verilog-A model was driven at tt at its own 40 MHz setting: vtune 1.4132 V, vddq 1.3832 V,
+vdd 1.3721 V at the master cell's small-signal lossless point, edge 40.008 MHz. One tone at a third of the edge (13.336 MHz)
 gives HD3. Two tones of half the level each, so that their sum peaks at the level of the single
 tone, at 13.4 and 14.4 MHz give IM3, the larger product at 2 f1 - f2 or 2 f2 - f1 against the smaller
 tone. Each is read from the transient after 1 us, over whole periods with a Hann window, and every
 level and test runs as its own copy of the model in one transient.
 
-The figures come from the model, run by ``make records`` (``signoff sim records/records.toml distortion --corner tt --out build/records/runs/distortion`` at commit e27b105).
+The figures come from the model, run by ``make records`` (``signoff sim records/records.toml distortion --corner tt --out build/records/runs/distortion`` at commit 72c3dda).
 This section is written by ``scripts/model_records.py``, and edits by hand are lost on its next run. The
 figures are kept in ``build/records/hd3.csv`` and drawn in ``doc/hd3.png``.
 
@@ -576,33 +577,33 @@ figures are kept in ``build/records/hd3.csv`` and drawn in ``doc/hd3.png``.
      - IM3 (dBc)
      - Gain at the tone (dB)
    * - 50
-     - -84.46
-     - -89.05
+     - -84.64
+     - -89.23
      - -0.509
    * - 71
-     - -78.38
-     - -82.96
+     - -78.56
+     - -83.14
      - -0.510
    * - 100
-     - -72.44
-     - -77.01
-     - -0.512
+     - -72.62
+     - -77.19
+     - -0.513
    * - 141
-     - -66.48
-     - -71.05
+     - -66.66
+     - -71.23
      - -0.517
    * - 200
-     - -60.43
-     - -64.98
+     - -60.61
+     - -65.17
      - -0.527
    * - 283
-     - -54.45
-     - -58.97
+     - -54.63
+     - -59.15
      - -0.546
    * - 400
-     - -48.53
-     - -53.00
-     - -0.585
+     - -48.70
+     - -53.18
+     - -0.584
 
 Check at tt
 ^^^^^^^^^^^
@@ -614,26 +615,26 @@ Check at tt
      - HD3 at 200 mVpp (dBc)
      - Run
    * - Verilog-A model, rails from ideal sources
-     - -60.43
+     - -60.61
      - above
    * - extracted core alone, the model's rails from ideal sources
-     - -57.19
+     - -57.22
      - the distortion run above
    * - extracted core in the schematic macro, rails from the supply buffers
      - -50.65
-     - ``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` at commit e27b105
+     - ``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` at commit 72c3dda
 
 Like is compared with like in the first two rows. Both hold vdd and vddq from ideal sources at
-the model's setting, and the model's HD3 lies 3.2 dB below the core's alone.
+the model's setting, and the model's HD3 lies 3.4 dB below the core's alone.
 The unit has two odd terms, each fitted at the rails of every fit from a DC sweep of ``gm_cell``:
 the relative cubic of its V-I pair against the input swing with its outputs held together, and the
 cubic of its output current against the differential output swing with its inputs at vc, from the
-shunt and cross pairs. At the setting the model's output term is 44.7 uA/V³, and the cell's own
-sweeps at the same rails give 44.4 uA/V³ against the output swing and 35.4 uA/V³ against the
+shunt and cross pairs. At the setting the model's output term is 43.8 uA/V³, and the cell's own
+sweeps at the same rails give 44.5 uA/V³ against the output swing and 35.5 uA/V³ against the
 input swing. The rest of the gap comes from the cells' higher-order and cross terms, which the
 unit leaves out.
 
-The macro's HD3 lies 6.5 dB above the core's alone and 9.8 dB above the model's.
+The macro's HD3 lies 6.6 dB above the core's alone and 10.0 dB above the model's.
 In the macro vdd and vddq come from the supply buffers and carry their ripple, and the master
 runs at 40 MHz. Neither the model nor the core alone with ideal rails holds those paths, so their
 HD3 stands for the cells and the ladder only. The datasheet gives the macro's HD3 from tuned40.
@@ -645,12 +646,12 @@ HD3 stands for the cells and the ladder only. The datasheet gives the macro's HD
 Long spectrum
 -------------
 
-A 200 mVpp tone at a third of the edge (13.3356 MHz) drove the Verilog-A model at tt at its 40 MHz
-setting (vtune 1.4124 V, vdd 1.3715 V, edge 40.007 MHz) for 21.02 us. One FFT with a Hann
+A 200 mVpp tone at a third of the edge (13.3361 MHz) drove the Verilog-A model at tt at its 40 MHz
+setting (vtune 1.4132 V, vdd 1.3721 V, edge 40.008 MHz) for 21.02 us. One FFT with a Hann
 window spans the 267 whole periods after the first 1 us, 49.9 kHz a bin. The highest other
 component is the largest bin outside two bins of DC, the fundamental and HD2 to HD5.
 
-The figures come from the model, run by ``make records`` (``signoff sim records/records.toml long_spectrum --corner tt --out build/records/runs/long_spectrum`` at commit e27b105).
+The figures come from the model, run by ``make records`` (``signoff sim records/records.toml long_spectrum --corner tt --out build/records/runs/long_spectrum`` at commit 72c3dda).
 This section is written by ``scripts/model_records.py``, and edits by hand are lost on its next run.
 
 .. list-table::
@@ -660,30 +661,30 @@ This section is written by ``scripts/model_records.py``, and edits by hand are l
      - Frequency (MHz)
      - Level
    * - Fundamental
-     - 13.3356
+     - 13.3361
      - 94.11 mV peak, gain -0.527 dB
    * - HD2
-     - 26.6712
-     - -211.6 dBc
+     - 26.6722
+     - -213.4 dBc
    * - HD3
-     - 40.0068
-     - -60.4 dBc
+     - 40.0083
+     - -60.6 dBc
    * - HD4
-     - 53.3424
-     - -224.4 dBc
+     - 53.3444
+     - -230.6 dBc
    * - HD5
-     - 66.6780
-     - -118.5 dBc
+     - 66.6805
+     - -118.8 dBc
    * - Highest other (not a harmonic)
-     - 255.1250
-     - -115.9 dBc
+     - 255.4840
+     - -115.0 dBc
 
 The model holds no noise and its two halves match exactly, so the even harmonics and the other
 components show the numerical floor of the transient and of its interpolation onto the FFT grid,
 not the macro's.
 
-The HD3 of the same tone in the macro's tuned40 run at tt was -50.65 dBc, 9.8 dB above the model's
-(``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` at commit e27b105, extracted core in the schematic macro).
+The HD3 of the same tone in the macro's tuned40 run at tt was -50.65 dBc, 10.0 dB above the model's
+(``signoff sim signoff/gmc_filter.toml tuned40 --corner tt --out build/datasheet/tuned40`` at commit 72c3dda, extracted core in the schematic macro).
 The record on HD3 and IM3 above says why.
 
 .. end long spectrum
@@ -694,10 +695,10 @@ Ripple spread over mismatch draws
 ---------------------------------
 
 The Verilog-A model was drawn 200 times at ss_cold (ss, -40 C, 3.0 V) at its own 25 MHz setting: vtune
-1.4623 V (vddq 1.4323 V), edge 24.994 MHz without mismatch. Each draw gives each of the eight units its own k,
+1.4663 V (vddq 1.4363 V), edge 24.998 MHz without mismatch. Each draw gives each of the eight units its own k,
 kshunt and kcross and each of the eight node capacitors its own value, independently, with a fixed
 NumPy seed. The vdd of every draw stays at the nominal master cell's small-signal lossless point
-(1.4252 V), so the draws hold no mismatch of the master or of buffer A. The ripple is the
+(1.4288 V), so the draws hold no mismatch of the master or of buffer A. The ripple is the
 span of the gain from 1 MHz to each draw's own edge.
 
 The sigmas come from 20 fixed-seed mismatch samples of the unit's characterisation at ss_cold at vddq 1.5 V and
@@ -705,7 +706,7 @@ vdd 1.49 V (schematic ``gm_cell`` and the kit's MIM units). A fit puts a unit's 
 into its slopes, so the sigmas of kshunt and kcross are referred from the spread of the output
 conductance, shared equally between the two pairs, whose devices have equal areas.
 
-The figures come from the model, run by ``make records`` (``UNIT_SAMPLES=build/records/runs/unit_mismatch signoff sim records/records.toml ripple_spread --corner ss_cold --out build/records/runs/ripple_spread`` at commit e27b105),
+The figures come from the model, run by ``make records`` (``UNIT_SAMPLES=build/records/runs/unit_mismatch signoff sim records/records.toml ripple_spread --corner ss_cold --out build/records/runs/ripple_spread`` at commit 72c3dda),
 with the samples from ``signoff sim records/records.toml unit_mismatch --corner ss_cold --samples 20 -j 1 --out build/records/runs/unit_mismatch``. This section is written by ``scripts/model_records.py``,
 and edits by hand are lost on its next run.
 
@@ -716,14 +717,14 @@ and edits by hand are lost on its next run.
      - Sigma
      - From
    * - k of each unit
-     - 0.496%
+     - 0.533%
      - spread of gm at the centre rails
    * - kshunt of each unit
-     - 0.771%
-     - half the variance of go at the centre rails (sigma 8.98 uS), over the shunt pair's slope (0.096% by itself)
+     - 0.811%
+     - half the variance of go at the centre rails (sigma 9.00 uS), over the shunt pair's slope (0.115% by itself)
    * - kcross of each unit
-     - 0.793%
-     - the other half, over the cross pair's slope (0.141% by itself)
+     - 0.836%
+     - the other half, over the cross pair's slope (0.155% by itself)
    * - MIM unit 5.2 by 22.91 um
      - 0.0290%
      - spread of the unit's capacitance
@@ -768,22 +769,22 @@ settles (commit 4449198, extracted core in the schematic macro).
      - Model, 200 draws
      - Transistors, 20 samples
    * - Ripple without mismatch
-     - 0.269 dB
+     - 0.270 dB
      -
    * - Least ripple
      - 0.251 dB
      - 0.280 dB
    * - Median ripple
-     - 0.306 dB
+     - 0.308 dB
      - 0.404 dB
    * - Greatest ripple
-     - 0.519 dB
+     - 0.517 dB
      - 0.639 dB
    * - Within 1.5 dB
      - 200 of 200
      - 20 of 20
    * - Edge
-     - 24.712 to 25.264 MHz
+     - 24.703 to 25.275 MHz
      - each sample's own setting
 
 The specification's limit is a share of 0.9 of the samples within 1.5 dB (18 of 20), which the
