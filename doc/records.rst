@@ -447,8 +447,7 @@ These figures lie outside the fitted span of vddq and extrapolate the nearest fi
 
 - tt, vtune 1.04 to 1.22 V: from the fit at vddq 1.2 V
 - ss_cold, vtune 1.32 to 1.52 V: from the fit at vddq 1.5 V
-- ss_hot, vtune 1.00 to 1.12 V: from the fit at vddq 1.1 V
-- ss_hot, vtune 1.13 V: from the fit at vddq 1.8 V
+- ss_hot, vtune 1.00 to 1.13 V: from the fit at vddq 1.1 V
 - ff_hot, vtune 0.80 to 0.92 V: from the fit at vddq 0.9 V
 
 The fits of each corner set the model's threshold sum and its lossless points, and with them the

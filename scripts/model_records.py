@@ -274,7 +274,7 @@ def edge_section(runs_folder, transistors, out, outputs, problems):
             if not np.isfinite(row["edge_mhz"]):
                 reasons.setdefault(row["reason"] or "no reason printed", []).append(vtune)
             elif row["fit"] != "within":
-                outside.setdefault(ends[0] if row["vddq_v"] < ends[0] else ends[1], []).append(vtune)
+                outside.setdefault(ends[0] if row["vddq_v"] < (ends[0] + ends[1]) / 2 else ends[1], []).append(vtune)
         failures += [f"- {corner}, vtune {vtune_ranges(points, step)}: {reason}" for reason, points in reasons.items()]
         extrapolated += [f"- {corner}, vtune {vtune_ranges(points, step)}: from the fit at vddq {end:.1f} V"
                          for end, points in outside.items()]
