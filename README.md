@@ -186,9 +186,10 @@ transconductance follows the inverter's square law, gm_d = k (vdd - vt). Its out
 kshunt (vddq - vt) - kcross (vdd - vt) + gout, so the unit is lossless where the shunt and cross pairs
 cancel. Two cubic terms give HD3, one of the converted input and one of the output current against the
 differential output swing (the shunt and cross pairs), each fitted from a DC sweep of `gm_cell`. Both
-are flat at the operating point, so the small-signal model does not change. One pole gives the excess phase, and the unit carries its
-own input and output capacitance and holds its output common mode at a share of vdd. OpenVAF compiles
-the unit (`make model`), and ngspice loads it with `pre_osdi`.
+are flat at the operating point, so the small-signal model does not change. One pole gives the
+excess phase, and the unit carries its own input and output capacitance and holds its output common
+mode at a share of vdd. OpenVAF compiles the unit (`make model`), and ngspice loads it with
+`pre_osdi`.
 
 The command bench `model` finds the 40 MHz setting on the transistors as the other benches do. At the
 held rails it fits every parameter of the unit from DC and AC runs of `gm_cell` at the run's corner,
@@ -319,6 +320,10 @@ machine, so these figures are rough.
   to 2.12 us before the ready signal (clean-clone run of commit 284f5da).
 - signoff prints every macro row as judged "on the schematic", because the blocks around the core are
   schematics. The netlists of those runs hold the core as extracted by Magic.
+- The model's HD3 at tt, 200 mVpp and the 40 MHz setting reads -60.6 dBc, 3.4 dB below the extracted
+  core alone with ideal rails and 10 dB below the macro, whose rails carry the supply buffers' ripple
+  (Records, `make records`). Use the model for the shape of the linearity curves, not for the macro's
+  HD3.
 - The dummy cells' 36 shorted transistors stay in the extracted netlist, where they take about a
   quarter of the core bench's ngspice time.
 - Extraction puts 178 to 235 fF of wiring on each node of the core to vss, about 6 fF of it for each
