@@ -291,3 +291,55 @@ they were built, by reading their netlists and the run folders of the corners an
      - The README still described the 0.92 shunt ratio, a 0.1 uA seed and schematic-only figures.
      - The README gives the present design and the figures of the clean-clone run.
      - Read against the netlists and that run's ``values.csv``.
+
+Review of the model, the records and the faults
+-----------------------------------------------
+
+The model bench, the records, the planted faults and the changed wakeup bench were reviewed once they
+were built, by reading them against the specification and by the runs named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - MR1
+     - high
+     - The model's only nonlinearity was its input cubic, and it read HD3 at -72.1 dBc at tt against
+       -57.4 dBc for the extracted core alone and -50.65 dBc for the macro, so its linearity records
+       would have promised 20 dB that the macro does not have.
+     - A cubic of the output current against the output swing, fitted from a DC sweep of ``gm_cell``.
+       The model now reads -60.6 dBc. The record and the README state the remaining gap to the core
+       and to the macro.
+     - ``make records``, distortion section, checked against the core alone and ``tuned40`` at tt.
+   * - MR2
+     - medium
+     - The records fitted the model once per corner at vddq 1.5 V, so at tt its edge at the
+       transistors' held rails was 8.5% low at the 25 MHz setting.
+     - The unit and the master's cell are fitted at every 0.1 V of vddq and interpolated, and vddq is
+       set 30 mV below vtune, the pull-down's drop.
+     - ``make records``, edge section: 0.3% or less at the 25, 40 and 45 MHz settings at tt.
+   * - MR3
+     - medium
+     - The model is fitted to the schematic ``gm_cell`` while the macro runs the extracted core, so a
+       schematic that no longer matches the drawn cell would mislead every record.
+     - ``model_gain`` compares the model with the extracted filter at every corner.
+     - Planted fault ``shunt_pair_at_cross_size`` (the schematic's shunt pair at the cross pair's size)
+       must fail ``model_gain``.
+   * - MR4
+     - medium
+     - The quiet output of the wake-up run is near 0.05 mV, and signoff took it for a figure in the
+       wrong unit and left ``burst_peak`` unmeasured at four crossings.
+     - The wakeup bench lists ``burst_peak_mv`` as printed.
+     - Row ``burst_peak`` at every corner, and at the crossings in ``doc/crossings.rst``.
+   * - MR5
+     - low
+     - With the tone moved out of the confirming settle, a 4 us quiet settle at ss, 85 C and 45 MHz was
+       not accepted in the run with the master's shunt pair at 0.957 (third lossless attempt), where
+       vddm still moved by 10 mV.
+     - The quiet settle of the wakeup bench lasts as long as its tone run, 4.95 us after release.
+     - Row ``wakeup`` and the rows of the wakeup bench at every corner.
