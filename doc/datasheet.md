@@ -159,8 +159,29 @@ which carry a little more wiring capacitance than the filter's.
 
 ![HD3 and IM3 against input level](hd3.png)
 
-HD3 and IM3 against the input level come from the model. The specification's HD3 row is judged on
-the extracted core in the schematic macro at 200 mVpp and the 40 MHz setting (table above).
+The curves above come from the Verilog-A model with ideal rails at its own 40 MHz setting at tt, made
+by `make records` (see Records in `doc/records.rst`). They show how HD3 and IM3 grow with the input
+level, close to 20 dB for each doubling. The model reads lower distortion than the macro. At 200 mVpp
+it gives -60.6 dBc, the extracted core alone with ideal rails -57.2 dBc, and the macro -50.65 dBc at
+tt, because the macro's rails come from the supply buffers and carry their ripple. The
+specification's HD3 row is judged on the extracted core in the schematic macro at 200 mVpp and the
+40 MHz setting (table above), so read the macro's HD3 from that table and use the curves for their
+slope only.
+
+## Verilog-A model
+
+You can simulate the filter in a system testbench with its Verilog-A model. `make model` compiles
+`model/gm_unit.va` into `build/model/gm_unit.osdi`, which you load with `pre_osdi` in ngspice.
+Include `model/filter_model.spice` and place `filter_model inp inn outp outn vdd vddq vss`. You
+supply the rails yourself: vddq near the `vtune` you intend, less the 30 mV that the pin's pull-down
+drops at a 10 kOhm source, and vdd at the master's settled vddm, about 16 mV below vddq at the 40 MHz
+setting at tt (vdd 1.373 V at vddq 1.389 V in the run named under Tuning). The subcircuit's defaults
+are the fit at tt at that setting. At each corner the `model` bench of `signoff/gmc_filter.toml`
+prints the fitted parameters (`model_k_ms_per_v` and the figures beside it).
+
+The model's gain at the edge agrees with the extracted core in the schematic macro within 0.5 dB at
+every corner (row `model_gain`, table above). The model has no noise, no power-down, no supply
+buffers and no Q loop, so it does not show the wake-up or the response to a `vtune` step.
 
 ## Layout
 
