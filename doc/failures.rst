@@ -267,3 +267,10 @@ instead of a run of its own, and the mismatch staircase has three levels. The cl
 ``.ci/run`` at commit 1783afa then took 254 CPU-minutes and 40.9 minutes of wall time on 8 cores. What
 is left to try is one staircase for both wake-up settings, a shorter clamp run, and settles that
 start from the staircase's last step instead of from power-down.
+
+On another machine of the same kind the same benches took much less CPU time. The whole ``signoff
+run signoff/gmc_filter.toml`` of commit b58fbe6 took 67 CPU-minutes there, where the clean-clone run
+of that commit had taken 242 CPU-minutes, and single runs took two to four times less CPU than the
+figures above. The benches were not made cheaper for it. With the model bench, the two circuit
+faults, the quiet wake-up and the restart added, the clean-clone run of ``.ci/run`` at commit
+240a133 took 92.4 CPU-minutes and 15.3 minutes of wall time on 8 cores, within the plan.

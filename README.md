@@ -104,7 +104,7 @@ holds vddm at its transient mean. That hold is a measuring device of the bench, 
 The table gives the least and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
 -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the figure at tt. It was printed by
 `scripts/key_parameters.py` from the `values.csv` files of the run of `.ci/run` on a clean clone of
-commit 1783afa. The Netlist column says what was simulated. "Extracted core in the schematic macro"
+commit 240a133. The Netlist column says what was simulated. "Extracted core in the schematic macro"
 is the macro's schematic with `gmc_core` replaced by its Magic extraction, "extracted core alone" is
 the core bench of `signoff/gmc_core.toml` (tt, ss_cold and ff_hot), and "schematic block" is a block
 bench without the core. Power and the vref spread are judged at tt only, and the mismatch share (20
@@ -126,8 +126,11 @@ fixed-seed samples) at ss_cold only.
 | Master start to 10% of amplitude | 1.84 | 2.12 | 2.8 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
 | Bias start to 10% | 0.1826 | 0.2269 | 0.2968 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
 | Master's offset when vddm first reaches its final value | 1.306 | 5.004 | 8.766 | mV | 25 and 45 MHz settings | extracted core in the schematic macro |
-| osc_out frequency against the master's | -0.01999 | -0.01999 | 0.0368 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
-| osc_out duty cycle | 49.38 | 51.48 | 52.79 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
+| Highest output in a quiet wake-up | 0.04437 | 0.06265 | 0.07547 | mV | 25 and 45 MHz settings, input quiet | extracted core in the schematic macro |
+| Master restart after vtune at 0.5 V for 1 us | 1.089 | 1.222 | 1.644 | us | 45 MHz setting, to 10% of amplitude | extracted core in the schematic macro |
+| vddm less the filter cell's small-signal lossless vdd | -12.2 | -6.529 | -4.694 | mV | 25 and 45 MHz settings | extracted core in the schematic macro |
+| osc_out frequency against the master's | -0.02577 | -0.01999 | 0.04038 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
+| osc_out duty cycle | 49.3 | 51.48 | 52.79 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
 | Gain 5 MHz less gain 200 MHz | 33.37 | 33.95 | 37.77 | dB | vtune 1.5 V | extracted core in the schematic macro |
 | Gain 5 MHz less gain 200 MHz, core alone | 30.17 | 32.89 | 37.86 | dB | vddq 1.5 V, vdd and vddm 40 mV lower | extracted core alone |
 | Highest rail at wake-up, vtune at vpp | 1.831 | 1.847 | 1.847 | V | through 10 kOhm | extracted core in the schematic macro |
@@ -141,15 +144,16 @@ fixed-seed samples) at ss_cold only.
 | vref mismatch sigma | 0.009758 |  | 0.009758 | V | 20 samples at tt | schematic block |
 | Charge drawn from vtune at wake-up | 0.02128 | 0.02489 | 0.02839 | pC | pin from 1.8 V through 10 kOhm | extracted core in the schematic macro |
 | Buffer output peak, input stepped to vpp | 1.899 | 1.913 | 1.915 | V | block alone | schematic block |
+| Model's gain at the edge against the transistors' | 0.04335 | 0.09025 | 0.1182 | dB | 40 MHz setting, magnitude | Verilog-A model against the extracted core in the schematic macro |
 | Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz | extracted core in the schematic macro |
 
 Every row of the specification and of the project was met at every corner in that run, except
-`lossless_error` (-12.2 to -4.7 mV against 5 mV) and `model_gain` (the model is not built yet), which
-stand in `signoff/pending` with the items that are not built yet. The crossings of the
-specification's ranges outside the four corners are in `doc/crossings.rst` (`make crossings` at
-commit 7212b6f, with the four wakeup runs whose quiet-output row signoff had not yet read as printed in
-mV repeated at commit e8f532c), where every row was measured and met except `lossless_error` (-12.0
-to -7.6 mV).
+`lossless_error` (-12.2 to -4.7 mV against 5 mV), which stands in `signoff/pending` as out of reach
+after three recorded attempts. Both planted circuit faults and the layout fault were caught. The
+crossings of the specification's ranges outside the four corners are in `doc/crossings.rst` (`make
+crossings` at commit 7212b6f, with the four wakeup runs whose quiet-output row signoff had not yet
+read as printed in mV repeated at commit e8f532c), where every row was measured and met except
+`lossless_error` (-12.0 to -7.6 mV).
 
 ## Testbenches
 
@@ -280,44 +284,44 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 
 ## Simulation time
 
-The run of `.ci/run` on a clean clone of commit 1783afa, with an empty HOME, took 40.9 minutes of
-wall time and 254 CPU-minutes (user and system time of all its processes, from `/usr/bin/time`) on
-8 cores. That is above the 150 CPU-minutes that the plan allows, so it would not finish within CI's
-120 minutes on 2 cores, and it stands in `signoff/pending` as `ci_time`.
+The run of `.ci/run` on a clean clone of commit 240a133, with an empty HOME, took 15.3 minutes of
+wall time and 92.4 CPU-minutes (5500 s user and 42 s system time of all its processes, from
+`/usr/bin/time`) on 8 cores, within the 150 CPU-minutes that the plan allows. `signoff run
+signoff/gmc_filter.toml` took 773 s of it for the rows and 99 s for the two circuit faults.
 
-The CPU time of single runs, each taken with `/usr/bin/time` while other runs shared the machine,
-shows where it goes. Shared runs stretch each other's CPU time by up to about 1.7 times on this
-machine, so these figures are rough.
+The CPU time of single runs on the same machine, each from `/usr/bin/time` around `signoff sim ...
+--corner C` while two to eight other runs shared the cores, shows where it goes.
 
-| Bench | Runs in CI | CPU minutes per run | Corner and commit of the measured run |
+| Bench | Runs in CI | CPU seconds per run | Corner and commit of the measured run |
 |---|---|---|---|
-| mismatch | 20 | 3.2 | two samples at ss_cold, b0211d5 |
-| wakeup | 8 | 6.8 | tt, b0211d5 |
-| clamp | 4 | 14.2 | tt, 27349ac (0.5 ns steps, 0.8 ns since b0211d5) |
-| tuned40 | 4 | 8.2 | tt, b0211d5 |
-| tuning | 4 | 6.9 | tt, b0211d5 |
-| loop | 4 | 3.8 | tt, b0211d5 |
-| function | 4 | 2.3 | tt, 27349ac |
-| vref, with its 20 mismatch samples | 4 | 0.8 | tt, 27349ac |
-| vtune_wake, powerdown, buffer_clamp | 4 each | 0.5 to 0.9 | tt, 27349ac |
+| mismatch | 20 | 45 | two samples at ss_cold, b58fbe6 |
+| wakeup | 8 | 100 (25 MHz), 172 (45 MHz, with the restart) | tt, f73ad88 |
+| clamp | 4 | 193 | tt, b58fbe6 |
+| tuned40 | 4 | 122 | tt, b58fbe6 |
+| tuning | 4 | 79 to 97 | ss_cold and tt, b58fbe6 |
+| model | 4, and 4 more for its fault | 69 to 99 | tt to ff_hot, 35b9ad3 and 882534c |
+| function | 4 | 67 | tt, b58fbe6 |
+| loop | 4 | 49 | tt, b58fbe6 |
+| `signoff run signoff/gmc_core.toml` | 1 | 86 | whole configuration, b58fbe6 |
+
+The clean-clone runs of commits 1783afa and b58fbe6, made on another machine of the same kind, took
+254 and 242 CPU-minutes. On this machine the whole `signoff run signoff/gmc_filter.toml` of commit
+b58fbe6 took 67 CPU-minutes (`-j 4`), so most of that difference lies in the machine, not in the
+benches.
 
 ## Known issues
 
-- The Verilog-A model and the planted circuit faults are not built yet, so `model_gain` is not
-  measured. The wake-up run with the tone off and the restart after `vtune` drops below its range
-  are not built either. Each stands in `signoff/pending`.
 - The master settles 4.7 to 12.2 mV below the filter cell's small-signal lossless vdd over the four
   corners, worst at the 45 MHz setting, and 7.6 to 12.0 mV below it at the crossings (row
   `lossless_error`, limit 5 mV). The Q loop sets vddm near the integrators' zero-phase point, which
-  sits below the small-signal lossless point. Two attempts are recorded in `doc/failures.rst`, and
-  the ripple still meets its row.
-- The whole CI run takes more than the 150 CPU-minutes that the plan allows (see Simulation time and
-  `ci_time` in `signoff/pending`). The macro benches simulate several hundred devices for 5 to 15 us
-  per run, and the oscillator output's switching raises every transient's Newton iterations by about
-  half.
+  sits below the small-signal lossless point. Three attempts are recorded in `doc/failures.rst`. A
+  master shunt pair strong enough to meet the row slows the master's start past the 3 us of
+  `vco_start` at ss_hot and 45 MHz, so the row stays printed as unmet, and the ripple meets its row
+  with margin.
 - The rails wait for vref's ready signal, so they start about 0.85 us (tt) to 1.0 us (ss, -40 C)
-  after `pd` falls, 0.6 to 0.8 us later than before. The macro wakes in 1.96 to 2.96 us over the four corners (limit 5 us), where it took 1.24
-  to 2.12 us before the ready signal (clean-clone run of commit 284f5da).
+  after `pd` falls, 0.6 to 0.8 us later than before. The macro wakes in 1.96 to 2.96 us over the four
+  corners (limit 5 us), where it took 1.24 to 2.12 us before the ready signal (clean-clone run of
+  commit 284f5da).
 - signoff prints every macro row as judged "on the schematic", because the blocks around the core are
   schematics. The netlists of those runs hold the core as extracted by Magic.
 - The model's HD3 at tt, 200 mVpp and the 40 MHz setting reads -60.6 dBc, 3.4 dB below the extracted
