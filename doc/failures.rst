@@ -271,6 +271,6 @@ start from the staircase's last step instead of from power-down.
 On another machine of the same kind the same benches took much less CPU time. The whole ``signoff
 run signoff/gmc_filter.toml`` of commit b58fbe6 took 67 CPU-minutes there, where the clean-clone run
 of that commit had taken 242 CPU-minutes, and single runs took two to four times less CPU than the
-figures above. The benches were not made cheaper for it. With the model bench, the two circuit
-faults, the quiet wake-up and the restart added, the clean-clone run of ``.ci/run`` at commit
-240a133 took 92.4 CPU-minutes and 15.3 minutes of wall time on 8 cores, within the plan.
+figures above, so the drop came from the machine and not from the benches. With the model bench, the
+two circuit faults, the quiet wake-up and the restart added, the clean-clone run of ``.ci/run`` at
+commit 240a133 took 92.4 CPU-minutes and 15.3 minutes of wall time on 8 cores, within the plan.

@@ -54,7 +54,8 @@ The table gives the least and greatest figure over the corners tt (3.3 V, 27 C),
 only, and the mismatch row at ss_cold only.
 
 Source: printed by `scripts/key_parameters.py` from the `values.csv` files of the run of `.ci/run` on
-a clean clone of commit 1783afa.
+a clean clone of commit 240a133. "Schematic block" is a block bench without the core, and "extracted
+core alone" the drawn core with its rails applied by the testbench.
 
 | Parameter | Min | Typ | Max | Unit | Conditions | Netlist |
 |---|---|---|---|---|---|---|
@@ -63,21 +64,35 @@ a clean clone of commit 1783afa.
 | Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted core in the schematic macro |
 | Passband ripple | 0.3103 | 0.3146 | 0.4044 | dB | 40 MHz setting | extracted core in the schematic macro |
 | HD3, 200 mVpp at edge/3 | -53.27 | -50.65 | -47.15 | dBc | 40 MHz setting | extracted core in the schematic macro |
-| Stopband beyond 2.5 x edge | 32.75 | 33.69 | 33.83 | dB | 40 MHz setting | extracted core in the schematic macro |
-| Input noise, 1 MHz to edge | 95.81 | 115.8 | 132 | uVrms | 40 MHz setting, from .noise | extracted core in the schematic macro |
 | Master's frequency at the quiet output | -150.9 | -145 | -140.5 | dB | 40 MHz setting, against a 100 mV peak tone | extracted core in the schematic macro |
-| Gain 5 MHz less gain 200 MHz | 33.37 | 33.95 | 37.77 | dB | vtune 1.5 V | extracted core in the schematic macro |
+| Stopband beyond 2.5 x edge (stretch) | 32.75 | 33.69 | 33.83 | dB | 40 MHz setting | extracted core in the schematic macro |
+| Input noise, 1 MHz to edge (stretch) | 95.81 | 115.8 | 132 | uV | 40 MHz setting, from .noise | extracted core in the schematic macro |
 | Power from all supplies | 15.18 | 15.18 | 15.18 | mW | 40 MHz setting | extracted core in the schematic macro |
 | Power-down current | 0.0001688 | 0.0002301 | 0.006132 | uA | pd high, vtune 1.8 V | extracted core in the schematic macro |
 | Wake-up to 0.5 dB at the edge | 1.96 | 2.28 | 2.96 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
 | Master start to 10% of amplitude | 1.84 | 2.12 | 2.8 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
-| osc_out frequency against the master's | -0.01999 | -0.01999 | 0.0368 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
-| osc_out duty cycle | 49.38 | 51.48 | 52.79 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
-| vddq settling after vtune falls 0.5 V | 0.1944 | 0.3229 | 0.9097 | us | within 10 mV | extracted core in the schematic macro |
+| Bias start to 10% | 0.1826 | 0.2269 | 0.2968 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
+| Master's offset when vddm first reaches its final value | 1.306 | 5.004 | 8.766 | mV | 25 and 45 MHz settings | extracted core in the schematic macro |
+| Highest output in a quiet wake-up | 0.04437 | 0.06265 | 0.07547 | mV | 25 and 45 MHz settings, input quiet | extracted core in the schematic macro |
+| Master restart after vtune at 0.5 V for 1 us | 1.089 | 1.222 | 1.644 | us | 45 MHz setting, to 10% of amplitude | extracted core in the schematic macro |
+| vddm less the filter cell's small-signal lossless vdd | -12.2 | -6.529 | -4.694 | mV | 25 and 45 MHz settings | extracted core in the schematic macro |
+| osc_out frequency against the master's | -0.02577 | -0.01999 | 0.04038 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
+| osc_out duty cycle | 49.3 | 51.48 | 52.79 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
+| Gain 5 MHz less gain 200 MHz | 33.37 | 33.95 | 37.77 | dB | vtune 1.5 V | extracted core in the schematic macro |
+| Gain 5 MHz less gain 200 MHz, core alone | 30.17 | 32.89 | 37.86 | dB | vddq 1.5 V, vdd and vddm 40 mV lower | extracted core alone |
 | Highest rail at wake-up, vtune at vpp | 1.831 | 1.847 | 1.847 | V | through 10 kOhm | extracted core in the schematic macro |
 | Highest rail at wake-up, vtune 1.98 V | 1.827 | 1.845 | 1.845 | V | through 10 kOhm | extracted core in the schematic macro |
+| vddq settling after vtune falls 0.5 V | 0.1944 | 0.3229 | 0.9097 | us | within 10 mV | extracted core in the schematic macro |
+| Phase margin, buffer A | 55.88 | 56.92 | 68.13 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
+| Phase margin, buffer B | 55.16 | 55.3 | 61.74 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
+| Phase margin, qbias regulation | 59.03 | 73.93 | 91.38 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
+| vref | 1.827 | 1.834 | 1.834 | V | block alone | schematic block |
+| vref start to 1% | 0.3712 | 0.3712 | 0.5729 | us | block alone, from en | schematic block |
+| vref mismatch sigma | 0.009758 |  | 0.009758 | V | 20 samples at tt | schematic block |
 | Charge drawn from vtune at wake-up | 0.02128 | 0.02489 | 0.02839 | pC | pin from 1.8 V through 10 kOhm | extracted core in the schematic macro |
-| Mismatch samples with ripple within 1.5 dB | 1 | | 1 | | share of 20 samples, ss, -40 C, 3.0 V, 25 MHz | extracted core in the schematic macro |
+| Buffer output peak, input stepped to vpp | 1.899 | 1.913 | 1.915 | V | block alone | schematic block |
+| Model's gain at the edge against the transistors' | 0.04335 | 0.09025 | 0.1182 | dB | 40 MHz setting, magnitude | Verilog-A model against the extracted core in the schematic macro |
+| Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz | extracted core in the schematic macro |
 
 The AC figures (edge, ripple, stopband, noise) are taken at a held operating point, where a 1 Ohm
 bench resistor holds vddm at its transient mean after the Q loop has settled. The hold is part of the
@@ -113,6 +128,11 @@ output until the wake-up time in the table has passed.
 The plot shows the rails and the envelope of a 50 mV peak tone at the edge, from `pd` release, in
 the 45 MHz run named under Tuning (extracted core in the schematic macro, tt). Keep `vtune` steady
 through the wake-up. The pin gives up less than 0.03 pC when the macro wakes.
+
+With the input quiet the output stays within 0.08 mV of zero through the wake-up at every corner, so
+the filter does not burst while its Q is high. If `vtune` falls below its range the master stops,
+and it restarts by itself when the pin comes back. After 1 us at 0.5 V its amplitude was back within
+10% in 1.1 to 1.6 us over the four corners at the 45 MHz setting (clean-clone run named above).
 
 ## Tuning
 
