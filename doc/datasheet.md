@@ -157,7 +157,11 @@ series resistor of the input limit.
 
 ![Passband edge against vtune](edge_vtune.png)
 
-The edge against `vtune` at the four corners comes from the model.
+The edge against `vtune` at the four corners comes from the Verilog-A model, fitted at every 0.1 V of
+vddq at each corner with vddq set 30 mV below the pin and vdd at the master cell's small-signal
+lossless point (`make records` at commit 72c3dda, see Records in `doc/records.rst`). At tt the model
+read within 0.3% of the transistors' edge at their held rails at the 25, 40 and 45 MHz settings.
+Points below a corner's lowest good fit are extrapolated, and the record lists them.
 
 ## Frequency loop
 
