@@ -656,6 +656,28 @@ def mim_name(size):
     return "mim_" + "x".join(f"{side:g}".replace(".", "p") for side in size) + "_ff"
 
 
+RUN_KEYS = ["command", "corner", "commit", "netlist"]
+
+
+def read_run(path):
+    """Command, corner, commit and netlist of the run that made a data set, from its run file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing, so the run that made these figures cannot be named")
+    run = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        key, equals, value = line.partition("=")
+        if not equals or not value.strip():
+            raise RecordError(f"{path}, line {number}: not a 'key = value' line")
+        run[key.strip()] = value.strip()
+    missing = [key for key in RUN_KEYS if key not in run]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)}")
+    return run
+
+
 def read_figures(path):
     """The 'name = number' figures of one bench log."""
     path = Path(path)

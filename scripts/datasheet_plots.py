@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from gmcbench import measure  # noqa: E402
 from gmcbench.macro import RELEASE  # noqa: E402
+from gmcbench.records import RecordError, read_run as read_run_file  # noqa: E402
 from gmcbench.spice import SimulationError, table  # noqa: E402
 
 # normalised 0.25 dB Cauer ladder between equal terminations, edge at 1 rad/s
@@ -29,7 +30,6 @@ L2 = 1.0283
 C2 = 0.1242
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-RUN_KEYS = ["command", "corner", "commit", "netlist"]
 TEXT_COLUMNS = {"corner"}
 LIMITS = ROOT / "signoff" / "gmc_filter.limits.toml"
 WIDTH_PX, HEIGHT_PX, DPI = 600, 400, 100
@@ -54,21 +54,10 @@ def prototype_db(freq_hz, edge_hz):
 
 def read_run(path):
     """Command, corner, commit and netlist of the run that made a data set."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: missing, so the plot cannot name the run that made its data")
-    run = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        key, equals, value = line.partition("=")
-        if not equals or not value.strip():
-            raise PlotError(f"{path}, line {number}: not a 'key = value' line")
-        run[key.strip()] = value.strip()
-    missing = [key for key in RUN_KEYS if key not in run]
-    if missing:
-        raise PlotError(f"{path}: no {', '.join(missing)}")
-    return run
+    try:
+        return read_run_file(path)
+    except RecordError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_records(path, columns):

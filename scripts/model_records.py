@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from gmcbench import measure  # noqa: E402
 from gmcbench.records import (CENTRE_VDD, CENTRE_VDDQ, FIT_VDDQ, RECORD_STEP, RIPPLE_LIMIT_DB,  # noqa: E402
-                              SPECTRUM_HARMONICS, VTUNE_DROP, RecordError, read_figures)
+                              SPECTRUM_HARMONICS, VTUNE_DROP, RecordError, read_figures, read_run)
 from gmcbench.spice import SimulationError, table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
@@ -29,7 +29,6 @@ SETTLE = re.compile(r"^([a-z]+)(\d+)_settle(\d+)_ac\.txt$")
 HELD = re.compile(r"^held_(vdd|vddq) = (\S+)$", re.MULTILINE)
 LIMITS = ROOT / "signoff" / "gmc_filter.limits.toml"
 SETTLE_MARKERS = (".. begin settle comparison", ".. end settle comparison")
-RUN_KEYS = ["command", "corner", "commit", "netlist"]
 # a model fitted at the centre rails was expected within this of the transistors' edge at tt
 EXPECTED_EDGE_PCT = 2.0
 
@@ -40,25 +39,6 @@ class Failed(RecordError):
 
 def markers(name):
     return f".. begin {name}", f".. end {name}"
-
-
-def read_run(path):
-    """Command, corner, commit and netlist of one run, from its run.txt."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: missing, so the record cannot name its run")
-    run = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        key, equals, value = line.partition("=")
-        if not equals or not value.strip():
-            raise RecordError(f"{path}, line {number}: not a 'key = value' line")
-        run[key.strip()] = value.strip()
-    missing = [key for key in RUN_KEYS if key not in run]
-    if missing:
-        raise RecordError(f"{path}: no {', '.join(missing)}")
-    return run
 
 
 def last_complaint(log):
