@@ -115,13 +115,13 @@ low and its comparators are cut from vccd. If vccd is absent, the macro selects 
 
 When `pd` falls, the bias starts first (about 0.23 us at tt) and the bandgap reference follows. The
 rails wait for the reference's ready signal, which rises 0.1 to 0.5 us after vref has settled, so
-they start about 0.85 us (tt) to 1.0 us (ss_cold) after `pd` falls. vddq rises first, and vddm and vdd
-follow as the master oscillator starts. While the master's amplitude is still growing, vdd and vddm
-sit 20 to 30 mV above their final value and the filter's Q is too high. In the tt runs named under
-Tuning the gain of a tone at the edge rose 3.4 dB (45 MHz setting) and 3.9 dB (25 MHz setting) above
-its final value, and stayed more than 0.5 dB above it for about 0.8 us, until the master's amplitude
-settled near 2.2 us. You should therefore not use the
-output until the wake-up time in the table has passed.
+they start about 0.85 us (tt) to 1.0 us (ss_cold) after `pd` falls. vddq rises first, and vddm and
+vdd follow as the master oscillator starts. While the master's amplitude is still growing, vdd and
+vddm sit 20 to 30 mV above their final value and the filter's Q is too high. In the tt runs named
+under Tuning the gain of a tone at the edge rose 3.4 dB (45 MHz setting) and 3.9 dB (25 MHz setting)
+above its final value, and stayed more than 0.5 dB above it for about 0.8 us, until the master's
+amplitude settled near 2.2 us. You should therefore not use the output until the wake-up time in the
+table has passed.
 
 ![Wake-up at tt, 45 MHz setting](wakeup.png)
 
@@ -132,7 +132,8 @@ through the wake-up. The pin gives up less than 0.03 pC when the macro wakes.
 With the input quiet the output stays within 0.08 mV of zero through the wake-up at every corner, so
 the filter does not burst while its Q is high. If `vtune` falls below its range the master stops,
 and it restarts by itself when the pin comes back. After 1 us at 0.5 V its amplitude was back within
-10% in 1.1 to 1.6 us over the four corners at the 45 MHz setting (clean-clone run named above).
+10% in 1.1 to 1.6 us over the four corners at the 45 MHz setting (the clean-clone run named under
+Electrical characteristics).
 
 ## Tuning
 
