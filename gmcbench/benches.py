@@ -8,9 +8,9 @@ import numpy as np
 from . import measure
 from .macro import (REFERENCE, RELEASE, STEP_HARMONICS, WINDOW, SettingError, bottom_search, edge_to_master,
                     find_setting, lossless_vdd, master_difference, settle, staircase)
-from .model import characterise, compare, simulate
+from .model import PARAMETER_FIGURES, characterise, compare, simulate
 from .records import RECORD_BENCHES, RIPPLE_LIMIT_DB
-from .spice import ROOT, Corner, break_at_gate, log, open_top, table
+from .spice import ROOT, Corner, break_at_gate, emit, log, open_top, table
 
 TOP_VTUNE = 1.8
 # The rails wait for vref's ready signal, so at ss, -40 C the master's amplitude settles near 2.8 us.
@@ -28,10 +28,6 @@ BOTTOM_STEPS = [1.5, 1.4, 1.3, 1.2, 1.1, 1.0, 0.9, 0.8]
 BOTTOM_TARGET = 24.75e6
 # 200 mVpp differential full scale
 TONE_PEAK = 0.1
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def emit_all(prefix, figures, keys):
@@ -202,8 +198,9 @@ def wakeup(corner):
     restart = edge_mhz > 35
     if restart:
         drop, back = length + 10e-9, length + 10e-9 + RESTART_DROP
-        after = [(length, vtune), (drop, RESTART_LOW), (back, RESTART_LOW), (back + 10e-9, vtune),
-                 (back + 10e-9 + RESTART_WATCH, vtune)]
+        returned = back + 10e-9
+        after = [(length, vtune), (drop, RESTART_LOW), (back, RESTART_LOW), (returned, vtune),
+                 (returned + RESTART_WATCH, vtune)]
     stop = after[-1][0] if after else length
     result = settle(corner, vtune, f"{name}_tone", length - RELEASE, tone=(target, 0.05, 0.0, stop), after=after)
     if not result.ok:
@@ -227,7 +224,8 @@ def wakeup(corner):
     emit("wakeup_us", 1e6 * (measure.settled_after(starts + 4 * period, gains, final_gain, 0.5) - RELEASE))
     emit("tone_minus_ac_db", final_gain - ac_gain)
 
-    difference = master_difference(waves)[within]
+    full_difference = master_difference(waves)
+    difference = full_difference[within]
     envelope_starts = np.arange(RELEASE, length - 2 * period, period)
     envelope = np.array([measure.amplitude(time, difference, s, s + 2 * period) for s in envelope_starts])
     final_amplitude = envelope[-1]
@@ -249,9 +247,9 @@ def wakeup(corner):
         emit("seed_mv", 1e3 * np.max(np.abs(difference[around])))
     emit("rail_peak_v", max(waves[r].max() for r in ("v(xdut.vddm)", "v(xdut.vdd)", "v(xdut.vddq)")))
     if restart:
-        stopped = measure.amplitude(everything, master_difference(waves), back - 2 * period, back)
+        stopped = measure.amplitude(everything, full_difference, back - 2 * period, back)
         emit("restart_low_amplitude_mv", 1e3 * stopped)
-        restart_us = restart_time(everything, master_difference(waves), back + 10e-9, after[-1][0], period,
+        restart_us = restart_time(everything, full_difference, returned, after[-1][0], period,
                                   result.figures["master_amplitude_v"])
         if restart_us is None:
             log(f"{corner.name}: the master did not come back to its settled amplitude after vtune returned")
@@ -341,11 +339,7 @@ def model(corner):
 
     # characterise the unit at the held rails, near the edge
     unit = characterise(corner, vdd, vddq, 1e6 * result.figures["edge_mhz"])
-    for key, scale, unit_name in (("k", 1e3, "ms_per_v"), ("vt", 1, "v"), ("kshunt", 1e3, "ms_per_v"),
-                                  ("kcross", 1e3, "ms_per_v"), ("gout", 1e6, "us"), ("cubic", 1, "per_v2"),
-                                  ("cubic_out", 1e6, "ua_per_v3"),
-                                  ("cin", 1e15, "ff"), ("cout", 1e15, "ff"), ("tau", 1e12, "ps"),
-                                  ("c1", 1e12, "pf"), ("cl", 1e12, "pf"), ("c3", 1e12, "pf"), ("c2", 1e12, "pf")):
+    for key, scale, unit_name in PARAMETER_FIGURES:
         emit(f"model_{key}_{unit_name}", scale * unit.values[key])
     emit("model_gm_ms", 1e3 * unit.gm)
     emit("model_go_us", 1e6 * unit.go)

@@ -28,6 +28,13 @@ NOTCH = ("c1", "c3")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
+# parameters of a fit as printed: key, scale and the unit in the figure's name
+PARAMETER_FIGURES = [("k", 1e3, "ms_per_v"), ("vt", 1, "v"), ("kshunt", 1e3, "ms_per_v"), ("kcross", 1e3, "ms_per_v"),
+                     ("gout", 1e6, "us"), ("cubic", 1, "per_v2"), ("cubic_out", 1e6, "ua_per_v3"),
+                     ("cin", 1e15, "ff"), ("cout", 1e15, "ff"), ("tau", 1e12, "ps"),
+                     ("c1", 1e12, "pf"), ("cl", 1e12, "pf"), ("c3", 1e12, "pf"), ("c2", 1e12, "pf")]
+
+
 class FitError(ValueError):
     """A fit or netlist reading that cannot give a model parameter."""
 
@@ -70,29 +77,33 @@ def fit_conductance(vdd, vddq, go, vt):
     return float(shunt), float(cross), float(offset)
 
 
+def odd_terms(x, y, name="odd terms"):
+    """First- and third-order coefficients of an odd curve, fitted with fifth-order, even and offset terms.
+
+    The fifth-order term keeps the wider swings from bending the cubic one.
+    """
+    x, y = _vectors(name, x, y, least=7)
+    if x.min() >= 0 or x.max() <= 0:
+        raise FitError(f"{name}: the sweep must span both signs")
+    matrix = np.column_stack([x, x ** 3, x ** 5, np.ones_like(x), x ** 2])
+    (first, third, _, _, _), *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    return float(first), float(third)
+
+
 def fit_cubic(vid, current):
     """Small-signal slope and relative cubic term of an odd transfer, current = a (vid - cubic vid^3)."""
-    vid, current = _vectors("cubic", vid, current, least=7)
-    if vid.min() >= 0 or vid.max() <= 0:
-        raise FitError("cubic: the sweep must span both signs")
-    # fifth order too, so that the cubic term is not bent by the wider swings
-    matrix = np.column_stack([vid, vid ** 3, vid ** 5, np.ones_like(vid), vid ** 2])
-    (first, third, _, _, _), *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    first, third = odd_terms(vid, current, "cubic")
     if first <= 0:
         raise FitError("cubic: the current does not rise with the input")
-    return float(first), float(-third / first)
+    return first, -third / first
 
 
 def fit_output_cubic(vod, current):
     """Slope and cubic coefficient (A/V^3) of a cell's differential output current against its output swing."""
     vod, current = _vectors("output cubic", vod, current, least=7)
-    if vod.min() >= 0 or vod.max() <= 0:
-        raise FitError("output cubic: the sweep must span both signs")
     if np.ptp(current) <= 0:
         raise FitError("output cubic: the current does not move with the output")
-    matrix = np.column_stack([vod, vod ** 3, vod ** 5, np.ones_like(vod), vod ** 2])
-    (first, third, _, _, _), *_ = np.linalg.lstsq(matrix, current, rcond=None)
-    return float(first), float(third)
+    return odd_terms(vod, current, "output cubic")
 
 
 def excess_delay(admittance, freq):
@@ -124,6 +135,15 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+def mim_unit(fields):
+    """Nets and (w, l) in um of a MIM unit's instance line, split into fields."""
+    where = fields.index(MIM)
+    sizes = dict(f.lower().split("=", 1) for f in fields[where + 1:] if "=" in f)
+    if where != 3 or "w" not in sizes or "l" not in sizes or "m" in sizes or "mult" in sizes:
+        raise FitError(f"unread MIM unit: {' '.join(fields)}")
+    return fields[1:3], (round(spice_number(sizes["w"]), 4), round(spice_number(sizes["l"]), 4))
+
+
 def capacitors(lines, unit_farads):
     """Each capacitor of a flat netlist as (net, net, farads), MIM units by their size."""
     found = []
@@ -135,14 +155,10 @@ def capacitors(lines, unit_farads):
         if kind == "c" and len(fields) >= 4:
             found.append((fields[1], fields[2], spice_number(fields[3])))
         elif kind == "x" and MIM in fields:
-            where = fields.index(MIM)
-            sizes = dict(f.lower().split("=", 1) for f in fields[where + 1:] if "=" in f)
-            if where != 3 or "w" not in sizes or "l" not in sizes or "m" in sizes or "mult" in sizes:
-                raise FitError(f"unread MIM unit: {line.strip()}")
-            size = (round(spice_number(sizes["w"]), 4), round(spice_number(sizes["l"]), 4))
+            (first, second), size = mim_unit(fields)
             if size not in unit_farads:
                 raise FitError(f"no measured unit of {size[0]} by {size[1]} um for: {line.strip()}")
-            found.append((fields[1], fields[2], unit_farads[size]))
+            found.append((first, second, unit_farads[size]))
         elif kind == "x" and any("fet" in f for f in fields):
             continue
         else:
@@ -152,13 +168,7 @@ def capacitors(lines, unit_farads):
 
 def mim_sizes(lines):
     """The (w, l) of every MIM unit in a netlist, in um."""
-    sizes = set()
-    for line in lines:
-        fields = line.split()
-        if MIM in fields:
-            values = dict(f.lower().split("=", 1) for f in fields if "=" in f)
-            sizes.add((round(spice_number(values["w"]), 4), round(spice_number(values["l"]), 4)))
-    return sorted(sizes)
+    return sorted({mim_unit(line.split())[1] for line in lines if MIM in line.split()})
 
 
 def node_capacitances(found):
@@ -228,8 +238,8 @@ def characterise_rails(corner, rails, freq, name="model_cell", cell="gm_cell"):
 
     Each entry of the list returned is the Unit at those rails, or the FitError that stopped its fit.
     """
-    netlist = Path(corner.netlist).read_text()
-    sizes = mim_sizes(subcircuit(netlist, "gmc_core"))
+    core = subcircuit(Path(corner.netlist).read_text(), "gmc_core")
+    sizes = mim_sizes(core)
     if not sizes:
         raise SimulationError("gmc_core holds no MIM unit")
     if not rails:
@@ -312,7 +322,7 @@ xod vch vch odp odn vdd vddq 0 {cell}
 
     # the source's current runs against the capacitor's
     unit_farads = {size: capacitance(complex(0, -values[f"ymim{index}"]), freq) for index, size in enumerate(sizes)}
-    nodes = node_capacitances(capacitors(subcircuit(netlist, "gmc_core"), unit_farads))
+    nodes = node_capacitances(capacitors(core, unit_farads))
     found = []
     for rail, (vdd, vddq) in enumerate(rails):
         figures = {key: values[f"{key}{rail}"]
@@ -364,10 +374,15 @@ def fit_unit(corner, values, points, vdd, vddq, freq, input_sweep, output_sweep)
     return unit
 
 
-def simulate(corner, unit, vdd, vddq, name="model_ac"):
-    """AC of the Verilog-A ladder at the held rails, with the macro bench's source and load."""
+def pre_osdi():
+    """The control line that loads the compiled unit, which must have been built."""
     if not OSDI.exists():
         raise SimulationError(f"{OSDI.relative_to(ROOT)} is missing: run make model")
+    return f"pre_osdi {OSDI}"
+
+
+def simulate(corner, unit, vdd, vddq, name="model_ac"):
+    """AC of the Verilog-A ladder at the held rails, with the macro bench's source and load."""
     body = f"""
 .include {LADDER}
 vd vdd 0 {vdd}
@@ -377,7 +392,7 @@ vcm vcm 0 {unit.values['middle'] * vdd:.6f}
 {drive_and_load()}
 xmodel inp inn outp outn vdd vddq 0 filter_model {unit.line()}
 """
-    control = f"pre_osdi {OSDI}\nac dec 100 0.5meg 1g\nwrdata {name}.txt vdb(outp,outn)"
+    control = f"{pre_osdi()}\nac dec 100 0.5meg 1g\nwrdata {name}.txt vdb(outp,outn)"
     run(corner, name, body, control)
     ac = table(corner.workdir / f"{name}.txt")
     return ac["frequency"], ac["vdb(outp,outn)"]

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .model import (CUBIC_SPAN_V, CUBIC_STEP_V, LADDER, MIM, OSDI, FitError, characterise,
-                    characterise_rails, spice_number)
-from .spice import SimulationError, log, run, subcircuit, table
+from .model import (CUBIC_SPAN_V, CUBIC_STEP_V, LADDER, MIM, PARAMETER_FIGURES, FitError, characterise,
+                    characterise_rails, mim_unit, odd_terms as fit_odd_terms, pre_osdi)
+from .spice import drive_and_load, emit, log, run, subcircuit, table
 
 # The unit's mismatch samples sit at these rails, which lie inside the tuning range at every corner and
 # keep the fit's lowest vdd (60 mV below) well above the threshold sum at ss, -40 C. The model's fits
@@ -67,10 +67,6 @@ UNIT_FIGURES = ["gm_ms", "go_us", "k_ms_per_v", "vt_v", "kshunt_ms_per_v", "kcro
 
 class RecordError(ValueError):
     """An input of a model record that cannot give a figure."""
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def say(name, text):
@@ -153,11 +149,7 @@ def fit_cells(corner, freq):
 
     # parameters at the centre rails
     unit, master = fit.unit(CENTRE_VDDQ), interpolate(kept_masters, CENTRE_VDDQ)[0]
-    for key, scale, suffix in (("k", 1e3, "ms_per_v"), ("vt", 1, "v"), ("kshunt", 1e3, "ms_per_v"),
-                               ("kcross", 1e3, "ms_per_v"), ("gout", 1e6, "us"), ("cubic", 1, "per_v2"),
-                               ("cubic_out", 1e6, "ua_per_v3"),
-                               ("cin", 1e15, "ff"), ("cout", 1e15, "ff"), ("tau", 1e12, "ps"),
-                               ("c1", 1e12, "pf"), ("cl", 1e12, "pf"), ("c3", 1e12, "pf"), ("c2", 1e12, "pf")):
+    for key, scale, suffix in PARAMETER_FIGURES:
         emit(f"model_{key}_{suffix}", scale * unit[key])
     for key, scale, suffix in (("kshunt", 1e3, "ms_per_v"), ("kcross", 1e3, "ms_per_v"), ("gout", 1e6, "us")):
         emit(f"master_{key}_{suffix}", scale * master[key])
@@ -262,9 +254,7 @@ def chunks(items, size=CHUNK):
 
 def run_ac(corner, copies, name):
     """AC of every copy in one run, as the frequency and each copy's gain in dB."""
-    if not OSDI.exists():
-        raise SimulationError(f"{OSDI} is missing: run make model")
-    control = [f"pre_osdi {OSDI}", AC_SWEEP]
+    control = [pre_osdi(), AC_SWEEP]
     groups = chunks(copies.tags)
     for index, group in enumerate(groups):
         control.append(f"wrdata {name}_{index}.txt " + " ".join(f"vdb({tag}_outp,{tag}_outn)" for tag in group))
@@ -280,10 +270,8 @@ def run_ac(corner, copies, name):
 
 def run_transient(corner, copies, name, stop, step):
     """Transient of every copy in one run, as the time and each copy's differential output."""
-    if not OSDI.exists():
-        raise SimulationError(f"{OSDI} is missing: run make model")
     nodes = " ".join(f"{tag}_outp {tag}_outn" for tag in copies.tags)
-    control = [f"pre_osdi {OSDI}", f"save {nodes}", f"tran {step} {stop:.9g} 0 {step}"]
+    control = [pre_osdi(), f"save {nodes}", f"tran {step} {stop:.9g} 0 {step}"]
     groups = chunks(copies.tags, CHUNK // 2)
     for index, group in enumerate(groups):
         control.append(f"wrdata {name}_{index}.txt " + " ".join(f"v({tag}_outp) v({tag}_outn)" for tag in group))
@@ -408,6 +396,13 @@ def edge_vtune(corner):
             say(f"vtune_{target}_v", f"not measured, {error}")
 
 
+def emit_setting(vtune, vddq, vdd, edge):
+    emit("vtune_v", vtune)
+    emit("vddq_v", vddq)
+    emit("vdd_v", vdd)
+    emit("edge_mhz", edge / 1e6)
+
+
 def tone_plan(edge_hz):
     """Single-tone frequency at a third of the edge, and the two tones on the grid next to it."""
     single = edge_hz / 3
@@ -433,10 +428,7 @@ def distortion(corner):
     ladder = read_ladder(LADDER.read_text())
     vtune, vddq, vdd, edge = model_setting(corner, fit, ladder, 40e6, "setting40")
     single, first, second = tone_plan(edge)
-    emit("vtune_v", vtune)
-    emit("vddq_v", vddq)
-    emit("vdd_v", vdd)
-    emit("edge_mhz", edge / 1e6)
+    emit_setting(vtune, vddq, vdd, edge)
     emit("tone_mhz", single / 1e6)
     emit("tone_first_mhz", first / 1e6)
     emit("tone_second_mhz", second / 1e6)
@@ -491,14 +483,7 @@ vq vddq 0 {vddq:.6f}
 vm vddm 0 {vdd - 0.04:.6f}
 xvcm vdd 0 vcm vcm_ref
 
-vin in_diff 0 dc 0 sin(0 {FULL_SCALE_MVPP / 2e3} {tone_hz:.9g})
-ein_p src_p vcm in_diff 0 0.5
-ein_n src_n vcm in_diff 0 -0.5
-rin_p src_p inp {SOURCE_OHMS}
-rin_n src_n inn {SOURCE_OHMS}
-cout_p outp 0 {LOAD}
-cout_n outn 0 {LOAD}
-
+{drive_and_load(f"sin(0 {FULL_SCALE_MVPP / 2e3} {tone_hz:.9g})")}
 xcore inp inn outp outn osc_p osc_n y_p y_n vdd vddq vddm 0 gmc_core
 """
     control = f"save v(outp) v(outn)\ntran {CORE_STEP} {CORE_STOP:.9g} 0 {CORE_STEP}\nwrdata {name}.txt v(outp) v(outn)"
@@ -508,16 +493,11 @@ xcore inp inn outp outn osc_p osc_n y_p y_n vdd vddq vddm 0 gmc_core
 
 
 def odd_terms(x, y):
-    """First- and third-order coefficients of an odd curve, fitted with fifth-order, even and offset terms."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or x.size < 7 or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise RecordError("odd terms: need two equal finite vectors of seven points or more")
-    if x.min() >= 0 or x.max() <= 0:
-        raise RecordError("odd terms: the sweep must span both signs")
-    matrix = np.column_stack([x, x ** 3, x ** 5, np.ones_like(x), x ** 2])
-    (first, third, _, _, _), *_ = np.linalg.lstsq(matrix, y, rcond=None)
-    return float(first), float(third)
+    """First- and third-order coefficients of an odd curve, as the model's fits take them."""
+    try:
+        return fit_odd_terms(x, y)
+    except FitError as error:
+        raise RecordError(str(error)) from None
 
 
 def cell_cubics(corner, vdd, vddq, name="cell_cubics"):
@@ -610,10 +590,7 @@ def long_spectrum(corner):
     single = edge / 3
     periods = int(np.ceil(SPECTRUM_TIME * single))
     stop = SETTLE_TIME + periods / single
-    emit("vtune_v", vtune)
-    emit("vddq_v", vddq)
-    emit("vdd_v", vdd)
-    emit("edge_mhz", edge / 1e6)
+    emit_setting(vtune, vddq, vdd, edge)
     emit("tone_mhz", single / 1e6)
     emit("periods", periods)
 
@@ -754,12 +731,8 @@ def mim_units(lines):
         fields = line.split()
         if MIM not in fields:
             continue
-        where = fields.index(MIM)
-        sizes = dict(f.lower().split("=", 1) for f in fields[where + 1:] if "=" in f)
-        if where != 3 or "w" not in sizes or "l" not in sizes:
-            raise RecordError(f"unread MIM unit: {line.strip()}")
-        size = (round(spice_number(sizes["w"]), 4), round(spice_number(sizes["l"]), 4))
-        pair = tuple(sorted(fields[1:3]))
+        nets, size = mim_unit(fields)
+        pair = tuple(sorted(nets))
         counts.setdefault(pair, {}).setdefault(size, 0)
         counts[pair][size] += 1
     return counts
@@ -816,10 +789,7 @@ def ripple_spread(corner):
         emit(f"sigma_{name}_ff", 1e15 * farads)
 
     vtune, vddq, vdd, edge = model_setting(corner, fit, ladder, 25e6, "setting25")
-    emit("vtune_v", vtune)
-    emit("vddq_v", vddq)
-    emit("vdd_v", vdd)
-    emit("edge_mhz", edge / 1e6)
+    emit_setting(vtune, vddq, vdd, edge)
     values = fit.unit(vddq)
 
     # the nominal copy first, then the draws

@@ -22,6 +22,11 @@ def log(message):
     print(f"[gmcbench] {message}", file=sys.stderr, flush=True)
 
 
+def emit(name, value):
+    """One figure as 'name = number' on standard output, which signoff judges."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
 @dataclass
 class Corner:
     name: str
