@@ -277,8 +277,8 @@ they were built, by reading their netlists and the run folders of the corners an
      - The CPU time is taken from process accounting around the whole ``.ci/run`` on a clean clone.
        Runs without a tone step at 0.8 ns and the mismatch staircase has three levels. The wake-up
        tone runs once, at the accepted setting, after quiet confirming settles.
-     - The README's simulation time section, with the commit of that run: 92.4 CPU-minutes and
-       15.3 minutes of wall time for the clean-clone run of commit 240a133.
+     - The README's simulation time section, with the commit of that run: 99.0 CPU-minutes and
+       16.7 minutes of wall time for the clean-clone run of commit b00b18d.
    * - NR5
      - medium
      - The first crossing table held no figures for runs that timed out while the machine was loaded,

@@ -272,5 +272,6 @@ On another machine of the same kind the same benches took much less CPU time. Th
 run signoff/gmc_filter.toml`` of commit b58fbe6 took 67 CPU-minutes there, where the clean-clone run
 of that commit had taken 242 CPU-minutes, and single runs took two to four times less CPU than the
 figures above, so the drop came from the machine and not from the benches. With the model bench, the
-two circuit faults, the quiet wake-up and the restart added, the clean-clone run of ``.ci/run`` at
-commit 240a133 took 92.4 CPU-minutes and 15.3 minutes of wall time on 8 cores, within the plan.
+two circuit faults, the quiet wake-up and the restart added, the clean-clone runs of ``.ci/run`` at
+commits 240a133 and b00b18d took 92.4 and 99.0 CPU-minutes and 15.3 and 16.7 minutes of wall time on
+8 cores, within the plan.

@@ -104,7 +104,7 @@ holds vddm at its transient mean. That hold is a measuring device of the bench, 
 The table gives the least and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
 -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the figure at tt. It was printed by
 `scripts/key_parameters.py` from the `values.csv` files of the run of `.ci/run` on a clean clone of
-commit 240a133. The Netlist column says what was simulated. "Extracted core in the schematic macro"
+commit b00b18d. The Netlist column says what was simulated. "Extracted core in the schematic macro"
 is the macro's schematic with `gmc_core` replaced by its Magic extraction, "extracted core alone" is
 the core bench of `signoff/gmc_core.toml` (tt, ss_cold and ff_hot), and "schematic block" is a block
 bench without the core. Power and the vref spread are judged at tt only, and the mismatch share (20
@@ -284,10 +284,13 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 
 ## Simulation time
 
-The run of `.ci/run` on a clean clone of commit 240a133, with an empty HOME, took 15.3 minutes of
-wall time and 92.4 CPU-minutes (5500 s user and 42 s system time of all its processes, from
+The run of `.ci/run` on a clean clone of commit b00b18d, with an empty HOME, took 16.7 minutes of
+wall time and 99.0 CPU-minutes (5895 s user and 45 s system time of all its processes, from
 `/usr/bin/time`) on 8 cores, within the 150 CPU-minutes that the plan allows. `signoff run
-signoff/gmc_filter.toml` took 773 s of it for the rows and 99 s for the two circuit faults.
+signoff/gmc_filter.toml` took 842 s of it for the rows and 111 s for the two circuit faults. The run
+of commit 240a133, which differs from it in the documents and in code shared between the model
+bench, the records and the plot scripts, took 92.4 CPU-minutes and 15.3 minutes, and gave the same
+key-parameter table.
 
 The CPU time of single runs on the same machine, each from `/usr/bin/time` around `signoff sim ...
 --corner C` while two to eight other runs shared the cores, shows where it goes.

@@ -54,7 +54,7 @@ The table gives the least and greatest figure over the corners tt (3.3 V, 27 C),
 only, and the mismatch row at ss_cold only.
 
 Source: printed by `scripts/key_parameters.py` from the `values.csv` files of the run of `.ci/run` on
-a clean clone of commit 240a133. "Schematic block" is a block bench without the core, and "extracted
+a clean clone of commit b00b18d. "Schematic block" is a block bench without the core, and "extracted
 core alone" the drawn core with its rails applied by the testbench.
 
 | Parameter | Min | Typ | Max | Unit | Conditions | Netlist |
