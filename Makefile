@@ -34,11 +34,17 @@ $(OSDI): model/gm_unit.va
 	mkdir -p $(dir $@)
 	openvaf model/gm_unit.va -o $@
 
-# draw the core; Magic reads no console input here, so a script error leaves no GDS
+# draw every block, each script into build/layout/BLOCK.gds; Magic reads no console input here,
+# so a script error leaves no GDS
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUT_GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 layout:
-	rm -f $(GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gmc_core.tcl < /dev/null
-	test -s $(GDS)
+	rm -f $(LAYOUT_GDS)
+	@for script in $(LAYOUT_SCRIPTS); do \
+		echo "magic $$script"; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null || exit 1; \
+	done
+	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "no layout written: $$gds" >&2; exit 1; }; done
 
 # picture of the drawn core
 png: layout
