@@ -31,6 +31,11 @@ cout_n outn 0 100f
 xdut inp inn outp outn osc_p osc_n y_p y_n vdd vddq vddm 0 gmc_core
 
 .control
+* write the quiescent point for the spread of the rails over the units
+op
+set filetype=ascii
+write rails_op.raw
+
 save v(outp) v(outn) v(high)
 tran 0.1n 2u 0 0.1n
 linearize v(outp) v(outn) v(high)

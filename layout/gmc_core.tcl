@@ -285,16 +285,46 @@ foreach {name rail left right} [list vdd vdd $filter_left $filter_right vddq vdd
     set rail_box($name) [list $left $low $right $high]
 }
 
-# carry vddq over the middle dummy on metal4
-set y_jump [expr {$cell_height + 1.0}]
-set y_vddq [expr {[lindex $vddq_rail 0] + 0.5}]
-set jump_left [expr {$origin(g7) + $cell_width - 1.0}]
-set jump_right [expr {$origin(xa) + 1.0}]
-foreach x [list $jump_left $jump_right] {
-    stack $x $y_vddq metal2 metal4
-    rect metal4 [expr {$x - 0.25}] $y_vddq [expr {$x + 0.25}] [expr {$y_jump + 0.25}]
+# strap the rails on metal5 over the row, each fed at one label near its middle
+# Every unit reaches its strap through a via stack at its centre, so the units see equal drops. At
+# 0.029 Ohm/sq a 10 um strap over the 178 um filter half carries 3 mA with 0.2 mV from the middle
+# to the end units.
+set strap(vss) [list 0 2.0 $row_end 11.0]
+set strap(vdd) [list $filter_left 41.0 $filter_right 52.0]
+set strap(vddm) [list $master_left 41.0 $master_right 52.0]
+set strap(vddq) [list $filter_left 59.0 $master_right 67.0]
+foreach name {vss vdd vddm vddq} {
+    rect metal5 {*}$strap($name)
 }
-rect metal4 [expr {$jump_left - 0.25}] [expr {$y_jump - 0.25}] [expr {$jump_right + 0.25}] [expr {$y_jump + 0.25}]
+
+# drop a stack from a metal2 rail to a strap: contact arrays 1.6 um wide, metal4 riser between
+proc rail_stack {x y_rail y_low y_high} {
+    rect via2 [expr {$x - 0.8}] [expr {$y_rail - 0.3}] [expr {$x + 0.8}] [expr {$y_rail + 0.3}]
+    rect via3 [expr {$x - 0.8}] [expr {$y_rail - 0.3}] [expr {$x + 0.8}] [expr {$y_rail + 0.3}]
+    rect metal4 [expr {$x - 0.8}] [expr {min($y_low, $y_rail - 0.3)}] [expr {$x + 0.8}] [expr {max($y_high, $y_rail + 0.3)}]
+    rect via4 [expr {$x - 0.8}] [expr {$y_low + 0.5}] [expr {$x + 0.8}] [expr {$y_high - 0.5}]
+}
+
+foreach {name pins} $row {
+    if {$name eq "dummy"} continue
+    set xc [expr {$origin($name) + $half_width}]
+    set supply [expr {[string match x* $name] ? "vddm" : "vdd"}]
+    rail_stack $xc [expr {[lindex $vdd_rail 0] + 0.5}] [lindex $strap($supply) 1] [lindex $strap($supply) 3]
+    rail_stack $xc [expr {[lindex $vddq_rail 0] + 0.5}] [lindex $strap(vddq) 1] [lindex $strap(vddq) 3]
+}
+
+# stack the vss rail up to its strap at four places in every unit, clear of the pin drops
+set vss_offsets {3.9 9.5 12.76 18.36}
+for {set n 0} {$n < $units} {incr n} {
+    foreach offset $vss_offsets {
+        set x [expr {$n * $cell_width + $offset}]
+        rect via1 [expr {$x - 0.5}] 0.15 [expr {$x + 0.5}] 0.65
+        rect via2 [expr {$x - 0.5}] 0.15 [expr {$x + 0.5}] 0.65
+        rect via3 [expr {$x - 0.5}] 0.15 [expr {$x + 0.5}] 0.65
+        rect metal4 [expr {$x - 0.6}] 0.15 [expr {$x + 0.6}] [lindex $strap(vss) 3]
+        rect via4 [expr {$x - 0.6}] [expr {[lindex $strap(vss) 1] + 0.5}] [expr {$x + 0.6}] [expr {[lindex $strap(vss) 3] - 0.5}]
+    }
+}
 
 # tie every pin and rail of the dummy units to vss
 foreach x0 $dummies {
@@ -509,11 +539,11 @@ foreach net {inp inn outp outn osc_p osc_n y_p y_n} {
     lassign $bus($net) x y
     pin $net metal3 [expr {$x + 0.3}] $y
 }
-foreach {name net} {vdd vdd vddq vddq vddm vddm} {
-    lassign $rail_box($name) x1 y1 x2 y2
-    pin $net metal2 [expr {$x1 + 1.0}] [expr {($y1 + $y2) / 2.0}]
+set filter_middle [expr {($filter_left + $filter_right) / 2.0}]
+foreach {net x} [list vdd $filter_middle vddq $filter_middle vss $filter_middle \
+        vddm [expr {($master_left + $master_right) / 2.0}]] {
+    pin $net metal5 $x [expr {([lindex $strap($net) 1] + [lindex $strap($net) 3]) / 2.0}]
 }
-pin vss metal1 1.0 0.4
 
 # write the GDS
 puts "Writing $output"

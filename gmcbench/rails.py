@@ -1,0 +1,96 @@
+"""Spread of the drawn core's rails over its transistors' terminals."""
+
+import os
+import sys
+from pathlib import Path
+
+from .spice import SimulationError, emit, log, subcircuit
+
+RAILS = ("vdd", "vddq", "vddm", "vss")
+# the core bench ties each rail port to a source node of the same name, and vss to ground
+BENCH_NETS = {"vdd": "vdd", "vddq": "vddq", "vddm": "vddm", "vss": "0"}
+
+
+def rail_terminals(netlist, cell="gmc_core"):
+    """Pieces of each rail at the working transistors' terminals, as (taps, sources) by rail.
+
+    A transistor whose gate sits on a rail belongs to a dummy unit and carries no current. The taps are
+    the body terminals, which Magic places on the well and substrate ties where each unit meets its rail.
+    """
+    taps = {rail: set() for rail in RAILS}
+    sources = {rail: set() for rail in RAILS}
+    for line in subcircuit(netlist, cell)[1:-1]:
+        fields = line.split()
+        if not fields or fields[0][0].lower() != "x" or not any("fet" in field for field in fields):
+            continue
+        if len(fields) < 6:
+            raise SimulationError(f"{cell}: transistor line with too few fields: {line}")
+        drain, gate, source, body = (node.lower() for node in fields[1:5])
+        if gate.split("__")[0] in RAILS:
+            continue
+        for node, found in ((drain, sources), (source, sources), (body, taps)):
+            rail = node.split("__")[0]
+            if rail in found:
+                found[rail].add(node)
+    empty = [rail for rail in RAILS if not taps[rail] or not sources[rail]]
+    if empty:
+        raise SimulationError(f"{cell}: no working transistor on " + ", ".join(empty))
+    return taps, sources
+
+
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, by lower-case name."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        first = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{Path(path).name}: not an ASCII raw file") from error
+    names = [line.split()[1].lower() for line in lines[start:start + count]]
+    values = lines[first:first + count]
+    if len(values) != count:
+        raise SimulationError(f"{Path(path).name}: {len(values)} values for {count} variables")
+    try:
+        numbers = [float(values[0].split()[1])] + [float(line.split()[0]) for line in values[1:]]
+    except (ValueError, IndexError) as error:
+        raise SimulationError(f"{Path(path).name}: garbled value") from error
+    return dict(zip(names, numbers))
+
+
+def spreads_mv(pieces, voltages, instance="xdut", nets=BENCH_NETS):
+    """Highest less lowest voltage over each rail's pieces, in mV."""
+    spreads = {}
+    for rail, nodes in pieces.items():
+        levels = []
+        for node in sorted(nodes):
+            name = f"v({nets[rail]})" if node == rail else f"v({instance}.{node})"
+            if nets[rail] == "0" and node == rail:
+                levels.append(0.0)
+            elif name in voltages:
+                levels.append(voltages[name])
+            else:
+                raise SimulationError(f"operating point has no {name}")
+        spreads[rail] = 1e3 * (max(levels) - min(levels))
+    return spreads
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    taps, sources = rail_terminals((folder / "cells.spice").read_text())
+    voltages = read_operating_point(folder / "rails_op.raw")
+    tap_spreads = spreads_mv(taps, voltages)
+    source_spreads = spreads_mv(sources, voltages)
+    for rail in RAILS:
+        log(f"{rail}: {len(taps[rail])} taps spread {tap_spreads[rail]:.3f} mV, "
+            f"{len(sources[rail])} sources spread {source_spreads[rail]:.3f} mV")
+        emit(f"{rail}_spread_mv", tap_spreads[rail])
+        emit(f"{rail}_source_spread_mv", source_spreads[rail])
+    emit("rail_spread_mv", max(tap_spreads.values()))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, OSError) as error:
+        sys.exit(f"[gmcbench] {error}")
