@@ -28,6 +28,8 @@ BOTTOM_STEPS = [1.5, 1.4, 1.3, 1.2, 1.1, 1.0, 0.9, 0.8]
 BOTTOM_TARGET = 24.75e6
 # 200 mVpp differential full scale
 TONE_PEAK = 0.1
+# the input's common mode moved this far above and below vcm for the held gain at 1 MHz
+COMMON_MODE_SHIFT = 0.1
 
 
 def emit_all(prefix, figures, keys):
@@ -87,7 +89,7 @@ def tuned40(corner):
     try:
         result, _ = find_setting(corner, target, STAIRCASE_40, STEP, SETTLE, "tuned40",
                                  tone=(tone_hz, TONE_PEAK, tone_start, 1.6e-6), noise_stop_hz=target,
-                                 step=STEP_HARMONICS)
+                                 step=STEP_HARMONICS, common_mode=COMMON_MODE_SHIFT)
     except SettingError as error:
         log(f"{corner.name}: no 40 MHz setting: {error}")
         return
@@ -96,6 +98,11 @@ def tuned40(corner):
     emit_all("", result.figures, DIAGNOSTICS + ["edge_mhz", "noise_uvrms", "power_mw"])
     emit("ripple_db", measure.ripple_db(freq, gain, edge))
     emit("stopband_db", measure.stopband_db(freq, gain, edge))
+    emit("edge_to_master", edge_to_master(edge, result))
+    gain_1mhz = measure.gain_at(freq, gain, 1e6)
+    emit("gain_1mhz_db", gain_1mhz)
+    emit("gain_cm_up_change_db", result.figures["gain_cm_up_db"] - gain_1mhz)
+    emit("gain_cm_down_change_db", result.figures["gain_cm_down_db"] - gain_1mhz)
     waves = result.waves
     output = waves["v(outp)"] - waves["v(outn)"]
     emit("hd3_dbc", measure.hd3_dbc(waves["time"], output, tone_hz, tone_start + 0.5e-6, tone_start + 1.6e-6))
@@ -115,6 +122,7 @@ def mismatch(corner):
     freq, gain = result.ac["freq"], result.ac["gain_db"]
     ripple = measure.ripple_db(freq, gain, measure.edge_hz(freq, gain))
     emit_all("", result.figures, DIAGNOSTICS + ["edge_mhz"])
+    emit("edge_to_master", edge_to_master(1e6 * result.figures["edge_mhz"], result))
     emit("ripple_db", ripple)
     emit("ripple_ok", 1 if ripple <= RIPPLE_LIMIT_DB else 0)
 
@@ -189,6 +197,7 @@ def wakeup(corner):
         return
     vtune = setting.figures["vtune_v"]
     emit_all("", setting.figures, DIAGNOSTICS + ["edge_mhz"])
+    emit("edge_to_master", edge_to_master(1e6 * setting.figures["edge_mhz"], setting))
     quiet = setting.waves
     quiet_output = np.abs(quiet["v(outp)"] - quiet["v(outn)"])
     emit("burst_peak_mv", 1e3 * quiet_output[quiet["time"] >= RELEASE].max())
@@ -279,7 +288,8 @@ LOOPS = {"xbuffer_d": ("supply_buffer", "xin_fb", "pm_vdd_deg"),
 def opened_netlist(corner):
     """Opened copies of the loop blocks and of the top level, written beside the run."""
     cells = Path(corner.netlist).read_text()
-    blocks = {block: break_at_gate(cells, block, device) for block, device, _ in LOOPS.values()}
+    blocks = {block: break_at_gate(cells, block, device, (ROOT / f"ip/{block}.spice").read_text())
+              for block, device, _ in LOOPS.values()}
     top, ports = open_top((ROOT / "ip/gmc_filter.spice").read_text(), list(LOOPS), "gmc_filter_loop")
     path = corner.workdir / "loop_open.spice"
     corner.workdir.mkdir(parents=True, exist_ok=True)

@@ -108,11 +108,13 @@ def interpolate_setting(steps, target_hz):
 
 
 def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, noise_stop_hz=None, held=None,
-           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, vtune_ohms=10e3, step=None, after=None):
+           extra="", top="gmc_filter", extra_nodes="", replica=REPLICA, vtune_ohms=10e3, step=None, after=None,
+           common_mode=None):
     """Wake the macro at one vtune, check that the Q loop settled, then hold vddm and run AC.
 
     after is a list of (time, vtune) points that the pin follows once the settle is over; the run then
-    lasts until the last of them.
+    lasts until the last of them. common_mode, in V, adds the held gain at 1 MHz with the input's common
+    mode that far above and below vcm.
     """
     if step is None:
         step = STEP_SEARCH if tone is None else STEP_TONE
@@ -158,6 +160,11 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
                 "setplot noise2",
                 "print inoise_total",
             ]
+        if common_mode:
+            for label, shift in (("up", common_mode), ("down", -common_mode)):
+                control += [f"alter vshift dc = {shift:.6g}", "ac lin 1 1meg 1meg",
+                            f"let gain_cm_{label} = vdb(outp,outn)", f"print gain_cm_{label}"]
+            control += ["alter vshift dc = 0"]
     values = run(corner, name, body, "\n".join(control))
     waves = table(corner.workdir / f"{name}.txt")
     result = Settle(vtune, True, "settled", waves=waves)
@@ -217,6 +224,11 @@ def settle(corner, vtune, name, settle_time=5e-6, tone=None, analyses=True, nois
             if "inoise_total" not in values:
                 raise SimulationError(f"{name}: noise total was not printed")
             figures["noise_uvrms"] = 1e6 * values["inoise_total"]
+        if common_mode:
+            if not {"gain_cm_up", "gain_cm_down"} <= values.keys():
+                raise SimulationError(f"{name}: the gains with the common mode moved were not printed")
+            figures["gain_cm_up_db"] = values["gain_cm_up"]
+            figures["gain_cm_down_db"] = values["gain_cm_down"]
     log(f"{corner.name}: settle at vtune {vtune:.4f} V: {result.reason}, vddm {window_b:.4f} V, "
         f"amplitude {amplitude_b:.3f} V, window difference {figures['window_difference_mv']:.2f} mV")
     return result

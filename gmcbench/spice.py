@@ -63,11 +63,15 @@ def includes(corner):
 
 
 def drive_and_load(input_source=""):
-    """Differential input from vcm through 100 Ohm per side, and 100 fF on each output."""
+    """Differential input from vcm through 100 Ohm per side, and 100 fF on each output.
+
+    vshift moves the input common mode away from vcm, and stays at 0 V unless altered.
+    """
     return f"""* differential input, 100 Ohm per side, biased from vcm
 vin in_diff 0 dc 0 ac 1 {input_source}
-ein_p src_p vcm in_diff 0 0.5
-ein_n src_n vcm in_diff 0 -0.5
+vshift vcm_shifted vcm dc 0
+ein_p src_p vcm_shifted in_diff 0 0.5
+ein_n src_n vcm_shifted in_diff 0 -0.5
 rin_p src_p inp 100
 rin_n src_n inn 100
 
@@ -154,16 +158,32 @@ def subcircuit(text, name):
     return lines[start[0]:end + 1]
 
 
-def break_at_gate(text, name, device):
-    """A copy of a subcircuit whose device gate is cut from its net, with both sides brought out."""
+def break_at_gate(text, name, device, schematic=None):
+    """A copy of a subcircuit whose device gate is cut from its net, with both sides brought out.
+
+    An extracted subcircuit has its devices renumbered, so there the device is found by its model and
+    nets in the schematic text, drain and source either way round, and every finger of it is cut.
+    """
     lines = subcircuit(text, name)
     hits = [k for k, line in enumerate(lines) if line.split() and line.split()[0].lower() == device.lower()]
-    if len(hits) != 1:
+    if not hits and schematic is not None:
+        wanted = [line.split() for line in subcircuit(schematic, name)
+                  if line.split() and line.split()[0].lower() == device.lower()]
+        if len(wanted) != 1:
+            raise SimulationError(f"{name}: device {device} found {len(wanted)} times in the schematic")
+        drain, gate, source, body, model = (field.lower() for field in wanted[0][1:6])
+        for k, line in enumerate(lines):
+            fields = [field.lower() for field in line.split()]
+            if (len(fields) > 5 and fields[0].startswith("x") and fields[5] == model and fields[2] == gate
+                    and {fields[1], fields[3]} == {drain, source} and fields[4] == body):
+                hits.append(k)
+    if not hits or (schematic is None and len(hits) != 1):
         raise SimulationError(f"{name}: device {device} found {len(hits)} times")
-    fields = lines[hits[0]].split()
-    net = fields[2]
-    fields[2] = "loop_in"
-    lines[hits[0]] = " ".join(fields)
+    net = lines[hits[0]].split()[2]
+    for k in hits:
+        fields = lines[k].split()
+        fields[2] = "loop_in"
+        lines[k] = " ".join(fields)
     lines[0] = " ".join(lines[0].split()[:1] + [f"{name}_open"] + lines[0].split()[2:] + ["loop_in", net])
     lines[-1] = f".ends {name}_open"
     return "\n".join(lines)
