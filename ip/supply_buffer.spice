@@ -4,10 +4,15 @@
 
 * supply switch
 * 800/0.5 drops about 80 mV at 10 mA with vpp at 3.0 V and leaks under 1 nA when open
-xsw1 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
-xsw2 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
-xsw3 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
-xsw4 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=58 as=58 pd=400.6 ps=400.6
+* It is drawn as eight fingers of 100 um, as tall as the follower.
+xsw1 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+xsw2 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+xsw3 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+xsw4 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+xsw5 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+xsw6 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+xsw7 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
+xsw8 drain en_b vpp vpp sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.6 ps=200.6
 
 * amplifier supply switch
 * The native input pair conducts at zero gate drive, so the amplifier and clamp supply
