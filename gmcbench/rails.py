@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from .spice import SimulationError, emit, log, subcircuit
+from .spice import SimulationError, emit, log, read_operating_point, subcircuit
 
 RAILS = ("vdd", "vddq", "vddm", "vss")
 # the core bench ties each rail port to a source node of the same name, and vss to ground
@@ -36,26 +36,6 @@ def rail_terminals(netlist, cell="gmc_core"):
     if empty:
         raise SimulationError(f"{cell}: no working transistor on " + ", ".join(empty))
     return taps, sources
-
-
-def read_operating_point(path):
-    """Node voltages of an ASCII raw file of one operating point, by lower-case name."""
-    lines = Path(path).read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        first = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError) as error:
-        raise SimulationError(f"{Path(path).name}: not an ASCII raw file") from error
-    names = [line.split()[1].lower() for line in lines[start:start + count]]
-    values = lines[first:first + count]
-    if len(values) != count:
-        raise SimulationError(f"{Path(path).name}: {len(values)} values for {count} variables")
-    try:
-        numbers = [float(values[0].split()[1])] + [float(line.split()[0]) for line in values[1:]]
-    except (ValueError, IndexError) as error:
-        raise SimulationError(f"{Path(path).name}: garbled value") from error
-    return dict(zip(names, numbers))
 
 
 def spreads_mv(pieces, voltages, instance="xdut", nets=BENCH_NETS):

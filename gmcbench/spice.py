@@ -146,6 +146,26 @@ def table(path):
     return {name.lower(): data[:, k] for k, name in enumerate(names)}
 
 
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, by lower-case name."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        first = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{Path(path).name}: not an ASCII raw file") from error
+    names = [line.split()[1].lower() for line in lines[start:start + count]]
+    values = lines[first:first + count]
+    if len(values) != count:
+        raise SimulationError(f"{Path(path).name}: {len(values)} values for {count} variables")
+    try:
+        numbers = [float(values[0].split()[1])] + [float(line.split()[0]) for line in values[1:]]
+    except (ValueError, IndexError) as error:
+        raise SimulationError(f"{Path(path).name}: garbled value") from error
+    return dict(zip(names, numbers))
+
+
 def subcircuit(text, name):
     """The lines of one subcircuit definition in a netlist."""
     lines = text.splitlines()
