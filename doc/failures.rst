@@ -247,6 +247,55 @@ Drawn core
 * vss straps put a via2 where the master has no third shield track and at the plane's left edge
   (met3.1, met3.4, met3.6). Vias now go only where a shield is present, and the plane is 1 um wider.
 
+Core rails extracted with resistance
+------------------------------------
+
+The drawn core's rails were 1 um of metal2 fed at one end. Extracted with wire resistance they dropped
+27 mV on vdd and 25 mV on vddq along the row. The rails now run on metal5 straps over the row, each
+fed at one label near the middle of the filter, with a via stack at the centre of every unit and four
+vss stacks per unit. The core bench of ``signoff/gmc_core.toml`` (``parasitics = "rc"``) then read a
+spread of 0.18 to 0.82 mV over the units' rail taps, worst on vss at ff_hot.
+
+The spread over the transistors' source terminals reads 17.6 mV on vddq at tt, but it comes from the
+extraction and not from the metal. Magic's resistance extraction puts 206 Ohm between the rail and the
+source of every 36 um and 34.2 um pMOS, and 15 Ohm for the master's 33.84 um shunt pMOS, although the
+kit's generator draws all three with full-length source strips of the same make (100 contacts a
+side, checked in the GDS). qbias's 36 um reference pMOS shows the same 220 to 244 Ohm, against 12 Ohm
+for its 108 um string devices, which put its replica current 9% below the schematic's. The row
+``rail_spread`` is therefore taken at the rail taps (the transistors' body terminals), and the
+source spreads are printed beside it. Run with the core so extracted, the tuned40 bench at tt read
+1.87 dB of ripple, because the master's shunt pair saw vddq about 17 mV above the filter's and
+vddm settled 14 mV above vddq instead of 16 mV below it. The macro's configuration takes the
+capacitance-only extraction of the strapped core.
+
+Drawn leaf blocks
+-----------------
+
+* A resistor row of the supply buffer started at a coordinate left over from the strap loop, so its
+  p-well overlapped the switch's n-well and LVS found vpp shorted to vss. The row now starts at its
+  own coordinate.
+* Metal2 stubs that ended at their via centres, and 0.23 um strips and gate contacts narrower than a
+  via pad, failed the via enclosure rules of both DRC decks. The stubs run past their vias, every via1
+  has its own metal1 pad, and the guard rings are tapped from 0.5 by 0.32 um pads.
+* The supply buffer read 2.27 mV of tracking error at ff_hot with wire resistance (0.45 mV on the
+  schematic), because the bleeder's 100 uA ran along 120 um of metal3 between the output plane and the
+  point where the feedback divider sensed the output. The output link now sits beside the power stage
+  and the ``out`` label at the plane's corner where the sense track leaves (0.74 mV).
+* vref started late after its first drawing. Every multi-row net ran to a metal4 spine at the block's
+  far edge, which put 98 fF on the start-up node ``kick`` and 128 fF on ``tail_bias``, so vref peaked
+  at 2.41 to 2.63 V and the ready margin fell to -0.2 us at ss_cold and ff_hot. Each spine now runs
+  near the middle of its own terminals, and the start-up devices share a row with the tail bias (13 fF
+  and 27 fF). vref still peaks at 1.92 to 2.10 V while it starts, before ready, when no clamp and no
+  rail acts on it.
+* Via centres off the 5 nm grid were rounded to 0.255 um, below the size at which Magic writes a cut,
+  so some resistor contacts were open and LVS found 17 resistors in place of 5. Via centres are
+  snapped to the grid before they are sized.
+* The oscillator output buffer first loaded the four master nodes 0.46 fF apart after extraction
+  (0.07 fF on the schematic), because the comparator's switching nets ran beside its bias and input
+  nets. They now run on the upper tracks with an empty track below them (0.10 fF).
+* With two shorted unit inverters, a 20 kOhm load returned to vdd moved vcm by 20.4 mV at ss_cold,
+  on the schematic and on the extraction. vcm_ref now has three (13.8 mV at most).
+
 Verilog-A model
 ---------------
 

@@ -6,10 +6,12 @@ import sys
 from collections import defaultdict
 
 # row, parameter, conditions, netlist
-MACRO = "extracted core in the schematic macro"
-BLOCK = "schematic block"
-CORE = "extracted core alone"
-MODEL = "Verilog-A model against the extracted core in the schematic macro"
+MACRO = "extracted blocks in the schematic top level"
+BLOCK = "extracted blocks without the core"
+ALONE = "extracted block alone"
+ALONE_RC = "extracted block alone, with wire resistance"
+CORE = "extracted core alone, with wire resistance"
+MODEL = "Verilog-A model against the extracted blocks in the schematic top level"
 ROWS = [
     ("edge_top", "Passband edge, vtune 1.8 V", "Q loop settled", MACRO),
     ("edge_bottom", "Lowest passband edge", "vtune stepped down, master oscillating", MACRO),
@@ -45,6 +47,15 @@ ROWS = [
     ("clamp_peak_step", "Buffer output peak, input stepped to vpp", "block alone", BLOCK),
     ("model_gain", "Model's gain at the edge against the transistors'", "40 MHz setting, magnitude", MODEL),
     ("mismatch_ripple_25", "Mismatch samples with ripple within 1.5 dB", "ss, -40 C, 3.0 V, 25 MHz", MACRO),
+    ("rail_spread", "Largest spread of a core rail over the units", "rail taps, vddq 1.5 V", CORE),
+    ("buffer_tracking", "Supply buffer output less its input", "input 1.5 V, 10 mA load", ALONE_RC),
+    ("limit_level", "Input limit level, vtune at vpp", "through 10 kOhm", ALONE),
+    ("vref_alone_level", "vref", "after a start from power-down", ALONE),
+    ("bias_alone_start", "Bias start to 1% of its current", "from en", ALONE),
+    ("pd_shift_static", "Level shifter static current", "pd high and pd low", ALONE),
+    ("qbias_copy_ratio", "Copy into vddm against four times the replica, less one", "vddq and vddm 1.5 V", ALONE_RC),
+    ("osc_buffer_load_spread", "Spread of the load on the four master nodes", "40 MHz, 0.6 V common mode", ALONE),
+    ("vcm_load_shift", "vcm move with 20 kOhm to either rail", "vdd 1.5 V", ALONE),
 ]
 
 
