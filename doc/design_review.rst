@@ -343,3 +343,43 @@ were built, by reading them against the specification and by the runs named belo
        vddm still moved by 10 mV.
      - The quiet settle of the wakeup bench lasts as long as its tone run, 4.95 us after release.
      - Row ``wakeup`` and the rows of the wakeup bench at every corner.
+
+Review of the drawn leaf blocks and the core's rails
+----------------------------------------------------
+
+The plan for the whole drawn macro was reviewed by reading it against the specification and the
+built netlists, and two more cases came from runs of the landed design with the core extracted with
+wire resistance. The findings on the frequency-lock mode and the assembly are kept with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - LR1
+     - high
+     - The drawn core's rails were 1 um of metal2 fed at one end. Extracted with wire resistance at
+       the tt 40 MHz rails, vdd dropped 27 mV and vddq 25 mV along the row, vss rose 16 mV, and the
+       macro read up to 1.21 dB of ripple at the 40 MHz setting. The capacitance-only extraction
+       hid it.
+     - Metal5 straps over the row, each fed at one label near the middle, with a via stack at the
+       centre of every unit and four vss stacks a unit. ``signoff/gmc_core.toml`` extracts the core
+       with wire resistance. Magic's resistance extraction gives equal pMOS sources 15 to 244 Ohm
+       (Design failures, Core rails extracted with resistance), so the spread is taken at the rail
+       taps and the macro keeps the capacitance-only extraction of the strapped core.
+     - Row ``rail_spread`` (1 mV) and ``core_function`` in ``signoff/gmc_core.toml`` at tt,
+       ss_cold and ff_hot, and every macro row on the strapped core.
+   * - LR2
+     - medium
+     - The datasheet called the ratio of the edge to the master's frequency fixed, from tt runs
+       alone. On the extracted core it runs from 0.976 to 1.017 over the corners and settings, with
+       about 0.3% sigma under mismatch, so a loop on ``osc_out`` places the edge within about 2.5%.
+     - The setting benches print the ratio at every corner and setting, and the mismatch bench for
+       each sample. The datasheet gives the ratio with its spread from a named run, the gain at
+       1 MHz over the corners and its change with the input common mode.
+     - ``edge_to_master`` of ``tuned40``, ``wakeup`` (25 and 45 MHz) and ``mismatch`` (20 samples
+       at ss_cold), tabulated by ``scripts/edge_ratio.py``.

@@ -293,6 +293,14 @@ Drawn leaf blocks
 * The oscillator output buffer first loaded the four master nodes 0.46 fF apart after extraction
   (0.07 fF on the schematic), because the comparator's switching nets ran beside its bias and input
   nets. They now run on the upper tracks with an empty track below them (0.10 fF).
+* With every leaf extracted, a supply buffer woken with its input at vpp peaked at 2.00 V at ff_hot
+  (row ``clamp_peak_wake``, limit 1.98 V, clean-clone run of commit f853598), against 1.92 V on the
+  schematic. Removing the wiring capacitance of the clamp's nets from that netlist took it back to
+  1.96 V. Moving the clamp devices next to the links between the routing channels took their wiring
+  from 30 to 40 fF to 25 to 31 fF and the peak to 1.99 V. The clamp's top divider resistor was then
+  shortened from 3.5 to 1 um, which lowers the level at which the clamp holds the rail from 1.89 to
+  1.92 V to 1.87 to 1.89 V, and the peak read 1.92 to 1.97 V over the four corners (``signoff sim
+  signoff/gmc_filter.toml buffer_clamp``).
 * With two shorted unit inverters, a 20 kOhm load returned to vdd moved vcm by 20.4 mV at ss_cold,
   on the schematic and on the extraction. vcm_ref now has three (13.8 mV at most).
 

@@ -112,8 +112,10 @@ xcl_pull gate excess pull_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1
 xcl_ready pull_source vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * clamp divider
-* The tap is 0.975 of out, which puts the threshold near 1.88 V with vref at 1.835 V, 11 uA at that level.
-xr_top out tap vss sky130_fd_pr__res_high_po w=0.35 l=3.5
+* The tap is about 0.99 of out, and the clamp holds a rail whose input is at vpp at 1.87 to 1.89 V.
+* With a 3.5 um top resistor (1.89 to 1.92 V) the drawn clamp, whose nets carry 20 to 30 fF of wiring,
+* let a rail woken with its input at vpp peak at 1.99 to 2.00 V at ff, 85 C.
+xr_top out tap vss sky130_fd_pr__res_high_po w=0.35 l=1
 xr_bottom tap vss vss sky130_fd_pr__res_high_po w=0.35 l=171
 
 .ends supply_buffer

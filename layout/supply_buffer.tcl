@@ -8,21 +8,24 @@ set switch {100 0.5 8}
 
 # small devices, left to right: name, kind, w, l, diffusion strips, gates, body
 # The input pair is one ABBA row in shared diffusion (fingers ref, feedback, feedback, ref) with
-# a dummy of its own size at each end, every dummy terminal on vss.
+# a dummy of its own size at each end, every dummy terminal on vss. The clamp sits at the right end
+# next to the links between the channels, because wiring on excess, sensed and refd slows the clamp:
+# with the clamp in the middle of the row they carried 30 to 40 fF each, and a rail woken with its
+# input at vpp peaked at 2.00 V at ff_hot.
 set row {
     pair_dummy_left nvt 20 5 {vss vss} {vss} vss
     pair nvt 20 5 {mirror tail gate tail mirror} {ref feedback feedback ref} vss
     pair_dummy_right nvt 20 5 {vss vss} {vss} vss
+    pulldowns nhv 4 0.5 {gate vss out} {hold en_b} vss
+    bleed_switch nhv 4 0.5 {out bleed} {en} vss
+    amp_switch phv 20 0.5 {vpp_amp vpp} {en_b} vpp
+    mirror phv 24 6 {mirror vpp_amp gate} {mirror mirror} vpp_amp
     sinks nhv 4 2 {vss tail vss ctail vss bleed vss bleed vss bleed vss bleed vss bleed vss excess}
         {ibias ibias ibias ibias ibias ibias ibias ibias ibias ibias ibias ibias ibias ibias ibias} vss
     clamp_pair nhv 10 1 {sensed ctail refd} {tap vref} vss
     clamp_pull nhv 4 0.5 {gate pull_source} {excess} vss
     clamp_ready nhv 8 0.5 {pull_source vss} {vref} vss
     clamp_diode nhv 0.5 0.5 {excess vss} {excess} vss
-    pulldowns nhv 4 0.5 {gate vss out} {hold en_b} vss
-    bleed_switch nhv 4 0.5 {out bleed} {en} vss
-    amp_switch phv 20 0.5 {vpp_amp vpp} {en_b} vpp
-    mirror phv 24 6 {mirror vpp_amp gate} {mirror mirror} vpp_amp
     clamp_loads phv 4 1 {sensed vpp_amp excess} {sensed sensed} vpp_amp
     clamp_ref_load phv 4 1 {refd vpp_amp} {refd} vpp_amp
 }
@@ -30,7 +33,7 @@ set row {
 # resistors (w, l, ends) and MIM capacitors (w, l, top plate, bottom plate)
 set resistors {
     feedback_resistor 0.35 50 {out feedback}
-    divider_top 0.35 3.5 {out tap}
+    divider_top 0.35 1.0 {out tap}
     divider_bottom 0.35 171 {tap vss}
 }
 set capacitors {

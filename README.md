@@ -8,10 +8,12 @@ Frequencies", IEEE Journal of Solid-State Circuits, vol. 27, no. 2, 1992, Sectio
 down between bursts and wakes to a tuned response within a few microseconds. The master's frequency
 leaves the macro on `osc_out` for a later on-chip frequency loop.
 
-The core (`gmc_core`, the filter and the master with all their capacitors) is drawn, and every macro
-bench simulates its extracted netlist. The blocks around it (bias, reference, buffers, Q tuning,
-oscillator output) are still schematics with estimated wire loads. A Verilog-A model of the filter
-serves the records that are too long for CI. The datasheet for users of the macro is
+Every block is drawn: the core (`gmc_core`, the filter and the master with all their capacitors) and
+the eight leaf blocks around it (bias, reference, level shifter, input limit, supply buffers, Q
+tuning, common-mode reference and oscillator output), each by a Magic script of its own. Every macro
+bench simulates the extracted netlists of all of them. The top level that joins them is still a
+schematic, with estimated loads for the wires between blocks, until the macro is assembled. A
+Verilog-A model of the filter serves the records that are too long for CI. The datasheet for users of the macro is
 [`doc/datasheet.md`](doc/datasheet.md).
 
 The macro has no clocked logic, so it has no logic bench, Icarus test or OpenROAD flow.
@@ -43,6 +45,9 @@ The macro has no clocked logic, so it has no logic bench, Icarus test or OpenROA
  osc_p,osc_n (y_p,y_n as dummies) -->[osc_buffer on vccd] --> osc_out
 ```
 
+Every block in brackets is drawn by its own script in `layout/` and simulated from its extraction.
+Buffers A and B are one drawn cell placed twice.
+
 The filter is a doubly terminated Cauer ladder (0.25 dB ripple, 34 dB stopband from 2.45 times the
 edge) built from eight unit cells. G1 is two units for 0 dB passband gain, G2 and G7 are the
 terminations, and G3 to G6 form the gyrator that makes the floating inductor. Each cell holds its
@@ -64,7 +69,7 @@ driven by a five-transistor amplifier with a native input pair, and each has a b
 The rails are protected against a `vtune` pin above its range. `vref` is a bandgap from the kit's
 parasitic pnp (1.83 V) with its own start-up from en. Buffer B's input passes through `vtune_limit`,
 a 20 kOhm series resistor and a pMOS clamp that holds the buffer's input at vref. Each buffer also has
-a clamp that pulls its follower gate once the rail passes about 1.88 V. A 1 uA pull-down behind the
+a clamp that pulls its follower gate once the rail passes about 1.87 V. A 1 uA pull-down behind the
 series resistor takes an open pin to the bottom of the range, and leaves vddq about 20 mV below a
 1.8 V pin. vref raises a ready signal 0.1 to 0.5 us after it has settled. Until then the followers'
 gates are held low and the limit's clamp is held off, so that no clamp acts on a reference that is
@@ -161,7 +166,7 @@ read as printed in mV repeated at commit e8f532c), where every row was measured 
 |---|---|---|
 | function | deck | gain at 5 MHz less gain at 200 MHz, `vtune` at 1.5 V, Fourier after 4 us |
 | tuning | command | edge and highest settled rail with the pin driven to 1.8 V through 100 Ohm; `vtune` stepped down until the edge is 24.75 MHz or less with the master oscillating and vddm settled, each step confirmed by its AC edge, with the stop reason |
-| tuned40 | command | 40 MHz search, ripple, stopband, input noise, power, HD3 of a 200 mVpp tone at a third of the edge, hold error, vdd minus vddm, and the output at the master's frequency before the tone starts |
+| tuned40 | command | 40 MHz search, ripple, stopband, input noise, power, HD3 of a 200 mVpp tone at a third of the edge, hold error, vdd minus vddm, and the output at the master's frequency before the tone starts; the edge over the master's frequency, and the gain at 1 MHz with the input common mode at vcm and 100 mV above and below it |
 | mismatch | command | 20 seeded samples at ss, -40 C, each with its own 25 MHz search: ripple within 1.5 dB, vdd minus vddm |
 | wakeup | command | at the 25 and 45 MHz settings: the confirming settles run with the input quiet and give the highest output before the master's amplitude builds; then one run from `pd` release at the accepted setting with a tone at the edge gives the time until the tone's gain stays within 0.5 dB, master, bias and vref start times, seed level, peak rail, tone against AC gain, osc_out frequency and duty cycle, and master vddm against the filter cell's small-signal lossless vdd; at 45 MHz that run goes on to drop `vtune` to 0.5 V for 1 us and gives the master's restart time |
 | model | command | 40 MHz search on the transistors, the Verilog-A model's parameters fitted from `gm_cell` at the held rails and its node capacitances read from the extracted core, then the model's gain against the transistors' at their edge |
@@ -172,7 +177,15 @@ read as printed in mV repeated at commit e8f532c), where every row was measured 
 | vtune_wake | deck | dip and charge drawn from the `vtune` pin at wake-up, pin driven from 1.8 V through 10 kOhm |
 | buffer_clamp | deck | the buffers and the input limit alone: pass level at 1.8 V, peak after a step to vpp and at wake-up into a settled vref |
 | vref | deck | vref level, start time, ready margin, supply and power-down leakage; level and spread over 20 mismatch samples at tt |
-| core | deck | the drawn core alone (`signoff/gmc_core.toml`), rails from bench sources: gain at 5 MHz less gain at 200 MHz |
+| core | deck | the drawn core alone (`signoff/gmc_core.toml`, extracted with wire resistance), rails from bench sources: gain at 5 MHz less gain at 200 MHz, and the spread of each rail over the units' rail taps from an operating point (`gmcbench/rails.py`) |
+| supply_buffer | deck | the drawn buffer alone, extracted with wire resistance (`signoff/supply_buffer.toml`): output at its label less its 1.5 V input with 10 mA of load |
+| vtune_limit | deck | the drawn input limit alone: its level with the pin pulled to vpp through 10 kOhm |
+| vref (block) | deck | the `vref` deck on the drawn reference alone (`signoff/vref.toml`): its settled level |
+| bias | deck | the drawn bias alone: start of a copied current to within 1% |
+| pd_shift | deck | the drawn level shifter alone: largest static current from vpp or vccd with `pd` high and low |
+| qbias_copy | deck | the drawn Q-tuning current alone, extracted with wire resistance: current into vddm against four times the replica pair's (`gmcbench/qbias.py`) |
+| osc_buffer_load | deck | the drawn oscillator output alone: spread of the input capacitance of the four master nodes at 40 MHz |
+| vcm_ref | deck | the drawn common-mode reference alone: larger move of vcm with 20 kOhm to vss or to vdd |
 | osc_buffer | deck | outside CI (`crossings/crossings.toml`), the oscillator output on the master alone: cycles missed over a vddq ramp, frequency error, duty cycle, input capacitance of each master node and vccd current at 25 and 45 MHz, level and current in power-down |
 | edge_vtune, distortion, long_spectrum, unit_mismatch, ripple_spread | command | outside CI (`records/records.toml`, `make records`), the Verilog-A model fitted at the run's corner: edge against `vtune`, HD3 and IM3 against level, a long spectrum, the unit's mismatch from one fixed-seed sample, and the ripple over 200 draws |
 | settle_comparison | command | outside CI (`records/records.toml`), each mismatch sample at ss, -40 C: its 25 MHz setting found as in `mismatch`, then a 2 us settle at the same `vtune`, held and swept in AC whether or not it is accepted; both settles' window difference, amplitude, held vddm, hold error, edge, ripple and acceptance |
@@ -217,9 +230,9 @@ check into a failing one.
 
 ## Layout
 
-The core `gmc_core` is drawn by `layout/gmc_core.tcl`, a Magic script that places the kit's device
-generators and draws its own straight wires. `make layout` writes `build/layout/gmc_core.gds`, which is
-not committed.
+Each block is drawn by its own Magic script in `layout/`, which places the kit's device generators and
+draws its own straight wires. `make layout` runs every script and writes `build/layout/BLOCK.gds`,
+which is not committed. The core `gmc_core` is drawn by `layout/gmc_core.tcl`.
 
 ![Layout of the core](doc/gmc_core.png)
 
@@ -236,6 +249,12 @@ the same unit. The master's tracks and capacitors start beyond the middle dummy,
 separates the two capacitor fields, and no master net crosses a filter net. The halves of the notch
 capacitor have opposite plate orientation, so that their bottom-plate parasitic loads node 1 and node 3
 alike.
+
+The rails run on metal5 straps over the row (the grey bands in the picture): vss over the nMOS, vdd
+over the filter's pMOS, vddm over the master's and vddq above the row across both. Each strap carries
+one label near the middle of the filter (vddm in the middle of the master), and every unit reaches its
+straps through via stacks at its centre, with four vss stacks a unit, so that the units see equal
+drops.
 
 | Capacitor | Units | Unit w by l (um) | MIM capacitance (pF) |
 |---|---|---|---|
@@ -271,7 +290,7 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 | Command | What it does |
 |---|---|
 | `make sim` | function and tuned40 benches at the typical corner (`CORNER=ss_cold` for another) |
-| `make layout` | draws the core into `build/layout/gmc_core.gds` |
+| `make layout` | draws every block into `build/layout/BLOCK.gds` |
 | `make model` | compiles the model's unit cell with OpenVAF into `build/model/gm_unit.osdi` |
 | `make png` | redraws `doc/gmc_core.png` from that layout |
 | `make test` | unit tests, the model, the core's layout, then `signoff run` whole on every configuration in `signoff/` |

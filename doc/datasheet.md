@@ -10,11 +10,13 @@ Solid-State Circuits, vol. 27, no. 2, 1992, Section IV). You never trim Q. The m
 between bursts and returns to a tuned response within a few microseconds, and it gives you the
 master's frequency on `osc_out`, so that a frequency loop on your chip can set `vtune`.
 
-The core (`gmc_core`, the eight filter cells, the two master cells and all their capacitors) is
-drawn. The bias, reference, supply buffers, Q-tuning current and oscillator output around it are
-still schematics with estimated wire loads. Every figure below says which netlist it comes from.
-"Extracted core in the schematic macro" is the macro's schematic with `gmc_core` replaced by its
-Magic extraction. "Model" is the Verilog-A model of the filter.
+Every block of the macro is drawn: the core (`gmc_core`, the eight filter cells, the two master cells
+and all their capacitors) and the bias, reference, level shifter, input limit, supply buffers,
+Q-tuning current, common-mode reference and oscillator output around it. The blocks are not yet
+placed together, so the top level that joins them is a schematic with estimated wire loads between
+blocks. Every figure below says which netlist it comes from. "Extracted blocks in the schematic top
+level" is the macro's schematic with every block replaced by its Magic extraction. "Model" is the
+Verilog-A model of the filter.
 
 ## Pins
 
@@ -212,12 +214,25 @@ buffers and no Q loop, so it does not show the wake-up or the response to a `vtu
 
 ![Layout of the core](gmc_core.png)
 
-The drawn core measures 442.3 um by 133.22 um (0.0589 mm2), the bounding box of `gmc_core` written
-by `make layout` at commit b58fbe6. The blocks around the core are not drawn yet, so the size of the
-whole macro is not known.
+Every block is drawn by its own Magic script from the kit's device generators. The sizes below are the
+bounding boxes that `make layout` wrote at commit f853598. The blocks are not yet placed together, so
+the size of the whole macro is not known. Their own areas add up to 0.191 mm2 with buffers A and B
+counted twice, and the two 75 pF rail decouplers take 0.075 mm2 more.
+
+| Block | Width (um) | Height (um) | Matching drawn |
+|---|---|---|---|
+| gmc_core | 442.3 | 141.8 | one gm cell in one row with dummies, filter and master alike |
+| supply_buffer (twice) | 219.2 | 116.1 | native input pair in common centroid with dummies, feedback resistor and lead capacitor beside it |
+| vref | 189.6 | 196.7 | 5 by 5 pnp array around the single unit, mirrors with dummies, branch resistors interleaved |
+| qbias | 122.2 | 203.4 | pass device and its four copies as five units in one common-centroid row with dummies, replica pair drawn as the master's inverters, string and ladder interleaved |
+| vtune_limit | 86.3 | 66.4 | input pair mirrored about its tails |
+| bias | 84.3 | 59.4 | mirror and 1:4 pair each about its single device |
+| osc_buffer | 62.6 | 39.8 | the input pair and its dummy pair alike, at equal pitch |
+| pd_shift | 38.2 | 30.1 | none needed |
+| vcm_ref | 10.6 | 55.4 | the filter cell's inverter columns |
 
 The matching of the filter to its master sets both the Q and the ratio of the edge to the master's
-frequency, and the layout is drawn for it:
+frequency, and the core is drawn for it:
 
 - One gm cell is drawn once and placed thirteen times in one row, in the same orientation: a dummy,
   G1a to G7, a dummy, the master's two cells and a dummy.
@@ -228,6 +243,8 @@ frequency, and the layout is drawn for it:
 - Each differential node runs as a pair of equal length, with a vss shield track between pairs.
 - The halves of the notch capacitor have opposite plate orientation, so that their bottom-plate
   parasitic loads both ends alike.
+- The rails run on metal5 straps over the row, fed near the middle, with a via stack at every unit.
+  Extracted with wire resistance, each rail stays within 1 mV over the units (row `rail_spread`).
 
 In the clean-clone run of commit 1783afa the extraction put 178 to 235 fF of wiring on each node to
 vss, 3.5 to 4.3% of a filter node and 4.8% of a master node, and Magic found no coupling between a
