@@ -372,7 +372,8 @@ wire resistance. The findings on the frequency-lock mode and the assembly are ke
        (Design failures, Core rails extracted with resistance), so the spread is taken at the rail
        taps and the macro keeps the capacitance-only extraction of the strapped core.
      - Row ``rail_spread`` (1 mV) and ``core_function`` in ``signoff/gmc_core.toml`` at tt,
-       ss_cold and ff_hot, and every macro row on the strapped core.
+       ss_cold and ff_hot, and every macro row on the strapped core. Clean-clone run of commit
+       cfcd432: 0.18 to 0.82 mV, and ripple_40 0.31 to 0.40 dB.
    * - LR2
      - medium
      - The datasheet called the ratio of the edge to the master's frequency fixed, from tt runs
@@ -382,4 +383,6 @@ wire resistance. The findings on the frequency-lock mode and the assembly are ke
        each sample. The datasheet gives the ratio with its spread from a named run, the gain at
        1 MHz over the corners and its change with the input common mode.
      - ``edge_to_master`` of ``tuned40``, ``wakeup`` (25 and 45 MHz) and ``mismatch`` (20 samples
-       at ss_cold), tabulated by ``scripts/edge_ratio.py``.
+       at ss_cold), tabulated by ``scripts/edge_ratio.py``. Clean-clone run of commit cfcd432:
+       0.979 to 1.017 over the corners and settings, and 1.16% sigma over the samples, which is
+       more than the 0.3% that the plan assumed.

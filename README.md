@@ -109,56 +109,68 @@ holds vddm at its transient mean. That hold is a measuring device of the bench, 
 The table gives the least and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
 -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the figure at tt. It was printed by
 `scripts/key_parameters.py` from the `values.csv` files of the run of `.ci/run` on a clean clone of
-commit b00b18d. The Netlist column says what was simulated. "Extracted core in the schematic macro"
-is the macro's schematic with `gmc_core` replaced by its Magic extraction, "extracted core alone" is
-the core bench of `signoff/gmc_core.toml` (tt, ss_cold and ff_hot), and "schematic block" is a block
-bench without the core. Power and the vref spread are judged at tt only, and the mismatch share (20
-fixed-seed samples) at ss_cold only.
+commit cfcd432. The Netlist column says what was simulated. "Extracted blocks in the schematic top
+level" is the macro's schematic with every block replaced by its Magic extraction of capacitance,
+"extracted blocks without the core" a bench of `signoff/gmc_filter.toml` that runs some of those
+blocks alone, "extracted core alone" the core bench of `signoff/gmc_core.toml` and "extracted block
+alone" the bench of a block's own configuration (tt, ss_cold and ff_hot each). Power and the vref
+spread are judged at tt only, and the mismatch share (20 fixed-seed samples) at ss_cold only.
 
 | Parameter | Min | Typ | Max | Unit | Conditions | Netlist |
 |---|---|---|---|---|---|---|
-| Passband edge, vtune 1.8 V | 57.25 | 74.59 | 82.39 | MHz | Q loop settled | extracted core in the schematic macro |
-| Lowest passband edge | 18.84 | 19.99 | 24.04 | MHz | vtune stepped down, master oscillating | extracted core in the schematic macro |
-| Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted core in the schematic macro |
-| Passband ripple | 0.3103 | 0.3146 | 0.4044 | dB | 40 MHz setting | extracted core in the schematic macro |
-| HD3, 200 mVpp at edge/3 | -53.27 | -50.65 | -47.15 | dBc | 40 MHz setting | extracted core in the schematic macro |
-| Master's frequency at the quiet output | -150.9 | -145 | -140.5 | dB | 40 MHz setting, against a 100 mV peak tone | extracted core in the schematic macro |
-| Stopband beyond 2.5 x edge (stretch) | 32.75 | 33.69 | 33.83 | dB | 40 MHz setting | extracted core in the schematic macro |
-| Input noise, 1 MHz to edge (stretch) | 95.81 | 115.8 | 132 | uV | 40 MHz setting, from .noise | extracted core in the schematic macro |
-| Power from all supplies | 15.18 | 15.18 | 15.18 | mW | 40 MHz setting | extracted core in the schematic macro |
-| Power-down current | 0.0001688 | 0.0002301 | 0.006132 | uA | pd high, vtune 1.8 V | extracted core in the schematic macro |
-| Wake-up to 0.5 dB at the edge | 1.96 | 2.28 | 2.96 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
-| Master start to 10% of amplitude | 1.84 | 2.12 | 2.8 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
-| Bias start to 10% | 0.1826 | 0.2269 | 0.2968 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
-| Master's offset when vddm first reaches its final value | 1.306 | 5.004 | 8.766 | mV | 25 and 45 MHz settings | extracted core in the schematic macro |
-| Highest output in a quiet wake-up | 0.04437 | 0.06265 | 0.07547 | mV | 25 and 45 MHz settings, input quiet | extracted core in the schematic macro |
-| Master restart after vtune at 0.5 V for 1 us | 1.089 | 1.222 | 1.644 | us | 45 MHz setting, to 10% of amplitude | extracted core in the schematic macro |
-| vddm less the filter cell's small-signal lossless vdd | -12.2 | -6.529 | -4.694 | mV | 25 and 45 MHz settings | extracted core in the schematic macro |
-| osc_out frequency against the master's | -0.02577 | -0.01999 | 0.04038 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
-| osc_out duty cycle | 49.3 | 51.48 | 52.79 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
-| Gain 5 MHz less gain 200 MHz | 33.37 | 33.95 | 37.77 | dB | vtune 1.5 V | extracted core in the schematic macro |
-| Gain 5 MHz less gain 200 MHz, core alone | 30.17 | 32.89 | 37.86 | dB | vddq 1.5 V, vdd and vddm 40 mV lower | extracted core alone |
-| Highest rail at wake-up, vtune at vpp | 1.831 | 1.847 | 1.847 | V | through 10 kOhm | extracted core in the schematic macro |
-| Highest rail at wake-up, vtune 1.98 V | 1.827 | 1.845 | 1.845 | V | through 10 kOhm | extracted core in the schematic macro |
-| vddq settling after vtune falls 0.5 V | 0.1944 | 0.3229 | 0.9097 | us | within 10 mV | extracted core in the schematic macro |
-| Phase margin, buffer A | 55.88 | 56.92 | 68.13 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
-| Phase margin, buffer B | 55.16 | 55.3 | 61.74 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
-| Phase margin, qbias regulation | 59.03 | 73.93 | 91.38 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
-| vref | 1.827 | 1.834 | 1.834 | V | block alone | schematic block |
-| vref start to 1% | 0.3712 | 0.3712 | 0.5729 | us | block alone, from en | schematic block |
-| vref mismatch sigma | 0.009758 |  | 0.009758 | V | 20 samples at tt | schematic block |
-| Charge drawn from vtune at wake-up | 0.02128 | 0.02489 | 0.02839 | pC | pin from 1.8 V through 10 kOhm | extracted core in the schematic macro |
-| Buffer output peak, input stepped to vpp | 1.899 | 1.913 | 1.915 | V | block alone | schematic block |
-| Model's gain at the edge against the transistors' | 0.04335 | 0.09025 | 0.1182 | dB | 40 MHz setting, magnitude | Verilog-A model against the extracted core in the schematic macro |
-| Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz | extracted core in the schematic macro |
+| Passband edge, vtune 1.8 V | 57.17 | 74.47 | 82.25 | MHz | Q loop settled | extracted blocks in the schematic top level |
+| Lowest passband edge | 18.81 | 19.96 | 24 | MHz | vtune stepped down, master oscillating | extracted blocks in the schematic top level |
+| Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted blocks in the schematic top level |
+| Passband ripple | 0.3103 | 0.3149 | 0.4044 | dB | 40 MHz setting | extracted blocks in the schematic top level |
+| HD3, 200 mVpp at edge/3 | -53.39 | -50.76 | -47.24 | dBc | 40 MHz setting | extracted blocks in the schematic top level |
+| Master's frequency at the quiet output | -152.8 | -146.9 | -142.5 | dB | 40 MHz setting, against a 100 mV peak tone | extracted blocks in the schematic top level |
+| Stopband beyond 2.5 x edge (stretch) | 32.77 | 33.71 | 33.79 | dB | 40 MHz setting | extracted blocks in the schematic top level |
+| Input noise, 1 MHz to edge (stretch) | 95.75 | 115.8 | 131.9 | uV | 40 MHz setting, from .noise | extracted blocks in the schematic top level |
+| Power from all supplies | 15.39 | 15.39 | 15.39 | mW | 40 MHz setting | extracted blocks in the schematic top level |
+| Power-down current | 0.0001929 | 0.0002566 | 0.006159 | uA | pd high, vtune 1.8 V | extracted blocks in the schematic top level |
+| Wake-up to 0.5 dB at the edge | 2.067 | 2.44 | 3.16 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Master start to 10% of amplitude | 1.96 | 2.28 | 3 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Bias start to 10% | 0.2468 | 0.3014 | 0.3884 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Master's offset when vddm first reaches its final value | 1.301 | 4.86 | 8.6 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Highest output in a quiet wake-up | 0.04379 | 0.06152 | 0.07173 | mV | 25 and 45 MHz settings, input quiet | extracted blocks in the schematic top level |
+| Master restart after vtune at 0.5 V for 1 us | 1.156 | 1.178 | 1.733 | us | 45 MHz setting, to 10% of amplitude | extracted blocks in the schematic top level |
+| vddm less the filter cell's small-signal lossless vdd | -12.19 | -6.524 | -4.693 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| osc_out frequency against the master's | -0.01552 | -9.06e-05 | 0.005081 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| osc_out duty cycle | 48.26 | 51.48 | 52.83 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Gain 5 MHz less gain 200 MHz | 33.4 | 33.97 | 37.77 | dB | vtune 1.5 V | extracted blocks in the schematic top level |
+| Gain 5 MHz less gain 200 MHz, core alone | 30.87 | 31.85 | 33.1 | dB | vddq 1.5 V, vdd and vddm 40 mV lower | extracted core alone, with wire resistance |
+| Highest rail at wake-up, vtune at vpp | 1.831 | 1.846 | 1.847 | V | through 10 kOhm | extracted blocks in the schematic top level |
+| Highest rail at wake-up, vtune 1.98 V | 1.827 | 1.843 | 1.845 | V | through 10 kOhm | extracted blocks in the schematic top level |
+| vddq settling after vtune falls 0.5 V | 0.2115 | 0.3389 | 0.9169 | us | within 10 mV | extracted blocks in the schematic top level |
+| Phase margin, buffer A | 54.9 | 56.45 | 68.14 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
+| Phase margin, buffer B | 54.01 | 54.67 | 61.72 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
+| Phase margin, qbias regulation | 53.65 | 70.12 | 89.3 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
+| vref | 1.826 | 1.832 | 1.832 | V | block alone | extracted blocks without the core |
+| vref start to 1% | 0.4759 | 0.5188 | 0.7081 | us | block alone, from en | extracted blocks without the core |
+| vref mismatch sigma | 0.01131 |  | 0.01131 | V | 20 samples at tt | extracted blocks without the core |
+| Charge drawn from vtune at wake-up | 0.02165 | 0.02401 | 0.0319 | pC | pin from 1.8 V through 10 kOhm | extracted blocks in the schematic top level |
+| Buffer output peak, input stepped to vpp | 1.892 | 1.914 | 1.914 | V | block alone | extracted blocks without the core |
+| Model's gain at the edge against the transistors' | 0.04327 | 0.09001 | 0.1178 | dB | 40 MHz setting, magnitude | Verilog-A model against the extracted blocks in the schematic top level |
+| Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz | extracted blocks in the schematic top level |
+| Largest spread of a core rail over the units | 0.1836 | 0.4992 | 0.8193 | mV | rail taps, vddq 1.5 V | extracted core alone, with wire resistance |
+| Supply buffer output less its input | -0.536 | 0.069 | 0.744 | mV | input 1.5 V, 10 mA load | extracted block alone, with wire resistance |
+| Input limit level, vtune at vpp | 1.83 | 1.833 | 1.836 | V | through 10 kOhm | extracted block alone |
+| vref | 1.827 | 1.832 | 1.832 | V | after a start from power-down | extracted block alone |
+| Bias start to 1% of its current | 0.2155 | 0.2287 | 0.2672 | us | from en | extracted block alone |
+| Level shifter static current | 0.1145 | 0.2948 | 0.5746 | uA | pd high and pd low | extracted block alone |
+| Copy into vddm against four times the replica, less one | 0.2205 | 0.2913 | 0.3204 | % | vddq and vddm 1.5 V | extracted block alone, with wire resistance |
+| Spread of the load on the four master nodes | 0.1008 | 0.1008 | 0.1616 | fF | 40 MHz, 0.6 V common mode | extracted block alone |
+| vcm move with 20 kOhm to either rail | 7.901 | 8.996 | 13.79 | mV | vdd 1.5 V | extracted block alone |
 
 Every row of the specification and of the project was met at every corner in that run, except
 `lossless_error` (-12.2 to -4.7 mV against 5 mV), which stands in `signoff/pending` as out of reach
-after three recorded attempts. Both planted circuit faults and the layout fault were caught. The
-crossings of the specification's ranges outside the four corners are in `doc/crossings.rst` (`make
-crossings` at commit 7212b6f, with the four wakeup runs whose quiet-output row signoff had not yet
-read as printed in mV repeated at commit e8f532c), where every row was measured and met except
-`lossless_error` (-12.0 to -7.6 mV).
+with its three attempts in `doc/attempts/`. `signoff/gmc_core.toml` and the eight leaf
+configurations ended in SIGNOFF PASS, `signoff/gmc_filter.toml` in SIGNOFF OPEN, and both planted
+circuit faults and the layout fault were caught. The crossings of the specification's ranges
+outside the four corners are in `doc/crossings.rst` (`make crossings` at commit 7212b6f, on the
+schematic blocks around the extracted core, with the four wakeup runs whose quiet-output row signoff
+had not yet read as printed in mV repeated at commit e8f532c), where every row was measured and met
+except `lossless_error` (-12.0 to -7.6 mV).
 
 ## Testbenches
 
@@ -265,7 +277,8 @@ drops.
 | Master node, each | 26 | 7.62 by 7.62 | 3.150 |
 | Cdd | 4 | 24.84 by 24.84 | 5.002 |
 
-`signoff run signoff/gmc_core.toml` holds the core alone to DRC, LVS and the row `core_function`. The
+`signoff run signoff/gmc_core.toml` holds the core alone to DRC, LVS and the rows `core_function` and
+`rail_spread`, extracted with wire resistance. The
 bench `core` applies the rails directly: vddq at 1.5 V, and vdd and vddm 40 mV below it, so that every
 cell is lossy and the core is stable without the Q loop. In the clean-clone run of commit 1783afa the
 extracted netlist has 402 devices (156 transistors, 36 of them the dummies', and 246 MIM units) and
@@ -277,6 +290,14 @@ extracted netlist has 402 devices (156 transistors, 36 of them the dummies', and
 | Node L (nlp, nln) | 2544 | 178, 182 | fF |
 | Node 3 (outp, outn) | 3271 | 235, 231 | fF |
 | Master (osc_p, osc_n, y_p, y_n) | 3150 | 206, 210, 211, 212 | fF |
+
+Each leaf block has its own configuration, `signoff/BLOCK.toml` of kind analog on the corners of
+`signoff/blocks.limits.toml`, which holds it to DRC, LVS and one row on the block alone (the last
+nine rows of the key-parameter table). The supply buffer and qbias, whose rails carry milliamps, are
+extracted with wire resistance there. Their sizes and the matching that each holds are in the
+datasheet's Layout section. The buffer's follower is one row of twenty 100/1 um fingers with the
+eight fingers of its switch beside it and its drain on ten metal3 bands, the drop written beside the
+wires coming to about 5 mV at 10 mA.
 
 ## Running
 
@@ -303,33 +324,31 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 
 ## Simulation time
 
-The run of `.ci/run` on a clean clone of commit b00b18d, with an empty HOME, took 16.7 minutes of
-wall time and 99.0 CPU-minutes (5895 s user and 45 s system time of all its processes, from
+The run of `.ci/run` on a clean clone of commit cfcd432, with an empty HOME, took 24.5 minutes of
+wall time and 125.3 CPU-minutes (7460 s user and 59 s system time of all its processes, from
 `/usr/bin/time`) on 8 cores, within the 150 CPU-minutes that the plan allows. `signoff run
-signoff/gmc_filter.toml` took 842 s of it for the rows and 111 s for the two circuit faults. The run
-of commit 240a133, which differs from it in the documents and in code shared between the model
-bench, the records and the plot scripts, took 92.4 CPU-minutes and 15.3 minutes, and gave the same
-key-parameter table.
+signoff/gmc_filter.toml` took 959 s of it for the rows and 147 s for the two circuit faults. The
+clean-clone run of commit b00b18d, with the core extracted and every other block a schematic, had
+taken 99.0 CPU-minutes.
 
-The CPU time of single runs on the same machine, each from `/usr/bin/time` around `signoff sim ...
---corner C` while two to eight other runs shared the cores, shows where it goes.
+With every block extracted, single macro runs take 1.4 to 1.6 times as long as on the schematic
+blocks. The table gives the CPU time of single runs on this machine, each from `/usr/bin/time` around
+`signoff sim ... --corner C` while two to eight other runs shared the cores. The runs marked f853598
+were made with every leaf extracted on the tree that became that commit.
 
 | Bench | Runs in CI | CPU seconds per run | Corner and commit of the measured run |
 |---|---|---|---|
-| mismatch | 20 | 45 | two samples at ss_cold, b58fbe6 |
-| wakeup | 8 | 100 (25 MHz), 172 (45 MHz, with the restart) | tt, f73ad88 |
-| clamp | 4 | 193 | tt, b58fbe6 |
-| tuned40 | 4 | 122 | tt, b58fbe6 |
-| tuning | 4 | 79 to 97 | ss_cold and tt, b58fbe6 |
-| model | 4, and 4 more for its fault | 69 to 99 | tt to ff_hot, 35b9ad3 and 882534c |
-| function | 4 | 67 | tt, b58fbe6 |
-| loop | 4 | 49 | tt, b58fbe6 |
-| `signoff run signoff/gmc_core.toml` | 1 | 86 | whole configuration, b58fbe6 |
-
-The clean-clone runs of commits 1783afa and b58fbe6, made on another machine of the same kind, took
-254 and 242 CPU-minutes. On this machine the whole `signoff run signoff/gmc_filter.toml` of commit
-b58fbe6 took 67 CPU-minutes (`-j 4`), so most of that difference lies in the machine, not in the
-benches.
+| mismatch | 20 | 45 | two samples at ss_cold, b58fbe6, schematic blocks |
+| wakeup | 8 | 233 (45 MHz, with the restart) | tt, f853598 |
+| clamp | 4 | 272 | tt, f853598 |
+| tuned40 | 4 | 190 | tt, f853598 |
+| tuning | 4 | 79 to 97 | ss_cold and tt, b58fbe6, schematic blocks |
+| model | 4, and 4 more for its fault | 69 to 99 | tt to ff_hot, 35b9ad3 and 882534c, schematic blocks |
+| function | 4 | 107 | tt, f853598 |
+| loop | 4 | 82 | tt, f853598 |
+| `signoff run signoff/gmc_core.toml` | 1 | 515 | whole configuration with wire resistance, 626327e |
+| `signoff run signoff/supply_buffer.toml` | 1 | 74 | whole configuration with wire resistance, cfcd432 |
+| `signoff run signoff/qbias.toml` | 1 | 56 | whole configuration with wire resistance, 09a90ce |
 
 ## Known issues
 
@@ -341,11 +360,26 @@ benches.
   `vco_start` at ss_hot and 45 MHz, so the row stays printed as unmet, and the ripple meets its row
   with margin.
 - The rails wait for vref's ready signal, so they start about 0.85 us (tt) to 1.0 us (ss, -40 C)
-  after `pd` falls, 0.6 to 0.8 us later than before. The macro wakes in 1.96 to 2.96 us over the four
-  corners (limit 5 us), where it took 1.24 to 2.12 us before the ready signal (clean-clone run of
-  commit 284f5da).
-- signoff prints every macro row as judged "on the schematic", because the blocks around the core are
-  schematics. The netlists of those runs hold the core as extracted by Magic.
+  after `pd` falls. With every block extracted the macro wakes in 2.07 to 3.16 us over the four
+  corners (limit 5 us), against 1.96 to 2.96 us with the schematic blocks (clean-clone run of commit
+  b00b18d), and the master's start at ss_hot and the 25 MHz setting reads 3.0 us, at the limit of
+  `vco_start`, where it read 2.8 us.
+- signoff prints every macro row as judged "on the schematic", because the gm cell's schematic is
+  listed for the model bench and the top level is still a schematic. The netlists of those runs hold
+  every block as extracted by Magic. The wires between blocks are estimated loads in
+  `ip/gmc_filter.spice` until the macro is assembled.
+- The macro's configuration simulates the core and the leaf blocks from their capacitance-only
+  extraction. Magic's resistance extraction puts 206 to 244 Ohm in series with the source of every
+  34.2 and 36 um pMOS and 12 to 15 Ohm with the master's 33.84 um and qbias's 108 um pMOS, although
+  the kit's generator draws them alike. With the core so extracted the master's shunt pair sees vddq
+  about 17 mV above the filter's, and the tuned40 bench read 1.87 dB of ripple at tt. The core's rail
+  spread is therefore judged at the units' rail taps (Design failures, Core rails extracted with
+  resistance).
+- vref overshoots to 1.92 to 2.10 V while it starts, before its ready signal, when neither a clamp nor
+  a rail acts on it.
+- The layout scripts of vref, bias and pd_shift repeat one routine that draws a device row with its
+  routing channels, and every script repeats its few drawing helpers, so that each block is drawn by
+  one script that stands alone.
 - The model's HD3 at tt, 200 mVpp and the 40 MHz setting reads -60.6 dBc, 3.4 dB below the extracted
   core alone with ideal rails and 10 dB below the macro, whose rails carry the supply buffers' ripple
   (Records, `make records`). Use the model for the shape of the linearity curves, not for the macro's
@@ -354,6 +388,7 @@ benches.
   quarter of the core bench's ngspice time.
 - Extraction puts 178 to 235 fF of wiring on each node of the core to vss, about 6 fF of it for each
   MIM unit from the overlap and fringe of its metal4 top plate. The master's nodes gain a little more
-  than the filter's (4.8% against 3.5 to 4.3% of the node). In the tuning, tuned40 and wakeup runs at
-  tt the edge sat between 0.2% above and 2.2% below the master's frequency, so a setting search often
+  than the filter's (4.8% against 3.5 to 4.3% of the node). The edge over the master's frequency
+  runs from 0.979 to 1.017 over the corners and the 25, 40 and 45 MHz settings, with 1.16% sigma
+  over 20 mismatch samples at ss_cold (`doc/datasheet.md`, Frequency loop), so a setting search often
   needs its one correction.

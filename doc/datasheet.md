@@ -56,45 +56,55 @@ The table gives the least and greatest figure over the corners tt (3.3 V, 27 C),
 only, and the mismatch row at ss_cold only.
 
 Source: printed by `scripts/key_parameters.py` from the `values.csv` files of the run of `.ci/run` on
-a clean clone of commit b00b18d. "Schematic block" is a block bench without the core, and "extracted
-core alone" the drawn core with its rails applied by the testbench.
+a clean clone of commit cfcd432. "Extracted blocks without the core" is a bench of some blocks
+without the core, "extracted core alone" the drawn core with its rails applied by the testbench,
+and "extracted block alone" a block in its own testbench.
 
 | Parameter | Min | Typ | Max | Unit | Conditions | Netlist |
 |---|---|---|---|---|---|---|
-| Passband edge, vtune 1.8 V | 57.25 | 74.59 | 82.39 | MHz | Q loop settled | extracted core in the schematic macro |
-| Lowest passband edge | 18.84 | 19.99 | 24.04 | MHz | vtune stepped down, master oscillating | extracted core in the schematic macro |
-| Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted core in the schematic macro |
-| Passband ripple | 0.3103 | 0.3146 | 0.4044 | dB | 40 MHz setting | extracted core in the schematic macro |
-| HD3, 200 mVpp at edge/3 | -53.27 | -50.65 | -47.15 | dBc | 40 MHz setting | extracted core in the schematic macro |
-| Master's frequency at the quiet output | -150.9 | -145 | -140.5 | dB | 40 MHz setting, against a 100 mV peak tone | extracted core in the schematic macro |
-| Stopband beyond 2.5 x edge (stretch) | 32.75 | 33.69 | 33.83 | dB | 40 MHz setting | extracted core in the schematic macro |
-| Input noise, 1 MHz to edge (stretch) | 95.81 | 115.8 | 132 | uV | 40 MHz setting, from .noise | extracted core in the schematic macro |
-| Power from all supplies | 15.18 | 15.18 | 15.18 | mW | 40 MHz setting | extracted core in the schematic macro |
-| Power-down current | 0.0001688 | 0.0002301 | 0.006132 | uA | pd high, vtune 1.8 V | extracted core in the schematic macro |
-| Wake-up to 0.5 dB at the edge | 1.96 | 2.28 | 2.96 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
-| Master start to 10% of amplitude | 1.84 | 2.12 | 2.8 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
-| Bias start to 10% | 0.1826 | 0.2269 | 0.2968 | us | 25 and 45 MHz settings | extracted core in the schematic macro |
-| Master's offset when vddm first reaches its final value | 1.306 | 5.004 | 8.766 | mV | 25 and 45 MHz settings | extracted core in the schematic macro |
-| Highest output in a quiet wake-up | 0.04437 | 0.06265 | 0.07547 | mV | 25 and 45 MHz settings, input quiet | extracted core in the schematic macro |
-| Master restart after vtune at 0.5 V for 1 us | 1.089 | 1.222 | 1.644 | us | 45 MHz setting, to 10% of amplitude | extracted core in the schematic macro |
-| vddm less the filter cell's small-signal lossless vdd | -12.2 | -6.529 | -4.694 | mV | 25 and 45 MHz settings | extracted core in the schematic macro |
-| osc_out frequency against the master's | -0.02577 | -0.01999 | 0.04038 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
-| osc_out duty cycle | 49.3 | 51.48 | 52.79 | % | 25 and 45 MHz settings | extracted core in the schematic macro |
-| Gain 5 MHz less gain 200 MHz | 33.37 | 33.95 | 37.77 | dB | vtune 1.5 V | extracted core in the schematic macro |
-| Gain 5 MHz less gain 200 MHz, core alone | 30.17 | 32.89 | 37.86 | dB | vddq 1.5 V, vdd and vddm 40 mV lower | extracted core alone |
-| Highest rail at wake-up, vtune at vpp | 1.831 | 1.847 | 1.847 | V | through 10 kOhm | extracted core in the schematic macro |
-| Highest rail at wake-up, vtune 1.98 V | 1.827 | 1.845 | 1.845 | V | through 10 kOhm | extracted core in the schematic macro |
-| vddq settling after vtune falls 0.5 V | 0.1944 | 0.3229 | 0.9097 | us | within 10 mV | extracted core in the schematic macro |
-| Phase margin, buffer A | 55.88 | 56.92 | 68.13 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
-| Phase margin, buffer B | 55.16 | 55.3 | 61.74 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
-| Phase margin, qbias regulation | 59.03 | 73.93 | 91.38 | deg | vtune 0.8 and 1.8 V | extracted core in the schematic macro |
-| vref | 1.827 | 1.834 | 1.834 | V | block alone | schematic block |
-| vref start to 1% | 0.3712 | 0.3712 | 0.5729 | us | block alone, from en | schematic block |
-| vref mismatch sigma | 0.009758 |  | 0.009758 | V | 20 samples at tt | schematic block |
-| Charge drawn from vtune at wake-up | 0.02128 | 0.02489 | 0.02839 | pC | pin from 1.8 V through 10 kOhm | extracted core in the schematic macro |
-| Buffer output peak, input stepped to vpp | 1.899 | 1.913 | 1.915 | V | block alone | schematic block |
-| Model's gain at the edge against the transistors' | 0.04335 | 0.09025 | 0.1182 | dB | 40 MHz setting, magnitude | Verilog-A model against the extracted core in the schematic macro |
-| Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz | extracted core in the schematic macro |
+| Passband edge, vtune 1.8 V | 57.17 | 74.47 | 82.25 | MHz | Q loop settled | extracted blocks in the schematic top level |
+| Lowest passband edge | 18.81 | 19.96 | 24 | MHz | vtune stepped down, master oscillating | extracted blocks in the schematic top level |
+| Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted blocks in the schematic top level |
+| Passband ripple | 0.3103 | 0.3149 | 0.4044 | dB | 40 MHz setting | extracted blocks in the schematic top level |
+| HD3, 200 mVpp at edge/3 | -53.39 | -50.76 | -47.24 | dBc | 40 MHz setting | extracted blocks in the schematic top level |
+| Master's frequency at the quiet output | -152.8 | -146.9 | -142.5 | dB | 40 MHz setting, against a 100 mV peak tone | extracted blocks in the schematic top level |
+| Stopband beyond 2.5 x edge (stretch) | 32.77 | 33.71 | 33.79 | dB | 40 MHz setting | extracted blocks in the schematic top level |
+| Input noise, 1 MHz to edge (stretch) | 95.75 | 115.8 | 131.9 | uV | 40 MHz setting, from .noise | extracted blocks in the schematic top level |
+| Power from all supplies | 15.39 | 15.39 | 15.39 | mW | 40 MHz setting | extracted blocks in the schematic top level |
+| Power-down current | 0.0001929 | 0.0002566 | 0.006159 | uA | pd high, vtune 1.8 V | extracted blocks in the schematic top level |
+| Wake-up to 0.5 dB at the edge | 2.067 | 2.44 | 3.16 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Master start to 10% of amplitude | 1.96 | 2.28 | 3 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Bias start to 10% | 0.2468 | 0.3014 | 0.3884 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Master's offset when vddm first reaches its final value | 1.301 | 4.86 | 8.6 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Highest output in a quiet wake-up | 0.04379 | 0.06152 | 0.07173 | mV | 25 and 45 MHz settings, input quiet | extracted blocks in the schematic top level |
+| Master restart after vtune at 0.5 V for 1 us | 1.156 | 1.178 | 1.733 | us | 45 MHz setting, to 10% of amplitude | extracted blocks in the schematic top level |
+| vddm less the filter cell's small-signal lossless vdd | -12.19 | -6.524 | -4.693 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| osc_out frequency against the master's | -0.01552 | -9.06e-05 | 0.005081 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| osc_out duty cycle | 48.26 | 51.48 | 52.83 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Gain 5 MHz less gain 200 MHz | 33.4 | 33.97 | 37.77 | dB | vtune 1.5 V | extracted blocks in the schematic top level |
+| Gain 5 MHz less gain 200 MHz, core alone | 30.87 | 31.85 | 33.1 | dB | vddq 1.5 V, vdd and vddm 40 mV lower | extracted core alone, with wire resistance |
+| Highest rail at wake-up, vtune at vpp | 1.831 | 1.846 | 1.847 | V | through 10 kOhm | extracted blocks in the schematic top level |
+| Highest rail at wake-up, vtune 1.98 V | 1.827 | 1.843 | 1.845 | V | through 10 kOhm | extracted blocks in the schematic top level |
+| vddq settling after vtune falls 0.5 V | 0.2115 | 0.3389 | 0.9169 | us | within 10 mV | extracted blocks in the schematic top level |
+| Phase margin, buffer A | 54.9 | 56.45 | 68.14 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
+| Phase margin, buffer B | 54.01 | 54.67 | 61.72 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
+| Phase margin, qbias regulation | 53.65 | 70.12 | 89.3 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
+| vref | 1.826 | 1.832 | 1.832 | V | block alone | extracted blocks without the core |
+| vref start to 1% | 0.4759 | 0.5188 | 0.7081 | us | block alone, from en | extracted blocks without the core |
+| vref mismatch sigma | 0.01131 |  | 0.01131 | V | 20 samples at tt | extracted blocks without the core |
+| Charge drawn from vtune at wake-up | 0.02165 | 0.02401 | 0.0319 | pC | pin from 1.8 V through 10 kOhm | extracted blocks in the schematic top level |
+| Buffer output peak, input stepped to vpp | 1.892 | 1.914 | 1.914 | V | block alone | extracted blocks without the core |
+| Model's gain at the edge against the transistors' | 0.04327 | 0.09001 | 0.1178 | dB | 40 MHz setting, magnitude | Verilog-A model against the extracted blocks in the schematic top level |
+| Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz | extracted blocks in the schematic top level |
+| Largest spread of a core rail over the units | 0.1836 | 0.4992 | 0.8193 | mV | rail taps, vddq 1.5 V | extracted core alone, with wire resistance |
+| Supply buffer output less its input | -0.536 | 0.069 | 0.744 | mV | input 1.5 V, 10 mA load | extracted block alone, with wire resistance |
+| Input limit level, vtune at vpp | 1.83 | 1.833 | 1.836 | V | through 10 kOhm | extracted block alone |
+| vref | 1.827 | 1.832 | 1.832 | V | after a start from power-down | extracted block alone |
+| Bias start to 1% of its current | 0.2155 | 0.2287 | 0.2672 | us | from en | extracted block alone |
+| Level shifter static current | 0.1145 | 0.2948 | 0.5746 | uA | pd high and pd low | extracted block alone |
+| Copy into vddm against four times the replica, less one | 0.2205 | 0.2913 | 0.3204 | % | vddq and vddm 1.5 V | extracted block alone, with wire resistance |
+| Spread of the load on the four master nodes | 0.1008 | 0.1008 | 0.1616 | fF | 40 MHz, 0.6 V common mode | extracted block alone |
+| vcm move with 20 kOhm to either rail | 7.901 | 8.996 | 13.79 | mV | vdd 1.5 V | extracted block alone |
 
 The AC figures (edge, ripple, stopband, noise) are taken at a held operating point, where a 1 Ohm
 bench resistor holds vddm at its transient mean after the Q loop has settled. The hold is part of the
@@ -105,9 +115,22 @@ with the AC gain, and the two agreed within 0.03 dB in both wakeup runs named un
 
 The gain at the 25, 40 and 45 MHz settings at tt is plotted above against the prototype ladder,
 scaled to each measured edge (the edge is the 3 dB frequency divided by 1.2218). The curves come from
-the runs listed in the table under Tuning, on the extracted core in the schematic macro. The passband
+the runs listed in the table under Tuning, on the extracted core with schematic blocks around it. The passband
 sits 0.67 to 0.78 dB below the prototype's 0 dB at 1 MHz, the shape follows the prototype through the
 passband and the stopband peak, and the notch reaches -46.9 to -48.6 dB.
+
+The gain at 1 MHz at the 40 MHz setting, and its change when the input's common mode is moved
+100 mV above or below `vcm`, came from the `tuned40` runs of the same clean-clone run at the held
+point (extracted blocks in the schematic top level). Drive the input at `vcm`: the V-I inverters'
+transconductance follows their input level, so a common-mode offset of the stage before the filter
+moves the passband gain by a few tenths of a dB per 100 mV.
+
+| Corner | Gain at 1 MHz (dB) | Common mode +100 mV (dB) | Common mode -100 mV (dB) |
+|---|---|---|---|
+| tt | -0.762 | +0.460 | -0.559 |
+| ss_cold | -0.834 | +0.796 | -0.584 |
+| ss_hot | -0.692 | -0.107 | -0.104 |
+| ff_hot | -0.490 | +0.327 | -0.678 |
 
 ## Power-down and wake-up
 
@@ -115,7 +138,8 @@ You select power-down by driving `pd` high. The level shifter then drives the in
 the thick-oxide switches of both supply buffers open and every bias current stops. `osc_out` is held
 low and its comparators are cut from vccd. If vccd is absent, the macro selects power-down.
 
-When `pd` falls, the bias starts first (about 0.23 us at tt) and the bandgap reference follows. The
+When `pd` falls, the bias starts first (about 0.3 us at tt in the clean-clone run named under
+Electrical characteristics) and the bandgap reference follows. The
 rails wait for the reference's ready signal, which rises 0.1 to 0.5 us after vref has settled, so
 they start about 0.85 us (tt) to 1.0 us (ss_cold) after `pd` falls. vddq rises first, and vddm and
 vdd follow as the master oscillator starts. While the master's amplitude is still growing, vdd and
@@ -128,13 +152,13 @@ table has passed.
 ![Wake-up at tt, 45 MHz setting](wakeup.png)
 
 The plot shows the rails and the envelope of a 50 mV peak tone at the edge, from `pd` release, in
-the 45 MHz run named under Tuning (extracted core in the schematic macro, tt). Keep `vtune` steady
-through the wake-up. The pin gives up less than 0.03 pC when the macro wakes.
+the 45 MHz run named under Tuning (extracted core with schematic blocks around it, tt). Keep `vtune` steady
+through the wake-up. The pin gives up less than 0.04 pC when the macro wakes.
 
 With the input quiet the output stays within 0.08 mV of zero through the wake-up at every corner, so
 the filter does not burst while its Q is high. If `vtune` falls below its range the master stops,
 and it restarts by itself when the pin comes back. After 1 us at 0.5 V its amplitude was back within
-10% in 1.1 to 1.6 us over the four corners at the 45 MHz setting (the clean-clone run named under
+10% in 1.2 to 1.7 us over the four corners at the 45 MHz setting (the clean-clone run named under
 Electrical characteristics).
 
 ## Tuning
@@ -151,7 +175,7 @@ action.
 | 40 MHz | 1.425 | 39.78 | 40.13 | 0.991 | 1.389 | 1.373 | `tuned40` |
 | 45 MHz | 1.484 | 45.00 | 45.44 | 0.990 | 1.448 | 1.430 | `wakeup --at edge_mhz=45` |
 
-The table comes from the extracted core in the schematic macro at tt, with `vtune` driven through
+The table comes from the extracted core with schematic blocks around it at tt, with `vtune` driven through
 10 kOhm, in the runs of `signoff sim signoff/gmc_filter.toml BENCH --corner tt` that `make datasheet`
 made at commit 298c6dc. Each bench prints the figures of its accepted settle. The 40 MHz setting lies
 near vtune 1.4 V at tt, and the master's frequency rises by about 90 MHz/V around it. vddq sits about
@@ -169,18 +193,31 @@ Points below a corner's lowest good fit are extrapolated, and the record lists t
 ## Frequency loop
 
 A frequency loop on your chip sets the edge by counting `osc_out` against a reference clock and
-driving `vtune`. The edge sits at a fixed ratio to the master's frequency, near 1.0 at tt (0.990 to
-1.003 in the runs above), because the master is built from the same cell and capacitor unit as the
-filter and is drawn beside it. `osc_out` follows the master's frequency within 0.04% and its duty
-cycle stays between 49% and 53%.
+driving `vtune`. The master is built from the same cell and capacitor unit as the filter and is drawn
+beside it, so the edge follows the master's frequency, but the ratio of the two is not fixed. It moves
+with the corner, with the setting and with mismatch, because the master's nodes carry a little more
+wiring than the filter's and the master's cells run at amplitude. `osc_out` follows the master's
+frequency within 0.02% and its duty cycle stays between 48% and 53%.
+
+| Edge / master | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 25 MHz | 1.0030 | 1.0136 | 1.0174 | 0.9958 |
+| 40 MHz | 0.9907 | 1.0090 | 1.0052 | 0.9808 |
+| 45 MHz | 0.9899 | 1.0089 | 1.0051 | 0.9794 |
+
+Over 20 fixed-seed mismatch samples at ss_cold and the 25 MHz setting the ratio had a mean of 1.0139,
+a sigma of 1.16% and a range of 0.9905 to 1.0368. Both tables were printed by
+`scripts/edge_ratio.py` from the `tuned40`, `wakeup` and `mismatch` runs of the clean-clone run of
+commit cfcd432 (extracted blocks in the schematic top level). Over the corners and settings the
+ratio runs from 0.979 to 1.017, so a loop that counts `osc_out` alone places the edge within about
+2% of the target at a corner, and mismatch adds about 1.2% sigma. If your receiver needs the edge
+closer than that, trim the loop's target once against a measured edge.
 
 The testbenches find a setting the way such a loop can. One staircase steps `vtune` by 0.15 V every
 1 us and counts `osc_out` over the last 0.5 us of each step, the setting is interpolated between the
 two steps that bracket the target, and one confirming settle of 4 to 5 us follows. A setting is
 accepted when its AC edge lies within 1% of the target, and otherwise the benches correct it once
-from that edge. A loop on your chip cannot see the edge, only `osc_out`, so it sets the edge within
-the spread of the ratio. Note that the ratio moves with the extracted wiring of the master's nodes,
-which carry a little more wiring capacitance than the filter's.
+from that edge.
 
 ## Linearity
 
@@ -189,9 +226,9 @@ which carry a little more wiring capacitance than the filter's.
 The curves above come from the Verilog-A model with ideal rails at its own 40 MHz setting at tt, made
 by `make records` (see Records in `doc/records.rst`). They show how HD3 and IM3 grow with the input
 level, close to 20 dB for each doubling. The model reads lower distortion than the macro. At 200 mVpp
-it gives -60.6 dBc, the extracted core alone with ideal rails -57.2 dBc, and the macro -50.65 dBc at
-tt, because the macro's rails come from the supply buffers and carry their ripple. The
-specification's HD3 row is judged on the extracted core in the schematic macro at 200 mVpp and the
+it gives -60.6 dBc, the extracted core alone with ideal rails -57.2 dBc, and the macro -50.76 dBc at
+tt (the clean-clone run named under Electrical characteristics), because the macro's rails come from the supply buffers and carry their ripple. The
+specification's HD3 row is judged on the extracted blocks in the schematic top level at 200 mVpp and the
 40 MHz setting (table above), so read the macro's HD3 from that table and use the curves for their
 slope only.
 
@@ -206,7 +243,7 @@ setting at tt (vdd 1.373 V at vddq 1.389 V in the run named under Tuning). The s
 are the fit at tt at that setting. At each corner the `model` bench of `signoff/gmc_filter.toml`
 prints the fitted parameters (`model_k_ms_per_v` and the figures beside it).
 
-The model's gain at the edge agrees with the extracted core in the schematic macro within 0.5 dB at
+The model's gain at the edge agrees with the extracted blocks in the schematic top level within 0.5 dB at
 every corner (row `model_gain`, table above). The model has no noise, no power-down, no supply
 buffers and no Q loop, so it does not show the wake-up or the response to a `vtune` step.
 
@@ -215,7 +252,7 @@ buffers and no Q loop, so it does not show the wake-up or the response to a `vtu
 ![Layout of the core](gmc_core.png)
 
 Every block is drawn by its own Magic script from the kit's device generators. The sizes below are the
-bounding boxes that `make layout` wrote at commit f853598. The blocks are not yet placed together, so
+bounding boxes that `make layout` wrote at commit cfcd432. The blocks are not yet placed together, so
 the size of the whole macro is not known. Their own areas add up to 0.191 mm2 with buffers A and B
 counted twice, and the two 75 pF rail decouplers take 0.075 mm2 more.
 
@@ -256,10 +293,13 @@ master net and a filter net.
   four corners, and 7.6 to 12.0 mV below it at the crossings of the specification's ranges, where the
   project's own limit is 5 mV. A stronger shunt pair in the master meets that limit but slows the
   master's start past 3 us at ss_hot. The ripple meets the specification's row with margin.
-- The blocks around the core are schematics with estimated wire loads, so every transistor figure
-  comes from the extracted core inside the schematic macro and none from a fully extracted macro.
+- Every block is extracted, but the blocks are not yet placed together. The wires between them are
+  estimated loads, and no figure comes from an extraction of the whole macro.
+- The figures come from extractions of capacitance only. The core's rails are strapped and stay
+  within 1 mV over its units with wire resistance, but the macro has not been judged with the
+  supply straps between blocks.
 - The rails wait for the reference's ready signal, which adds 0.6 to 0.8 us to every wake-up.
-- In the tuning, tuned40 and wakeup runs at tt the edge sat between 0.2% above and 2.2% below the
-  master's frequency. A loop that counts only `osc_out` sets the edge no closer than that.
+- The ratio of the edge to the master's frequency moves over the corners, the settings and mismatch
+  (Frequency loop). A loop that counts only `osc_out` sets the edge no closer than that spread.
 - The Verilog-A model has no noise, no supply buffers and no Q loop. It takes vdd and vddq as inputs,
   so a system simulation must supply the rails that the macro would settle.
