@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from .spice import SimulationError, emit, log, read_operating_point, subcircuit
+from .spice import SimulationError, emit, log, read_operating_point, subcircuit, transistors
 
 RAILS = ("vdd", "vddq", "vddm", "vss")
 # the core bench ties each rail port to a source node of the same name, and vss to ground
@@ -19,13 +19,8 @@ def rail_terminals(netlist, cell="gmc_core"):
     """
     taps = {rail: set() for rail in RAILS}
     sources = {rail: set() for rail in RAILS}
-    for line in subcircuit(netlist, cell)[1:-1]:
-        fields = line.split()
-        if not fields or fields[0][0].lower() != "x" or not any("fet" in field for field in fields):
-            continue
-        if len(fields) < 6:
-            raise SimulationError(f"{cell}: transistor line with too few fields: {line}")
-        drain, gate, source, body = (node.lower() for node in fields[1:5])
+    for _, fields in transistors(subcircuit(netlist, cell)[1:-1]):
+        drain, gate, source, body = fields[1:5]
         if gate.split("__")[0] in RAILS:
             continue
         for node, found in ((drain, sources), (source, sources), (body, taps)):
@@ -44,13 +39,13 @@ def spreads_mv(pieces, voltages, instance="xdut", nets=BENCH_NETS):
     for rail, nodes in pieces.items():
         levels = []
         for node in sorted(nodes):
-            name = f"v({nets[rail]})" if node == rail else f"v({instance}.{node})"
-            if nets[rail] == "0" and node == rail:
+            if node == rail and nets[rail] == "0":
                 levels.append(0.0)
-            elif name in voltages:
-                levels.append(voltages[name])
-            else:
+                continue
+            name = f"v({nets[rail]})" if node == rail else f"v({instance}.{node})"
+            if name not in voltages:
                 raise SimulationError(f"operating point has no {name}")
+            levels.append(voltages[name])
         spreads[rail] = 1e3 * (max(levels) - min(levels))
     return spreads
 

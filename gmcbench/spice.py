@@ -178,6 +178,17 @@ def subcircuit(text, name):
     return lines[start[0]:end + 1]
 
 
+def transistors(lines):
+    """(index, lower-case fields) of each transistor instance among netlist lines, its model sixth."""
+    for k, line in enumerate(lines):
+        fields = [field.lower() for field in line.split()]
+        if not fields or not fields[0].startswith("x") or not any("fet" in field for field in fields):
+            continue
+        if len(fields) < 6 or "fet" not in fields[5]:
+            raise SimulationError(f"transistor line without four nets and a model: {line}")
+        yield k, fields
+
+
 def break_at_gate(text, name, device, schematic=None):
     """A copy of a subcircuit whose device gate is cut from its net, with both sides brought out.
 
@@ -192,11 +203,9 @@ def break_at_gate(text, name, device, schematic=None):
         if len(wanted) != 1:
             raise SimulationError(f"{name}: device {device} found {len(wanted)} times in the schematic")
         drain, gate, source, body, model = (field.lower() for field in wanted[0][1:6])
-        for k, line in enumerate(lines):
-            fields = [field.lower() for field in line.split()]
-            if (len(fields) > 5 and fields[0].startswith("x") and fields[5] == model and fields[2] == gate
-                    and {fields[1], fields[3]} == {drain, source} and fields[4] == body):
-                hits.append(k)
+        hits = [k for k, fields in transistors(lines)
+                if fields[5] == model and fields[2] == gate and {fields[1], fields[3]} == {drain, source}
+                and fields[4] == body]
     if not hits or (schematic is None and len(hits) != 1):
         raise SimulationError(f"{name}: device {device} found {len(hits)} times")
     net = lines[hits[0]].split()[2]
