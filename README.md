@@ -329,7 +329,9 @@ wall time and 125.3 CPU-minutes (7460 s user and 59 s system time of all its pro
 `/usr/bin/time`) on 8 cores, within the 150 CPU-minutes that the plan allows. `signoff run
 signoff/gmc_filter.toml` took 959 s of it for the rows and 147 s for the two circuit faults. The
 clean-clone run of commit b00b18d, with the core extracted and every other block a schematic, had
-taken 99.0 CPU-minutes.
+taken 99.0 CPU-minutes. The clean-clone run of commit dff938f, which differs from cfcd432 in the
+documents and in how the measurement code reads transistor lines, took 121.2 CPU-minutes (7213 s user
+and 57 s system) and 23.9 minutes, and gave the same key-parameter table.
 
 With every block extracted, single macro runs take 1.4 to 1.6 times as long as on the schematic
 blocks. The table gives the CPU time of single runs on this machine, each from `/usr/bin/time` around
