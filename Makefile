@@ -34,21 +34,23 @@ $(OSDI): model/gm_unit.va
 	mkdir -p $(dir $@)
 	openvaf model/gm_unit.va -o $@
 
-# draw every block, each script into build/layout/BLOCK.gds; Magic reads no console input here,
-# so a script error leaves no GDS
-LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+# draw every block, each script into build/layout/BLOCK.gds, then assemble the macro from them with its
+# LEF; Magic reads no console input here, so a script error leaves no GDS
+ASSEMBLY := layout/gmc_filter.tcl
+LAYOUT_SCRIPTS := $(filter-out $(ASSEMBLY),$(wildcard layout/*.tcl)) $(ASSEMBLY)
 LAYOUT_GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 layout:
-	rm -f $(LAYOUT_GDS)
+	rm -f $(LAYOUT_GDS) build/layout/gmc_filter.lef
 	@for script in $(LAYOUT_SCRIPTS); do \
 		echo "magic $$script"; \
 		magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null || exit 1; \
 	done
-	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "no layout written: $$gds" >&2; exit 1; }; done
+	@for gds in $(LAYOUT_GDS) build/layout/gmc_filter.lef; do test -s $$gds || { echo "no layout written: $$gds" >&2; exit 1; }; done
 
-# picture of the drawn core
+# pictures of the drawn core and the whole macro
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gmc_core.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/gmc_filter.gds doc/gmc_filter.png
 
 # shortest benches once at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_3v6_cold ff_3v0_hot ss_rc_low ff_rc_high sf_cold sf_hot fs_cold fs_hot

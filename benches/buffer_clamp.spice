@@ -19,15 +19,15 @@ vstep ref_step 0 dc 1.8 pwl(0 1.8 3u 1.8 3.01u {vdd})
 vtop ref_top 0 dc {vdd}
 vpass ref_pass 0 dc 1.8
 
-xstep vpp 0 ref_step out_step en en_b ready_b ibias vref supply_buffer
-xtop vpp 0 ref_top out_top en en_b ready_b ibias vref supply_buffer
-xpass vpp 0 ref_pass out_pass en en_b ready_b ibias vref supply_buffer
+xstep vpp 0 ref_step out_step out_step en en_b ready_b ibias vref supply_buffer
+xtop vpp 0 ref_top out_top out_top en en_b ready_b ibias vref supply_buffer
+xpass vpp 0 ref_pass out_pass out_pass en en_b ready_b ibias vref supply_buffer
 
 * buffer B behind the vtune limit, its pin stepped from 1.8 V to vpp through 10 kOhm
 vpin pin_source 0 dc 1.8 pwl(0 1.8 3u 1.8 3.01u {vdd})
 rpin pin_source pin 10k
 xlimit vpp 0 ready ibias vref pin limited vtune_limit
-xlimited vpp 0 limited out_limited en en_b ready_b ibias vref supply_buffer
+xlimited vpp 0 limited out_limited out_limited en en_b ready_b ibias vref supply_buffer
 
 * 75 pF rails, with 2 mA of load on the stepped one
 xc_step1 out_step 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65

@@ -36,7 +36,8 @@ xc_rail2 out 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 xc_rail3 out 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 rload out 0 150
 
-xdut vpp 0 ref out en en_b hold ibias vref supply_buffer
+* buffer sensing out at its label
+xdut vpp 0 ref out out en en_b hold ibias vref supply_buffer
 
 .control
 save v(out) v(ref)

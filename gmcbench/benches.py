@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
+from .drops import rail_drops
 from .macro import (REFERENCE, RELEASE, STEP_HARMONICS, WINDOW, SettingError, bottom_search, edge_to_master,
                     find_setting, lossless_vdd, master_difference, settle, staircase)
 from .model import PARAMETER_FIGURES, characterise, compare, simulate
@@ -365,7 +366,7 @@ def model(corner):
 
 
 BENCHES = {"tuning": tuning, "tuned40": tuned40, "mismatch": mismatch, "wakeup": wakeup, "loop": loop, "model": model,
-           "settle_comparison": settle_comparison, **RECORD_BENCHES}
+           "settle_comparison": settle_comparison, "drops": rail_drops, **RECORD_BENCHES}
 
 
 def main(name):

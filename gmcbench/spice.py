@@ -56,9 +56,10 @@ class Corner:
         )
 
 
-def includes(corner):
+def includes(corner, levels=LEVELS):
+    """The kit's header, the extracted cells and the schematic levels above them."""
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += [f".include {ROOT / level}" for level in levels]
     return "\n".join(lines)
 
 
@@ -103,11 +104,14 @@ xdut vpp vccd 0 pd vtune inp inn outp outn vcm osc_out {extra_nodes} {top}
 """
 
 
-def run(corner, name, body, control, timeout_s=3000):
-    """Write a deck, run ngspice once and return its printed figures."""
+def run(corner, name, body, control, timeout_s=3000, levels=LEVELS):
+    """Write a deck, run ngspice once and return its printed figures.
+
+    levels is empty where the netlist already defines the whole macro, as a flat extraction does.
+    """
     corner.workdir.mkdir(parents=True, exist_ok=True)
     deck = corner.workdir / f"{name}.spice"
-    deck.write_text(f"* {name}\n{includes(corner)}\n.option num_threads=1\n{body}\n.control\n"
+    deck.write_text(f"* {name}\n{includes(corner, levels)}\n.option num_threads=1\n{body}\n.control\n"
                     f"set wr_singlescale\nset wr_vecnames\noption numdgt=10\n{control}\n.endc\n.end\n")
     log(f"{corner.name}: running {name}")
     try:

@@ -17,7 +17,7 @@ xpull vtune_limited ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1
 * Both follower gates and the input limit's clamp are held off until vref is ready, so neither
 * clamp acts on a reference that is still rising.
 xlimit vpp vss ready ibias vref vtune vtune_limited vtune_limit
-xbuffer_q vpp vss vtune_limited vddq en en_b ready_b ibias vref supply_buffer
+xbuffer_q vpp vss vtune_limited vddq vddq en en_b ready_b ibias vref supply_buffer
 
 * Q tuning and master
 xqbias vpp vddq vddm vss ibias en qbias
@@ -31,7 +31,7 @@ xseed y_p ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.35 as=0.35 p
 xseed_dummy y_n vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 * Vdd buffer A
-xbuffer_d vpp vss vddm vdd en en_b ready_b ibias vref supply_buffer
+xbuffer_d vpp vss vddm vdd vdd en en_b ready_b ibias vref supply_buffer
 
 * filter and master
 xcore inp inn outp outn osc_p osc_n y_p y_n vdd vddq vddm vss gmc_core
@@ -49,21 +49,5 @@ xcd3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 xcq1 vddq vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 xcq2 vddq vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 xcq3 vddq vss sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
-
-* estimated wire loads
-cw_vdd vdd vss 0.5p
-cw_vddq vddq vss 0.5p
-cw_vddm vddm vss 0.1p
-cw_en en vss 0.3p
-cw_en_b en_b vss 0.3p
-cw_ibias ibias vss 0.3p
-cw_route_osc_p osc_p vss 10f
-cw_route_osc_n osc_n vss 10f
-cw_route_y_p y_p vss 10f
-cw_route_y_n y_n vss 10f
-cw_osc_out osc_out vss 20f
-cw_vref vref vss 0.2p
-cw_ready ready vss 0.3p
-cw_ready_b ready_b vss 0.3p
 
 .ends gmc_filter

@@ -1,6 +1,6 @@
 * supply_buffer: rail follower
 
-.subckt supply_buffer vpp vss ref out en en_b hold ibias vref
+.subckt supply_buffer vpp vss ref out sense en en_b hold ibias vref
 
 * supply switch
 * 800/0.5 drops about 80 mV at 10 mA with vpp at 3.0 V and leaks under 1 nA when open
@@ -61,9 +61,11 @@ xtail2 tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 p
 xcc gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * feedback lead
-* The amplifier senses out through 50 kOhm at low frequency and the follower gate through
+* The amplifier senses the rail through 50 kOhm at low frequency and the follower gate through
 * 0.4 pF above about 8 MHz, which bypasses the output pole of the 75 pF rail at light load.
-xrf out feedback vss sky130_fd_pr__res_high_po w=0.35 l=50
+* The resistor returns on sense, a line of its own that the macro ties to the rail at the load, so
+* the drop along the rail's strap does not offset it. The line carries only the input pair's gate current.
+xrf sense feedback vss sky130_fd_pr__res_high_po w=0.35 l=50
 xcf gate feedback sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * bleeder

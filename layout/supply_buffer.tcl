@@ -32,7 +32,7 @@ set row {
 
 # resistors (w, l, ends) and MIM capacitors (w, l, top plate, bottom plate)
 set resistors {
-    feedback_resistor 0.35 50 {out feedback}
+    feedback_resistor 0.35 50 {sense feedback}
     divider_top 0.35 1.0 {out tap}
     divider_bottom 0.35 171 {tap vss}
 }
@@ -42,8 +42,9 @@ set capacitors {
 }
 
 # routing tracks above the row (drains, sources, bodies) and below it (gates, passives)
+# sense takes the lowest gate track, next to the feedback resistor, and carries no other tap.
 set top_tracks {vss vpp vpp_amp out gate en_b mirror tail ctail bleed excess sensed refd pull_source}
-set gate_tracks {ibias ref feedback tap vref hold en en_b excess mirror sensed refd out vss gate}
+set gate_tracks {ibias ref feedback tap vref hold en en_b excess mirror sensed refd out vss gate sense}
 set track_pitch 0.9
 
 proc um {value} {return "[format %.3f $value]um"}
@@ -368,9 +369,7 @@ foreach {name w l top bottom} $capacitors {
 }
 
 # link the nets found in both channels on m4, right of the row
-# The out link sits beside the power stage instead, so that the feedback divider senses out near
-# the plane. Sensed past the bleeder's tap, the bleeder's 100 uA along 120 um of m3 set out about
-# 1.5 mV above ref at ff_hot.
+# The out link sits beside the power stage instead, so that the clamp divider taps out near the plane.
 set x [expr {$row_right + 1.5}]
 foreach net $gate_tracks {
     if {[lsearch $top_tracks $net] < 0} continue
@@ -387,6 +386,15 @@ foreach net $gate_tracks {
     lappend taps(top,$net) $x
     set x [expr {$net eq "out" ? $x_right : $x + 1.0}]
 }
+
+# pad the sense track on m4 left of the resistor's tap
+# The macro lands a via from m5 on the pad and runs the sense line to the rail at the load, so keep
+# every other m4 shape 1 um clear of the pad.
+set pad_x [expr {[lindex $taps(gate,sense) 0] - 1.2}]
+set pad_y [track_y gate sense]
+wire metal4 sense $pad_x [expr {$pad_y - 0.8}] [expr {$pad_y + 0.8}] 1.6
+via via3 $pad_x $pad_y 0.32 0.32
+lappend taps(gate,sense) $pad_x
 
 # draw the tracks over their taps
 foreach side {top gate} {
@@ -409,6 +417,7 @@ proc pin {name layer x y} {
 }
 pin out metal4 {*}$plane(out)
 pin vpp metal4 {*}$plane(vpp)
+pin sense metal4 $pad_x $pad_y
 foreach net {vss ref en en_b hold ibias vref} {
     set side [expr {[info exists track_end(gate,$net)] ? "gate" : "top"}]
     lassign $track_end($side,$net) x y

@@ -190,7 +190,7 @@ except `lossless_error` (-12.0 to -7.6 mV).
 | buffer_clamp | deck | the buffers and the input limit alone: pass level at 1.8 V, peak after a step to vpp and at wake-up into a settled vref |
 | vref | deck | vref level, start time, ready margin, supply and power-down leakage; level and spread over 20 mismatch samples at tt |
 | core | deck | the drawn core alone (`signoff/gmc_core.toml`, extracted with wire resistance), rails from bench sources: gain at 5 MHz less gain at 200 MHz, and the spread of each rail over the units' rail taps from an operating point (`gmcbench/rails.py`) |
-| supply_buffer | deck | the drawn buffer alone, extracted with wire resistance (`signoff/supply_buffer.toml`): output at its label less its 1.5 V input with 10 mA of load |
+| supply_buffer | deck | the drawn buffer alone, extracted with wire resistance (`signoff/supply_buffer.toml`): output at its label less its 1.5 V input with 10 mA of load, its sense input tied to the output there |
 | vtune_limit | deck | the drawn input limit alone: its level with the pin pulled to vpp through 10 kOhm |
 | vref (block) | deck | the `vref` deck on the drawn reference alone (`signoff/vref.toml`): its settled level |
 | bias | deck | the drawn bias alone: start of a copied current to within 1% |
