@@ -386,3 +386,52 @@ wire resistance. The findings on the frequency-lock mode and the assembly are ke
        at ss_cold), tabulated by ``scripts/edge_ratio.py``. Clean-clone run of commit cfcd432:
        0.979 to 1.017 over the corners and settings, and 1.16% sigma over the samples, which is
        more than the 0.3% that the plan assumed.
+
+Review of the assembled macro
+-----------------------------
+
+The assembly was reviewed by reading the script against the extraction of the whole macro, by
+tracing every net of the drawn GDS with KLayout, and by hand calculation of the straps. FR5 comes from
+the design review of the plan. The other rows are cases found while the macro was assembled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - FR5
+     - medium
+     - Extraction of capacitance only sees neither a strap's resistance nor a Kelvin line tied at the
+       wrong end, so a strap carrying 4 to 10 mA could drop several mV unseen.
+     - Every strap is sized from its current with its computed drop beside it (``doc/layout.rst``).
+       Buffers A and B sense their rails through Kelvin lines, and ``signoff/gmc_macro.toml`` holds
+       three drop rows at ff_hot with ``vtune`` at 1.8 V. Magic's resistance extraction of the whole
+       macro is refused by the sign-off command (Design failures, Assembled macro), so the macro is
+       extracted with capacitance only.
+     - Rows ``vdd_far_minus_sense``, ``vddq_master_minus_filter`` and ``vddq_replica_minus_filter``
+       run and fail with "extracted without wire resistance" (``tests/test_drops.py`` holds the
+       bench to its known answers), and stand in ``signoff/pending`` with a reason that starts with
+       "tool:"; the computed drops stand in for them. The planted fault
+       ``tests/faults/kelvin_on_vddq.patch`` fails lvs. One corner of the whole extracted macro was
+       timed first: ``signoff sim signoff/gmc_macro.toml function --corner tt`` took 153 CPU-s.
+   * - AR1
+     - medium
+     - Kelvin lines tied at the straps leave the units' taps below the sense points by the drop of
+       their via stacks, about 3 mV on vdd and 1 mV on vddq at ff_hot on a flat netlist of the
+       blocks' extractions with wire resistance.
+     - The supply buffer gains a ``sense`` input, and every Kelvin line and the replica's supply
+       start on a unit rail on metal2 below the stacks.
+     - ``buffer_tracking`` in ``signoff/supply_buffer.toml`` with sense tied at the output label;
+       the drop rows above.
+   * - AR2
+     - medium
+     - A vss riser over the master's capacitor field put 30 fF more wiring on y_p than on osc_p,
+       against the 1 fF to which osc_buffer holds the four master nodes.
+     - The riser runs beside the core. No macro metal passes over the master's capacitors, and only
+       the short drops of osc_buffer and the seeds cross its tracks.
+     - The master nodes' wiring to vss in the extraction of ``signoff/gmc_macro.toml``
+       (``doc/layout.rst``, Matching).

@@ -304,6 +304,33 @@ Drawn leaf blocks
 * With two shorted unit inverters, a 20 kOhm load returned to vdd moved vcm by 20.4 mV at ss_cold,
   on the schematic and on the extraction. vcm_ref now has three (13.8 mV at most).
 
+Assembled macro
+---------------
+
+* The first assembly shorted vddq to vss and en, and vddm to vpp. Buffer B's Kelvin line ran north on
+  metal3 into the metal3 plane that joins the decouplers' bottom plates, the vss drop of vtune_limit
+  and buffer B's en drop shared x = 560 over 10 um of the same metal5, and a 5 um metal1 pad under
+  qbias's vpp via array bridged a vpp finger to a vddm finger of the pass devices. LVS found each. The
+  Kelvin line now turns east below the decouplers, the vss drop moved to x = 570, and the vpp array
+  sits on the source bus above the fingers' ends.
+* A flat netlist made of the blocks' own extractions with wire resistance, with ideal wires between
+  them at the straps' labels, put the filter units' vdd taps about 3 mV below the sense point and the
+  filter's vddq taps about 1 mV below the replica's supply at ff_hot, because each unit's current
+  climbs a via stack to its strap. Every Kelvin line and the replica's supply now start on a unit
+  rail on metal2, below the stacks.
+* The capacitance-only extraction of the macro put 244 fF of wiring to vss on y_p against 216 fF on
+  osc_p, where the core alone gives 211 to 216 fF. A vss riser from the south pin ran over the master's
+  capacitor field, whose top plates are the master's nodes. The riser now runs beside the core, over
+  qbias, and the four nodes read 216 to 223 fF.
+* Extracted with wire resistance, the whole macro gives about 400,000 resistors before the sign-off
+  command's reduction, and Magic leaves the collectors of three units of vref's pnp array on a piece
+  of substrate with no resistor to the rest of vss. The command refuses that netlist ("Magic changed
+  the circuit: pnp_05v5: 3 in the layout, 2 in the schematic"). vref alone extracts with resistance
+  without it, and so does the macro cropped to vref's outline, but a crop with the blocks around vref
+  shows it again (four collectors). ``signoff/gmc_macro.toml`` therefore extracts the macro with
+  capacitance only, and its three drop rows stay open with a reason that starts with "tool:"
+  (``doc/layout.rst``, Straps and their drops).
+
 Verilog-A model
 ---------------
 

@@ -153,7 +153,8 @@ rect metal3 235 345 238 349
 stack 236.8 347 metal3 metal4
 
 # vdd: buffer A's output strip, the vdd decouplers' plate, the feed column into the core's strap
-# The column runs on metal4 between two units' via stacks and under the vddq strap.
+# The column runs on metal4 between two units' via stacks and under the vddq strap. Its 0.19 Ohm and
+# the via arrays drop about 2.5 mV at 10 mA, which buffer A's Kelvin line takes out.
 rect via4 242 240 267 332
 rect metal5 121.7 175 267.8 333.4
 rect metal5 121.7 175 235.3 524
@@ -171,6 +172,8 @@ rect metal5 17 133 21 158.8
 stack 19.3 157.9 metal2 metal5
 
 # vddq: buffer B's output down to a band, one landing on the core's strap, the vddq decouplers
+# The 10 um band is 0.77 Ohm, so the path drops about 3.9 mV at 4 mA, which buffer B's Kelvin line
+# takes out. The master is fed 60 um east of the landing, 0.17 mV below it at its 0.8 mA.
 rect via4 468 240 493 332
 rect metal5 467 163 494 333.4
 rect metal5 100 163 494 173
@@ -183,9 +186,9 @@ foreach {name rail x y} $decouplers {
 }
 
 # vddq for the qbias replica, its own line from the filter's vddq rail beside the last filter unit
-# The line starts below the strap's via stacks, where the filter's shunt inverters see vddq. Its 0.9
-# Ohm carry the reference inverter's current, about 0.3 mA, so the replica sits within 0.3 mV of the
-# filter units.
+# The line starts below the strap's via stacks, where the filter's shunt inverters see vddq. With the
+# metal2 rail from the last unit's stack it has about 1.7 Ohm, which the reference inverter's 0.3 mA
+# (ff, 85 C) turns into 0.5 mV.
 rect via2 221 146.23 229 146.55
 rect metal3 221 145.9 229 178
 rect metal3 221 158 494 178
@@ -224,6 +227,8 @@ path metal5 1.6 {509.1 181 509.1 287.8}
 rect via4 508.3 287 509.9 288.6
 
 # vpp: bus along the north edge, down to both buffers' switch strips, qbias and the small blocks
+# From the edge above it, buffer A's switch sees 0.52 Ohm (5.2 mV at 10 mA), buffer B's 0.65 Ohm
+# (2.6 mV at 4 mA) and qbias's copies 1.8 Ohm (4.5 mV at 2.5 mA), within the 20 mV allowed.
 rect metal5 268 579 694 590
 rect metal5 274 238 280.5 303
 rect metal5 274 303 309.5 590
@@ -236,7 +241,7 @@ rect via1 586 217.1 594 218.3
 rect via2 586 217.1 594 218.3
 rect via3 586 217.1 594 218.3
 rect via4 587.4 217.1 592.6 218.3
-path metal5 1.6 {297.1 452.5 297.1 590}
+path metal5 1.6 {297.1 452.5 297.1 589.2}
 rect via4 296.3 451.7 297.9 453.3
 stack 504 426.93 metal3 metal4
 rect via4 503.2 426.13 504.8 427.73
@@ -245,7 +250,7 @@ rect via4 577.2 439.8 578.8 441.4
 path metal5 1.6 {578 440.6 590 440.6}
 stack 645 394.1 metal3 metal4
 rect via4 644.2 393.3 645.8 394.9
-path metal5 1.6 {645 394.1 645 590}
+path metal5 1.6 {645 394.1 645 589.2}
 
 # vss of the buffers and the small blocks, up from the bus
 foreach {x y from} {350 289.6 metal3 670 289.6 metal3 445 384.2 metal3 570 405.5 metal3 641 382.6 metal3} {
@@ -309,7 +314,7 @@ stack 322 91 metal1 metal4
 path metal1 0.5 {322 91 398 91 398 93.3}
 
 # vtune, pd and vccd to the east edge; pd and vccd on down to osc_buffer
-path metal3 0.6 {532.1 371 694 371}
+path metal3 0.6 {532.1 371 693.7 371}
 path metal3 0.6 {624.4 373 687 373}
 stack 687 373 metal3 metal4
 path metal4 0.8 {687 373 687 164 360 164 360 127.6}

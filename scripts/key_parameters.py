@@ -12,6 +12,7 @@ ALONE = "extracted block alone"
 ALONE_RC = "extracted block alone, with wire resistance"
 CORE = "extracted core alone, with wire resistance"
 MODEL = "Verilog-A model against the extracted blocks in the schematic top level"
+WHOLE = "whole drawn macro, extracted"
 ROWS = [
     ("edge_top", "Passband edge, vtune 1.8 V", "Q loop settled", MACRO),
     ("edge_bottom", "Lowest passband edge", "vtune stepped down, master oscillating", MACRO),
@@ -33,6 +34,7 @@ ROWS = [
     ("osc_out_frequency", "osc_out frequency against the master's", "25 and 45 MHz settings", MACRO),
     ("osc_out_duty", "osc_out duty cycle", "25 and 45 MHz settings", MACRO),
     ("function", "Gain 5 MHz less gain 200 MHz", "vtune 1.5 V", MACRO),
+    ("macro_function", "Gain 5 MHz less gain 200 MHz, whole macro", "vtune 1.5 V", WHOLE),
     ("core_function", "Gain 5 MHz less gain 200 MHz, core alone", "vddq 1.5 V, vdd and vddm 40 mV lower", CORE),
     ("rail_peak_pulled_10k", "Highest rail at wake-up, vtune at vpp", "through 10 kOhm", MACRO),
     ("rail_peak_198", "Highest rail at wake-up, vtune 1.98 V", "through 10 kOhm", MACRO),

@@ -1,4 +1,4 @@
-"""Layout picture of the drawn core."""
+"""Layout picture of a drawn block or the whole macro."""
 
 import os
 import sys

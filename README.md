@@ -10,10 +10,12 @@ leaves the macro on `osc_out` for a later on-chip frequency loop.
 
 Every block is drawn: the core (`gmc_core`, the filter and the master with all their capacitors) and
 the eight leaf blocks around it (bias, reference, level shifter, input limit, supply buffers, Q
-tuning, common-mode reference and oscillator output), each by a Magic script of its own. Every macro
-bench simulates the extracted netlists of all of them. The top level that joins them is still a
-schematic, with estimated loads for the wires between blocks, until the macro is assembled. A
-Verilog-A model of the filter serves the records that are too long for CI. The datasheet for users of the macro is
+tuning, common-mode reference and oscillator output), each by a Magic script of its own, and one more
+script assembles them into the 694 by 590 um hard macro with its straps, pins and LEF
+([`doc/layout.rst`](doc/layout.rst)). Every macro bench simulates the extracted netlists of all the
+blocks joined by the schematic top level, and `signoff/gmc_macro.toml` holds the whole drawn macro to
+DRC, LVS, its LEF and the main function. A Verilog-A model of the filter serves the records that are
+too long for CI. The datasheet for users of the macro is
 [`doc/datasheet.md`](doc/datasheet.md).
 
 The macro has no clocked logic, so it has no logic bench, Icarus test or OpenROAD flow.
@@ -176,7 +178,8 @@ except `lossless_error` (-12.0 to -7.6 mV).
 
 | Bench | Kind | What it checks |
 |---|---|---|
-| function | deck | gain at 5 MHz less gain at 200 MHz, `vtune` at 1.5 V, Fourier after 4 us |
+| function | deck | gain at 5 MHz less gain at 200 MHz, `vtune` at 1.5 V, Fourier after 4 us; in `signoff/gmc_macro.toml` on the whole drawn macro |
+| drops | command | `signoff/gmc_macro.toml` at ff_hot, `vtune` at 1.8 V: after 4 us, the mean over 0.5 us of vdd at the filter unit farthest from buffer A's sense point, and of vddq at the master's, the replica's and the filter's taps (`gmcbench/drops.py`); it fails on a netlist without wire resistance, where every drop would read zero |
 | tuning | command | edge and highest settled rail with the pin driven to 1.8 V through 100 Ohm; `vtune` stepped down until the edge is 24.75 MHz or less with the master oscillating and vddm settled, each step confirmed by its AC edge, with the stop reason |
 | tuned40 | command | 40 MHz search, ripple, stopband, input noise, power, HD3 of a 200 mVpp tone at a third of the edge, hold error, vdd minus vddm, and the output at the master's frequency before the tone starts; the edge over the master's frequency, and the gain at 1 MHz with the input common mode at vcm and 100 mV above and below it |
 | mismatch | command | 20 seeded samples at ss, -40 C, each with its own 25 MHz search: ripple within 1.5 dB, vdd minus vddm |
@@ -239,12 +242,33 @@ check into a failing one.
 | `tests/faults/notch_plate_swapped.patch` | `signoff/gmc_core.toml` | one notch half drawn with its plates the wrong way round | lvs |
 | `tests/faults/shunt_pair_at_cross_size.patch` | `signoff/gmc_filter.toml` | the gm cell's schematic with its shunt pair at the cross pair's size, while the drawn core is right, so the model is fitted to a cell that the filter does not contain | `model_gain` |
 | `tests/faults/vref_one_output_copy.patch` | `signoff/gmc_filter.toml` | the clamp reference's output mirror with one copy of the branch device in place of two | `vref_level` |
+| `tests/faults/kelvin_on_vddq.patch` | `signoff/gmc_macro.toml` | buffer A's Kelvin line landed on the filter's vddq rail, 0.46 um from the vdd rail it senses | lvs |
 
 ## Layout
 
 Each block is drawn by its own Magic script in `layout/`, which places the kit's device generators and
 draws its own straight wires. `make layout` runs every script and writes `build/layout/BLOCK.gds`,
-which is not committed. The core `gmc_core` is drawn by `layout/gmc_core.tcl`.
+which is not committed. The core `gmc_core` is drawn by `layout/gmc_core.tcl`, and
+`layout/gmc_filter.tcl` assembles the macro.
+
+![Layout of the whole macro](doc/gmc_filter.png)
+
+The assembly places the core along the south edge with the filter's inputs and outputs on the west
+edge, and `pd`, `vtune`, `osc_out` and `vccd` on the east edge. The supply buffers sit above the core
+beside two columns of 25 pF decouplers (three on vdd, three on vddq), and the bias blocks in a row
+above the buffers; qbias stands beside the master's end of the core and osc_buffer in the core's empty
+corner above the master's channel. Signals run on metal3 rows over the buffers with metal5 drops to
+the pins. Buffer A senses vdd, and buffer B vddq, on the units' own metal2 rails through Kelvin lines
+that carry no current, and buffer A's reference comes from the master's vdd rail the same way. The
+supplies run on metal4 and metal5 straps sized from their currents, with the computed drop beside
+each wire. `doc/layout.rst` gives the floorplan, the pins from the LEF, the drops against their
+budgets and the matching that each block keeps.
+
+`signoff run signoff/gmc_macro.toml` holds the whole macro to DRC, LVS, its LEF (`lef write -hide`:
+pins on their metal, obstructions over the rest) and the row `macro_function` at tt, ss_cold and
+ff_hot on its extraction. The extraction is of capacitance only, because the sign-off command refuses
+Magic's resistance extraction of the whole macro (Known issues), so its three drop rows run, fail and
+stand in `signoff/pending`.
 
 ![Layout of the core](doc/gmc_core.png)
 
@@ -311,9 +335,9 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 | Command | What it does |
 |---|---|
 | `make sim` | function and tuned40 benches at the typical corner (`CORNER=ss_cold` for another) |
-| `make layout` | draws every block into `build/layout/BLOCK.gds` |
+| `make layout` | draws every block into `build/layout/BLOCK.gds`, then assembles `build/layout/gmc_filter.gds` and its LEF |
 | `make model` | compiles the model's unit cell with OpenVAF into `build/model/gm_unit.osdi` |
-| `make png` | redraws `doc/gmc_core.png` from that layout |
+| `make png` | redraws `doc/gmc_core.png` and `doc/gmc_filter.png` from that layout |
 | `make test` | unit tests, the model, the core's layout, then `signoff run` whole on every configuration in `signoff/` |
 | `make crossings` | the shortest benches once at eight crossings of the specification's ranges, outside CI, into `doc/crossings.rst` |
 | `make settle-comparison` | the 20 mismatch samples at ss_cold with a 2 us and a 5 us settle, outside CI, into its section of `doc/records.rst` |
@@ -366,10 +390,20 @@ were made with every leaf extracted on the tree that became that commit.
   corners (limit 5 us), against 1.96 to 2.96 us with the schematic blocks (clean-clone run of commit
   b00b18d), and the master's start at ss_hot and the 25 MHz setting reads 3.0 us, at the limit of
   `vco_start`, where it read 2.8 us.
-- signoff prints every macro row as judged "on the schematic", because the gm cell's schematic is
-  listed for the model bench and the top level is still a schematic. The netlists of those runs hold
-  every block as extracted by Magic. The wires between blocks are estimated loads in
-  `ip/gmc_filter.spice` until the macro is assembled.
+- signoff prints every row of `signoff/gmc_filter.toml` as judged "on the schematic", because the gm
+  cell's schematic is listed for the model bench and the top level is a schematic. The netlists of
+  those runs hold every block as extracted by Magic, joined by ideal wires: the estimated wire loads
+  left `ip/gmc_filter.spice` with the assembly, whose LVS refuses ideal elements. The extraction of
+  the whole macro puts 75 to 326 fF on the control nets between blocks (en 192, en_b 326, ibias 297,
+  vref 127, ready 76, ready_b 75 fF) and 66 fF on osc_out, where 0.2 to 0.3 pF had been estimated.
+  Only `macro_function` is simulated on the whole drawn macro.
+- The drops of the straps between blocks are computed from the drawing, not extracted. Magic's
+  resistance extraction of the whole macro leaves the collectors of three units of vref's pnp array on
+  a piece of substrate with no resistor to the rest of vss, and the sign-off command refuses that
+  netlist, so `signoff/gmc_macro.toml` extracts with capacitance only. Its rows
+  `vdd_far_minus_sense`, `vddq_master_minus_filter` and `vddq_replica_minus_filter` run, fail with
+  "extracted without wire resistance" and stand in `signoff/pending` with a reason that starts with
+  "tool:". The computed drops in `doc/layout.rst` stand in for them.
 - The macro's configuration simulates the core and the leaf blocks from their capacitance-only
   extraction. Magic's resistance extraction puts 206 to 244 Ohm in series with the source of every
   34.2 and 36 um pMOS and 12 to 15 Ohm with the master's 33.84 um and qbias's 108 um pMOS, although

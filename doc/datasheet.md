@@ -12,25 +12,31 @@ master's frequency on `osc_out`, so that a frequency loop on your chip can set `
 
 Every block of the macro is drawn: the core (`gmc_core`, the eight filter cells, the two master cells
 and all their capacitors) and the bias, reference, level shifter, input limit, supply buffers,
-Q-tuning current, common-mode reference and oscillator output around it. The blocks are not yet
-placed together, so the top level that joins them is a schematic with estimated wire loads between
-blocks. Every figure below says which netlist it comes from. "Extracted blocks in the schematic top
-level" is the macro's schematic with every block replaced by its Magic extraction. "Model" is the
+Q-tuning current, common-mode reference and oscillator output around it, and the blocks are placed
+together as one hard macro of 694 by 590 um with its straps, pins and LEF (Layout). Every figure below
+says which netlist it comes from. "Extracted blocks in the schematic top level" is the macro's
+schematic with every block replaced by its Magic extraction and ideal wires between the blocks.
+"Whole drawn macro" is the Magic extraction of the assembled macro, capacitance only. "Model" is the
 Verilog-A model of the filter.
 
 ## Pins
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| vpp | supply | 3.0 to 3.6 V | supply buffers, bias, reference and Q-tuning current |
-| vccd | supply | 1.62 to 1.98 V | logic level of `pd` and supply of the oscillator output |
-| vss | ground | 0 V | common ground and substrate |
-| pd | input | vccd logic | high selects power-down |
-| vtune | input | 0.8 to 1.8 V | sets the filter's Vdd' rail and so the edge, high impedance with a 1 uA pull-down |
-| inp, inn | input | 200 mVpp differential full scale, common mode at `vcm` | filter input |
-| outp, outn | output | load up to 100 fF per side | filter output |
-| vcm | output | about vdd/2 | common-mode level for the stage that drives the input |
-| osc_out | output | vccd logic | square wave at the master's frequency, low in power-down |
+| Pin | Direction | Level | Function | Layer and place on the outline (um) |
+|---|---|---|---|---|
+| vpp | supply | 3.0 to 3.6 V | supply buffers, bias, reference and Q-tuning current | met5, north edge, x 268 to 694 |
+| vccd | supply | 1.62 to 1.98 V | logic level of `pd` and supply of the oscillator output | met4, east edge, y 254.6 to 255.4 |
+| vss | ground | 0 V | common ground and substrate | met5, south edge, x 0 to 485 |
+| pd | input | vccd logic | high selects power-down | met5, east edge, y 249.2 to 250.8 |
+| vtune | input | 0.8 to 1.8 V | sets the filter's Vdd' rail and so the edge, high impedance with a 1 uA pull-down | met3, east edge, y 370.7 to 371.3 |
+| inp, inn | input | 200 mVpp differential full scale, common mode at `vcm` | filter input | met3, west edge, y 88.8 and 87.6 |
+| outp, outn | output | load up to 100 fF per side | filter output | met3, west edge, y 78.0 and 76.8 |
+| vcm | output | about vdd/2 | common-mode level for the stage that drives the input | met3, west edge, y 118.69 |
+| osc_out | output | vccd logic | square wave at the master's frequency, low in power-down | met5, east edge, y 167.2 to 168.8 |
+
+The layers and places are those of the abstract `build/layout/gmc_filter.lef` that `make layout`
+writes; the signal pins on metal3 are 0.4 um (inputs and outputs) or 0.6 um (`vcm`, `vtune`) wide.
+Connect vss along the south edge, where the core's whole current returns, and vpp along the north
+edge above the supply buffers.
 
 ## Operating conditions
 
@@ -249,12 +255,38 @@ buffers and no Q loop, so it does not show the wake-up or the response to a `vtu
 
 ## Layout
 
+![Layout of the whole macro](gmc_filter.png)
+
+The macro is 694 by 590 um (0.410 mm2). The core lies along the south edge with the filter's pins on
+the west edge, the supply buffers above it beside the two columns of rail decouplers (75 pF on each of
+vdd and vddq), and the bias blocks in a row above the buffers. The pins are listed with their layers
+in Pins. `doc/layout.rst` gives the floorplan, the pins and the drops of every strap.
+
+The straps are sized from the currents at ff, 85 C with `vtune` at 1.8 V. The drops below are computed
+from the drawn geometry and the kit's sheet resistances. Buffers A and B sense their rails on the
+units' own metal2 rails through Kelvin lines that carry no current, so the drop from a buffer to the
+core does not move its rail.
+
+| Strap | Current | Computed drop | Budget |
+|---|---|---|---|
+| buffer A output to the filter's vdd | 10 mA | 2.5 mV, taken out by the Kelvin line | spread along the row within 1 mV |
+| buffer B output to the filter's vddq | 4 mA | 3.9 mV, taken out by the Kelvin line | |
+| vddq from the landing to the master | 0.8 mA | 0.17 mV | master within 1 mV of the filter |
+| vddq to the qbias replica, own line | 0.3 mA | 0.5 mV | replica within 1 mV of the filter |
+| vss under the core, to the south pin | 16 mA | 0.5 mV along the row, up to 0.8 mV of tilt | |
+| vpp to buffer A's switch | 10 mA | 5.2 mV | 20 mV |
+| vpp to buffer B's switch | 4 mA | 2.6 mV | 20 mV |
+| vpp to qbias's copies | 2.5 mA | 4.5 mV | |
+
+The macro is extracted with capacitance only, because Magic's resistance extraction of the whole
+macro leaves three collectors of vref's pnp array on a piece of substrate with no resistor and the
+sign-off command refuses that netlist. The drops above are therefore computed, not extracted. The
+core's own rails are extracted with wire resistance and stay within 1 mV over its units.
+
 ![Layout of the core](gmc_core.png)
 
 Every block is drawn by its own Magic script from the kit's device generators. The sizes below are the
-bounding boxes that `make layout` wrote at commit cfcd432. The blocks are not yet placed together, so
-the size of the whole macro is not known. Their own areas add up to 0.191 mm2 with buffers A and B
-counted twice, and the two 75 pF rail decouplers take 0.075 mm2 more.
+bounding boxes that `make layout` wrote at commit cfcd432.
 
 | Block | Width (um) | Height (um) | Matching drawn |
 |---|---|---|---|
@@ -293,11 +325,11 @@ master net and a filter net.
   four corners, and 7.6 to 12.0 mV below it at the crossings of the specification's ranges, where the
   project's own limit is 5 mV. A stronger shunt pair in the master meets that limit but slows the
   master's start past 3 us at ss_hot. The ripple meets the specification's row with margin.
-- Every block is extracted, but the blocks are not yet placed together. The wires between them are
-  estimated loads, and no figure comes from an extraction of the whole macro.
+- Most figures come from the blocks' extractions with ideal wires between the blocks. The whole drawn
+  macro is simulated for its main function only (gain at 5 MHz less gain at 200 MHz).
 - The figures come from extractions of capacitance only. The core's rails are strapped and stay
-  within 1 mV over its units with wire resistance, but the macro has not been judged with the
-  supply straps between blocks.
+  within 1 mV over its units with wire resistance, but the drops of the straps between blocks are
+  computed from the drawing, not extracted (Layout).
 - The rails wait for the reference's ready signal, which adds 0.6 to 0.8 us to every wake-up.
 - The ratio of the edge to the master's frequency moves over the corners, the settings and mismatch
   (Frequency loop). A loop that counts only `osc_out` sets the edge no closer than that spread.
