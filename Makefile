@@ -47,6 +47,16 @@ layout:
 	done
 	@for gds in $(LAYOUT_GDS) build/layout/gmc_filter.lef; do test -s $$gds || { echo "no layout written: $$gds" >&2; exit 1; }; done
 
+# one block's layout when its script is newer, for a planted fault that changes that script alone; the
+# assembly needs every block first
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
+
+build/layout/gmc_filter.gds: $(ASSEMBLY) $(filter-out build/layout/gmc_filter.gds,$(LAYOUT_GDS))
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(ASSEMBLY) < /dev/null
+	test -s $@ && test -s build/layout/gmc_filter.lef
+
 # pictures of the drawn core and the whole macro
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/gmc_core.png

@@ -39,8 +39,11 @@ cout_osc2 osc_out2 0 100f
 cout_osc3 osc_out3 0 100f
 
 xhigh vpp vccd 0 pd vtune_high inp1 inn1 outp1 outn1 vcm1 osc_out1 gmc_filter
+xhigh_wires xhigh.vdd xhigh.vddq xhigh.vddm xhigh.en xhigh.en_b xhigh.ibias xhigh.osc_p xhigh.osc_n xhigh.y_p xhigh.y_n osc_out1 xhigh.vref xhigh.ready xhigh.ready_b 0 gmc_filter_wires
 xpulled vpp vccd 0 pd vtune_pulled inp2 inn2 outp2 outn2 vcm2 osc_out2 gmc_filter
+xpulled_wires xpulled.vdd xpulled.vddq xpulled.vddm xpulled.en xpulled.en_b xpulled.ibias xpulled.osc_p xpulled.osc_n xpulled.y_p xpulled.y_n osc_out2 xpulled.vref xpulled.ready xpulled.ready_b 0 gmc_filter_wires
 xtied vpp vccd 0 pd vtune_tied inp3 inn3 outp3 outn3 vcm3 osc_out3 gmc_filter
+xtied_wires xtied.vdd xtied.vddq xtied.vddm xtied.en xtied.en_b xtied.ibias xtied.osc_p xtied.osc_n xtied.y_p xtied.y_n osc_out3 xtied.vref xtied.ready xtied.ready_b 0 gmc_filter_wires
 
 .control
 save v(xhigh.vdd) v(xhigh.vddq) v(xhigh.vddm) v(xhigh.vref)

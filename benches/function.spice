@@ -31,6 +31,7 @@ cout_n outn 0 100f
 cout_osc osc_out 0 100f
 
 xdut vpp vccd 0 pd vtune inp inn outp outn vcm osc_out gmc_filter
+xdut_wires xdut.vdd xdut.vddq xdut.vddm xdut.en xdut.en_b xdut.ibias xdut.osc_p xdut.osc_n xdut.y_p xdut.y_n osc_out xdut.vref xdut.ready xdut.ready_b 0 gmc_filter_wires
 
 .control
 save v(outp) v(outn) v(high)

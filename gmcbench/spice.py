@@ -100,6 +100,7 @@ rtune vtune_source vtune {vtune_ohms:g}
 {drive_and_load(input_source)}cout_osc osc_out 0 100f
 
 xdut vpp vccd 0 pd vtune inp inn outp outn vcm osc_out {extra_nodes} {top}
+xdut_wires xdut.vdd xdut.vddq xdut.vddm xdut.en xdut.en_b xdut.ibias xdut.osc_p xdut.osc_n xdut.y_p xdut.y_n osc_out xdut.vref xdut.ready xdut.ready_b 0 gmc_filter_wires
 {extra}
 """
 

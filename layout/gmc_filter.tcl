@@ -161,10 +161,6 @@ rect metal5 121.7 175 235.3 524
 rect metal4 131.6 131 142 184
 rect via4 132.2 132 141.4 141
 rect via4 132.2 176 141.4 183.4
-foreach {name rail x y} $decouplers {
-    if {$rail ne "vdd"} continue
-    rect via4 [expr {$x - 54}] [expr {$y - 53}] [expr {$x + 52.5}] [expr {$y + 53}]
-}
 
 # vdd for the common-mode reference, from the west end of the strap
 rect metal5 17 133 53 140
@@ -180,8 +176,9 @@ rect metal5 100 163 494 173
 rect metal5 185 157 215 173
 rect metal5 100 163 118.8 175
 rect metal5 5.2 175 118.8 524
+
+# decouplers' top plates up to their rail's plate
 foreach {name rail x y} $decouplers {
-    if {$rail ne "vddq"} continue
     rect via4 [expr {$x - 54}] [expr {$y - 53}] [expr {$x + 52.5}] [expr {$y + 53}]
 }
 

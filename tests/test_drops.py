@@ -3,7 +3,7 @@
 import pytest
 
 from gmcbench import drops
-from gmcbench.spice import Corner, SimulationError, includes
+from gmcbench.spice import Corner, SimulationError, includes, macro
 
 # buffer A's sense resistor, a filter unit, a master unit, qbias's replica and bystanders, extracted flat
 NETLIST = """* gmc_filter, extracted flat by Magic
@@ -214,3 +214,13 @@ def test_flat_deck_leaves_out_the_schematic_levels(tmp_path):
     assert "ip/gmc_filter.spice" in includes(corner)
     assert "ip/gmc_filter.spice" not in includes(corner, levels=())
     assert includes(corner, levels=()).splitlines() == [".include /kit/header.spice", f".include {corner.netlist}"]
+
+
+def test_macro_hangs_the_wire_loads_on_its_instance(tmp_path):
+    print("the macro's deck carries the wire-load cell on the instance's inner nets")
+    body = macro(corner_in(tmp_path), "vtune_source vtune_source 0 dc 1.8")
+    line = next(line for line in body.splitlines() if line.endswith(" gmc_filter_wires"))
+    nodes = line.split()[1:-1]
+    assert nodes[:3] == ["xdut.vdd", "xdut.vddq", "xdut.vddm"]
+    assert nodes[10] == "osc_out" and nodes[-1] == "0"
+    assert len(nodes) == 15

@@ -392,11 +392,13 @@ were made with every leaf extracted on the tree that became that commit.
   `vco_start`, where it read 2.8 us.
 - signoff prints every row of `signoff/gmc_filter.toml` as judged "on the schematic", because the gm
   cell's schematic is listed for the model bench and the top level is a schematic. The netlists of
-  those runs hold every block as extracted by Magic, joined by ideal wires: the estimated wire loads
-  left `ip/gmc_filter.spice` with the assembly, whose LVS refuses ideal elements. The extraction of
-  the whole macro puts 75 to 326 fF on the control nets between blocks (en 192, en_b 326, ibias 297,
-  vref 127, ready 76, ready_b 75 fF) and 66 fF on osc_out, where 0.2 to 0.3 pF had been estimated.
-  Only `macro_function` is simulated on the whole drawn macro.
+  those runs hold every block as extracted by Magic, joined by the schematic's wires with estimated
+  loads. The loads moved from `ip/gmc_filter.spice` to `benches/wires.spice`, which every bench of
+  the macro hangs on its instance, because LVS of the drawn macro refuses ideal elements in its
+  schematic; `signoff/gmc_macro.toml` defines that cell empty. Without them the wake-up bench ran 12
+  to 20% longer. The extraction of the whole macro puts 75 to 326 fF on the control nets between
+  blocks (en 192, en_b 326, ibias 297, vref 127, ready 76, ready_b 75 fF) and 66 fF on osc_out,
+  where 0.2 to 0.3 pF are estimated. Only `macro_function` is simulated on the whole drawn macro.
 - The drops of the straps between blocks are computed from the drawing, not extracted. Magic's
   resistance extraction of the whole macro leaves the collectors of three units of vref's pnp array on
   a piece of substrate with no resistor to the rest of vss, and the sign-off command refuses that

@@ -15,7 +15,8 @@ and all their capacitors) and the bias, reference, level shifter, input limit, s
 Q-tuning current, common-mode reference and oscillator output around it, and the blocks are placed
 together as one hard macro of 694 by 590 um with its straps, pins and LEF (Layout). Every figure below
 says which netlist it comes from. "Extracted blocks in the schematic top level" is the macro's
-schematic with every block replaced by its Magic extraction and ideal wires between the blocks.
+schematic with every block replaced by its Magic extraction and estimated loads on the wires between
+the blocks.
 "Whole drawn macro" is the Magic extraction of the assembled macro, capacitance only. "Model" is the
 Verilog-A model of the filter.
 
@@ -325,8 +326,8 @@ master net and a filter net.
   four corners, and 7.6 to 12.0 mV below it at the crossings of the specification's ranges, where the
   project's own limit is 5 mV. A stronger shunt pair in the master meets that limit but slows the
   master's start past 3 us at ss_hot. The ripple meets the specification's row with margin.
-- Most figures come from the blocks' extractions with ideal wires between the blocks. The whole drawn
-  macro is simulated for its main function only (gain at 5 MHz less gain at 200 MHz).
+- Most figures come from the blocks' extractions with estimated loads on the wires between them. The
+  whole drawn macro is simulated for its main function only (gain at 5 MHz less gain at 200 MHz).
 - The figures come from extractions of capacitance only. The core's rails are strapped and stay
   within 1 mV over its units with wire resistance, but the drops of the straps between blocks are
   computed from the drawing, not extracted (Layout).
