@@ -429,7 +429,7 @@ the design review of the plan. The other rows are cases found while the macro wa
        the drop rows above.
    * - AR2
      - medium
-     - A vss riser over the master's capacitor field put 30 fF more wiring on y_p than on osc_p,
+     - A vss riser over the master's capacitor field put 28 fF more wiring on y_p than on osc_p,
        against the 1 fF to which osc_buffer holds the four master nodes.
      - The riser runs beside the core. No macro metal passes over the master's capacitors, and only
        the short drops of osc_buffer and the seeds cross its tracks.

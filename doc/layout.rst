@@ -202,5 +202,7 @@ The assembly keeps it by placing each block whole, in its drawn orientation, wit
 it but metal5. The master's four nodes load the core alike: osc_buffer's inputs drop straight down onto
 their tracks, the seed and its dummy sit side by side on y_p and y_n, no macro metal passes over the master's
 capacitors, and only those short drops cross its tracks. An earlier vss riser over the master's capacitor field had put
-30 fF more on y_p than on osc_p (``doc/failures.rst``). The plate over the row covers every unit
-alike.
+28 fF more on y_p than on osc_p (``doc/failures.rst``). The plate over the row covers every unit
+alike. In the extraction of the clean-clone run of commit 4b683e1 the master's nodes carry 216
+(osc_p), 219 (osc_n), 220 (y_p) and 223 fF (y_n) of wiring to vss, and each filter pair differs by
+at most 5 fF (outp 257, outn 252 fF).

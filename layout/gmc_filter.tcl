@@ -122,7 +122,7 @@ identify xpull
 # vss: pin along the south edge, up both ends of the core's strap, out to osc_buffer, seeds and qbias
 # The strap can be fed only from its ends, so a plate over the row quadruples its width, which keeps
 # the core's whole current within 0.5 mV along the row. The east riser runs beside the core, because
-# one over the master's capacitors put 30 fF more on y_p than on osc_p.
+# one over the master's capacitors put 28 fF more on y_p than on osc_p.
 rect metal5 0 0 494 13
 rect metal5 0 0 14 104.2
 rect metal5 0 92 340 101

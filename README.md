@@ -111,8 +111,10 @@ holds vddm at its transient mean. That hold is a measuring device of the bench, 
 The table gives the least and greatest figure over the corners tt (3.3 V, 27 C), ss_cold (3.0 V,
 -40 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), and the figure at tt. It was printed by
 `scripts/key_parameters.py` from the `values.csv` files of the run of `.ci/run` on a clean clone of
-commit cfcd432. The Netlist column says what was simulated. "Extracted blocks in the schematic top
-level" is the macro's schematic with every block replaced by its Magic extraction of capacitance,
+commit 4b683e1. The Netlist column says what was simulated. "Extracted blocks in the schematic top
+level" is the macro's schematic with every block replaced by its Magic extraction of capacitance and
+estimated loads on the wires between blocks, "whole drawn macro, extracted" the assembled macro's
+Magic extraction of capacitance (`signoff/gmc_macro.toml`),
 "extracted blocks without the core" a bench of `signoff/gmc_filter.toml` that runs some of those
 blocks alone, "extracted core alone" the core bench of `signoff/gmc_core.toml` and "extracted block
 alone" the bench of a block's own configuration (tt, ss_cold and ff_hot each). Power and the vref
@@ -123,28 +125,29 @@ spread are judged at tt only, and the mismatch share (20 fixed-seed samples) at 
 | Passband edge, vtune 1.8 V | 57.17 | 74.47 | 82.25 | MHz | Q loop settled | extracted blocks in the schematic top level |
 | Lowest passband edge | 18.81 | 19.96 | 24 | MHz | vtune stepped down, master oscillating | extracted blocks in the schematic top level |
 | Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted blocks in the schematic top level |
-| Passband ripple | 0.3103 | 0.3149 | 0.4044 | dB | 40 MHz setting | extracted blocks in the schematic top level |
-| HD3, 200 mVpp at edge/3 | -53.39 | -50.76 | -47.24 | dBc | 40 MHz setting | extracted blocks in the schematic top level |
+| Passband ripple | 0.3103 | 0.315 | 0.4044 | dB | 40 MHz setting | extracted blocks in the schematic top level |
+| HD3, 200 mVpp at edge/3 | -53.39 | -50.76 | -47.23 | dBc | 40 MHz setting | extracted blocks in the schematic top level |
 | Master's frequency at the quiet output | -152.8 | -146.9 | -142.5 | dB | 40 MHz setting, against a 100 mV peak tone | extracted blocks in the schematic top level |
 | Stopband beyond 2.5 x edge (stretch) | 32.77 | 33.71 | 33.79 | dB | 40 MHz setting | extracted blocks in the schematic top level |
-| Input noise, 1 MHz to edge (stretch) | 95.75 | 115.8 | 131.9 | uV | 40 MHz setting, from .noise | extracted blocks in the schematic top level |
+| Input noise, 1 MHz to edge (stretch) | 95.74 | 115.8 | 131.9 | uV | 40 MHz setting, from .noise | extracted blocks in the schematic top level |
 | Power from all supplies | 15.39 | 15.39 | 15.39 | mW | 40 MHz setting | extracted blocks in the schematic top level |
 | Power-down current | 0.0001929 | 0.0002566 | 0.006159 | uA | pd high, vtune 1.8 V | extracted blocks in the schematic top level |
 | Wake-up to 0.5 dB at the edge | 2.067 | 2.44 | 3.16 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
-| Master start to 10% of amplitude | 1.96 | 2.28 | 3 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Master start to 10% of amplitude | 1.978 | 2.28 | 3 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
 | Bias start to 10% | 0.2468 | 0.3014 | 0.3884 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
-| Master's offset when vddm first reaches its final value | 1.301 | 4.86 | 8.6 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Master's offset when vddm first reaches its final value | 1.301 | 4.856 | 8.585 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
 | Highest output in a quiet wake-up | 0.04379 | 0.06152 | 0.07173 | mV | 25 and 45 MHz settings, input quiet | extracted blocks in the schematic top level |
 | Master restart after vtune at 0.5 V for 1 us | 1.156 | 1.178 | 1.733 | us | 45 MHz setting, to 10% of amplitude | extracted blocks in the schematic top level |
-| vddm less the filter cell's small-signal lossless vdd | -12.19 | -6.524 | -4.693 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
-| osc_out frequency against the master's | -0.01552 | -9.06e-05 | 0.005081 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
-| osc_out duty cycle | 48.26 | 51.48 | 52.83 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| vddm less the filter cell's small-signal lossless vdd | -12.19 | -6.53 | -4.695 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| osc_out frequency against the master's | -0.01364 | 0.0003662 | 0.01743 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| osc_out duty cycle | 48.34 | 51.46 | 52.94 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
 | Gain 5 MHz less gain 200 MHz | 33.4 | 33.97 | 37.77 | dB | vtune 1.5 V | extracted blocks in the schematic top level |
+| Gain 5 MHz less gain 200 MHz, whole macro | 33.59 | 34.02 | 37.81 | dB | vtune 1.5 V | whole drawn macro, extracted |
 | Gain 5 MHz less gain 200 MHz, core alone | 30.87 | 31.85 | 33.1 | dB | vddq 1.5 V, vdd and vddm 40 mV lower | extracted core alone, with wire resistance |
 | Highest rail at wake-up, vtune at vpp | 1.831 | 1.846 | 1.847 | V | through 10 kOhm | extracted blocks in the schematic top level |
 | Highest rail at wake-up, vtune 1.98 V | 1.827 | 1.843 | 1.845 | V | through 10 kOhm | extracted blocks in the schematic top level |
 | vddq settling after vtune falls 0.5 V | 0.2115 | 0.3389 | 0.9169 | us | within 10 mV | extracted blocks in the schematic top level |
-| Phase margin, buffer A | 54.9 | 56.45 | 68.14 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
+| Phase margin, buffer A | 54.9 | 56.45 | 68.13 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
 | Phase margin, buffer B | 54.01 | 54.67 | 61.72 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
 | Phase margin, qbias regulation | 53.65 | 70.12 | 89.3 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
 | vref | 1.826 | 1.832 | 1.832 | V | block alone | extracted blocks without the core |
@@ -152,10 +155,10 @@ spread are judged at tt only, and the mismatch share (20 fixed-seed samples) at 
 | vref mismatch sigma | 0.01131 |  | 0.01131 | V | 20 samples at tt | extracted blocks without the core |
 | Charge drawn from vtune at wake-up | 0.02165 | 0.02401 | 0.0319 | pC | pin from 1.8 V through 10 kOhm | extracted blocks in the schematic top level |
 | Buffer output peak, input stepped to vpp | 1.892 | 1.914 | 1.914 | V | block alone | extracted blocks without the core |
-| Model's gain at the edge against the transistors' | 0.04327 | 0.09001 | 0.1178 | dB | 40 MHz setting, magnitude | Verilog-A model against the extracted blocks in the schematic top level |
+| Model's gain at the edge against the transistors' | 0.04331 | 0.0902 | 0.1178 | dB | 40 MHz setting, magnitude | Verilog-A model against the extracted blocks in the schematic top level |
 | Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz | extracted blocks in the schematic top level |
 | Largest spread of a core rail over the units | 0.1836 | 0.4992 | 0.8193 | mV | rail taps, vddq 1.5 V | extracted core alone, with wire resistance |
-| Supply buffer output less its input | -0.536 | 0.069 | 0.744 | mV | input 1.5 V, 10 mA load | extracted block alone, with wire resistance |
+| Supply buffer output less its input | -0.834 | -0.238 | 0.425 | mV | input 1.5 V, 10 mA load | extracted block alone, with wire resistance |
 | Input limit level, vtune at vpp | 1.83 | 1.833 | 1.836 | V | through 10 kOhm | extracted block alone |
 | vref | 1.827 | 1.832 | 1.832 | V | after a start from power-down | extracted block alone |
 | Bias start to 1% of its current | 0.2155 | 0.2287 | 0.2672 | us | from en | extracted block alone |
@@ -166,9 +169,12 @@ spread are judged at tt only, and the mismatch share (20 fixed-seed samples) at 
 
 Every row of the specification and of the project was met at every corner in that run, except
 `lossless_error` (-12.2 to -4.7 mV against 5 mV), which stands in `signoff/pending` as out of reach
-with its three attempts in `doc/attempts/`. `signoff/gmc_core.toml` and the eight leaf
-configurations ended in SIGNOFF PASS, `signoff/gmc_filter.toml` in SIGNOFF OPEN, and both planted
-circuit faults and the layout fault were caught. The crossings of the specification's ranges
+with its three attempts in `doc/attempts/`, and the three drop rows of `signoff/gmc_macro.toml`, which
+ran and failed because the macro is extracted without wire resistance, and stand in
+`signoff/pending` with a reason that starts with "tool:". `signoff/gmc_core.toml` and the eight leaf
+configurations ended in SIGNOFF PASS, `signoff/gmc_filter.toml` and `signoff/gmc_macro.toml` in
+SIGNOFF OPEN, and both planted circuit faults and the two layout faults were caught. The whole drawn
+macro passed DRC, LVS and its LEF check. The crossings of the specification's ranges
 outside the four corners are in `doc/crossings.rst` (`make crossings` at commit 7212b6f, on the
 schematic blocks around the extracted core, with the four wakeup runs whose quiet-output row signoff
 had not yet read as printed in mV repeated at commit e8f532c), where every row was measured and met
@@ -348,14 +354,23 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 
 ## Simulation time
 
-The run of `.ci/run` on a clean clone of commit cfcd432, with an empty HOME, took 24.5 minutes of
-wall time and 125.3 CPU-minutes (7460 s user and 59 s system time of all its processes, from
-`/usr/bin/time`) on 8 cores, within the 150 CPU-minutes that the plan allows. `signoff run
-signoff/gmc_filter.toml` took 959 s of it for the rows and 147 s for the two circuit faults. The
-clean-clone run of commit b00b18d, with the core extracted and every other block a schematic, had
-taken 99.0 CPU-minutes. The clean-clone run of commit dff938f, which differs from cfcd432 in the
-documents and in how the measurement code reads transistor lines, took 121.2 CPU-minutes (7213 s user
-and 57 s system) and 23.9 minutes, and gave the same key-parameter table.
+The run of `.ci/run` on a clean clone of commit 4b683e1, with an empty HOME, took 32.0 minutes of
+wall time and 155.6 CPU-minutes (9264 s user and 71 s system time of all its processes, from
+`/usr/bin/time`) on 8 cores, over the 150 CPU-minutes that the plan allows. The clean-clone run of
+commit 2ac1908, before the estimated wire loads moved to the benches, took 154.1 CPU-minutes (9174 s
+user and 73 s system) and 31.4 minutes. `signoff run signoff/gmc_macro.toml` takes about 9
+CPU-minutes of it: the whole configuration took 519 CPU-s with DRC, LVS, extraction, the three
+function runs and its fault, and one corner of the whole extracted macro, `signoff sim
+signoff/gmc_macro.toml function --corner tt`, 153 CPU-s with its extraction (tree of commit 87f390d).
+`signoff run signoff/gmc_filter.toml` took 1139 s of wall time for its rows and 152 s for its two
+circuit faults, against 959 s and 147 s at commit cfcd432.
+
+The clean-clone runs of commits cfcd432 and dff938f took 125.3 and 121.2 CPU-minutes. Single runs of
+the macro's benches take the same CPU time now as then: tuned40 at tt took 187 s (190 s at f853598),
+and the wakeup bench at tt and 45 MHz took 243 s on this tree against 236 s on dff938f's tree run
+beside it, as did two mismatch samples at ss_cold (169 s on both trees). The rise beyond the macro
+configuration's 9 CPU-minutes was not traced to a bench. The CPU time of one task varies on this
+machine: eight mismatch samples took 676 CPU-s in one run and 778 CPU-s in the next.
 
 With every block extracted, single macro runs take 1.4 to 1.6 times as long as on the schematic
 blocks. The table gives the CPU time of single runs on this machine, each from `/usr/bin/time` around
@@ -375,6 +390,8 @@ were made with every leaf extracted on the tree that became that commit.
 | `signoff run signoff/gmc_core.toml` | 1 | 515 | whole configuration with wire resistance, 626327e |
 | `signoff run signoff/supply_buffer.toml` | 1 | 74 | whole configuration with wire resistance, cfcd432 |
 | `signoff run signoff/qbias.toml` | 1 | 56 | whole configuration with wire resistance, 09a90ce |
+| `signoff run signoff/gmc_macro.toml` | 1 | 519 | whole configuration, capacitance only, 87f390d |
+| function on the whole macro | 3 | 153 with the extraction | tt, `signoff sim`, 87f390d |
 
 ## Known issues
 
@@ -413,6 +430,8 @@ were made with every leaf extracted on the tree that became that commit.
   about 17 mV above the filter's, and the tuned40 bench read 1.87 dB of ripple at tt. The core's rail
   spread is therefore judged at the units' rail taps (Design failures, Core rails extracted with
   resistance).
+- The clean-clone runs of `.ci/run` took 154.1 and 155.6 CPU-minutes, over the 150 that the plan
+  allows (Simulation time). The whole drawn macro's configuration adds about 9 of them.
 - vref overshoots to 1.92 to 2.10 V while it starts, before its ready signal, when neither a clamp nor
   a rail acts on it.
 - The layout scripts of vref, bias and pd_shift repeat one routine that draws a device row with its

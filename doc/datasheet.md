@@ -63,7 +63,7 @@ The table gives the least and greatest figure over the corners tt (3.3 V, 27 C),
 only, and the mismatch row at ss_cold only.
 
 Source: printed by `scripts/key_parameters.py` from the `values.csv` files of the run of `.ci/run` on
-a clean clone of commit cfcd432. "Extracted blocks without the core" is a bench of some blocks
+a clean clone of commit 4b683e1. "Extracted blocks without the core" is a bench of some blocks
 without the core, "extracted core alone" the drawn core with its rails applied by the testbench,
 and "extracted block alone" a block in its own testbench.
 
@@ -72,28 +72,29 @@ and "extracted block alone" a block in its own testbench.
 | Passband edge, vtune 1.8 V | 57.17 | 74.47 | 82.25 | MHz | Q loop settled | extracted blocks in the schematic top level |
 | Lowest passband edge | 18.81 | 19.96 | 24 | MHz | vtune stepped down, master oscillating | extracted blocks in the schematic top level |
 | Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted blocks in the schematic top level |
-| Passband ripple | 0.3103 | 0.3149 | 0.4044 | dB | 40 MHz setting | extracted blocks in the schematic top level |
-| HD3, 200 mVpp at edge/3 | -53.39 | -50.76 | -47.24 | dBc | 40 MHz setting | extracted blocks in the schematic top level |
+| Passband ripple | 0.3103 | 0.315 | 0.4044 | dB | 40 MHz setting | extracted blocks in the schematic top level |
+| HD3, 200 mVpp at edge/3 | -53.39 | -50.76 | -47.23 | dBc | 40 MHz setting | extracted blocks in the schematic top level |
 | Master's frequency at the quiet output | -152.8 | -146.9 | -142.5 | dB | 40 MHz setting, against a 100 mV peak tone | extracted blocks in the schematic top level |
 | Stopband beyond 2.5 x edge (stretch) | 32.77 | 33.71 | 33.79 | dB | 40 MHz setting | extracted blocks in the schematic top level |
-| Input noise, 1 MHz to edge (stretch) | 95.75 | 115.8 | 131.9 | uV | 40 MHz setting, from .noise | extracted blocks in the schematic top level |
+| Input noise, 1 MHz to edge (stretch) | 95.74 | 115.8 | 131.9 | uV | 40 MHz setting, from .noise | extracted blocks in the schematic top level |
 | Power from all supplies | 15.39 | 15.39 | 15.39 | mW | 40 MHz setting | extracted blocks in the schematic top level |
 | Power-down current | 0.0001929 | 0.0002566 | 0.006159 | uA | pd high, vtune 1.8 V | extracted blocks in the schematic top level |
 | Wake-up to 0.5 dB at the edge | 2.067 | 2.44 | 3.16 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
-| Master start to 10% of amplitude | 1.96 | 2.28 | 3 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Master start to 10% of amplitude | 1.978 | 2.28 | 3 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
 | Bias start to 10% | 0.2468 | 0.3014 | 0.3884 | us | 25 and 45 MHz settings | extracted blocks in the schematic top level |
-| Master's offset when vddm first reaches its final value | 1.301 | 4.86 | 8.6 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| Master's offset when vddm first reaches its final value | 1.301 | 4.856 | 8.585 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
 | Highest output in a quiet wake-up | 0.04379 | 0.06152 | 0.07173 | mV | 25 and 45 MHz settings, input quiet | extracted blocks in the schematic top level |
 | Master restart after vtune at 0.5 V for 1 us | 1.156 | 1.178 | 1.733 | us | 45 MHz setting, to 10% of amplitude | extracted blocks in the schematic top level |
-| vddm less the filter cell's small-signal lossless vdd | -12.19 | -6.524 | -4.693 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
-| osc_out frequency against the master's | -0.01552 | -9.06e-05 | 0.005081 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
-| osc_out duty cycle | 48.26 | 51.48 | 52.83 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| vddm less the filter cell's small-signal lossless vdd | -12.19 | -6.53 | -4.695 | mV | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| osc_out frequency against the master's | -0.01364 | 0.0003662 | 0.01743 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
+| osc_out duty cycle | 48.34 | 51.46 | 52.94 | % | 25 and 45 MHz settings | extracted blocks in the schematic top level |
 | Gain 5 MHz less gain 200 MHz | 33.4 | 33.97 | 37.77 | dB | vtune 1.5 V | extracted blocks in the schematic top level |
+| Gain 5 MHz less gain 200 MHz, whole macro | 33.59 | 34.02 | 37.81 | dB | vtune 1.5 V | whole drawn macro, extracted |
 | Gain 5 MHz less gain 200 MHz, core alone | 30.87 | 31.85 | 33.1 | dB | vddq 1.5 V, vdd and vddm 40 mV lower | extracted core alone, with wire resistance |
 | Highest rail at wake-up, vtune at vpp | 1.831 | 1.846 | 1.847 | V | through 10 kOhm | extracted blocks in the schematic top level |
 | Highest rail at wake-up, vtune 1.98 V | 1.827 | 1.843 | 1.845 | V | through 10 kOhm | extracted blocks in the schematic top level |
 | vddq settling after vtune falls 0.5 V | 0.2115 | 0.3389 | 0.9169 | us | within 10 mV | extracted blocks in the schematic top level |
-| Phase margin, buffer A | 54.9 | 56.45 | 68.14 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
+| Phase margin, buffer A | 54.9 | 56.45 | 68.13 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
 | Phase margin, buffer B | 54.01 | 54.67 | 61.72 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
 | Phase margin, qbias regulation | 53.65 | 70.12 | 89.3 | deg | vtune 0.8 and 1.8 V | extracted blocks in the schematic top level |
 | vref | 1.826 | 1.832 | 1.832 | V | block alone | extracted blocks without the core |
@@ -101,10 +102,10 @@ and "extracted block alone" a block in its own testbench.
 | vref mismatch sigma | 0.01131 |  | 0.01131 | V | 20 samples at tt | extracted blocks without the core |
 | Charge drawn from vtune at wake-up | 0.02165 | 0.02401 | 0.0319 | pC | pin from 1.8 V through 10 kOhm | extracted blocks in the schematic top level |
 | Buffer output peak, input stepped to vpp | 1.892 | 1.914 | 1.914 | V | block alone | extracted blocks without the core |
-| Model's gain at the edge against the transistors' | 0.04327 | 0.09001 | 0.1178 | dB | 40 MHz setting, magnitude | Verilog-A model against the extracted blocks in the schematic top level |
+| Model's gain at the edge against the transistors' | 0.04331 | 0.0902 | 0.1178 | dB | 40 MHz setting, magnitude | Verilog-A model against the extracted blocks in the schematic top level |
 | Mismatch samples with ripple within 1.5 dB | 1 |  | 1 |  | ss, -40 C, 3.0 V, 25 MHz | extracted blocks in the schematic top level |
 | Largest spread of a core rail over the units | 0.1836 | 0.4992 | 0.8193 | mV | rail taps, vddq 1.5 V | extracted core alone, with wire resistance |
-| Supply buffer output less its input | -0.536 | 0.069 | 0.744 | mV | input 1.5 V, 10 mA load | extracted block alone, with wire resistance |
+| Supply buffer output less its input | -0.834 | -0.238 | 0.425 | mV | input 1.5 V, 10 mA load | extracted block alone, with wire resistance |
 | Input limit level, vtune at vpp | 1.83 | 1.833 | 1.836 | V | through 10 kOhm | extracted block alone |
 | vref | 1.827 | 1.832 | 1.832 | V | after a start from power-down | extracted block alone |
 | Bias start to 1% of its current | 0.2155 | 0.2287 | 0.2672 | us | from en | extracted block alone |
@@ -208,14 +209,14 @@ frequency within 0.02% and its duty cycle stays between 48% and 53%.
 
 | Edge / master | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 25 MHz | 1.0030 | 1.0136 | 1.0174 | 0.9958 |
+| 25 MHz | 1.0029 | 1.0136 | 1.0174 | 0.9957 |
 | 40 MHz | 0.9907 | 1.0090 | 1.0052 | 0.9808 |
 | 45 MHz | 0.9899 | 1.0089 | 1.0051 | 0.9794 |
 
-Over 20 fixed-seed mismatch samples at ss_cold and the 25 MHz setting the ratio had a mean of 1.0139,
-a sigma of 1.16% and a range of 0.9905 to 1.0368. Both tables were printed by
+Over 20 fixed-seed mismatch samples at ss_cold and the 25 MHz setting the ratio had a mean of 1.0152,
+a sigma of 1.17% and a range of 0.9923 to 1.0415. Both tables were printed by
 `scripts/edge_ratio.py` from the `tuned40`, `wakeup` and `mismatch` runs of the clean-clone run of
-commit cfcd432 (extracted blocks in the schematic top level). Over the corners and settings the
+commit 4b683e1 (extracted blocks in the schematic top level). Over the corners and settings the
 ratio runs from 0.979 to 1.017, so a loop that counts `osc_out` alone places the edge within about
 2% of the target at a corner, and mismatch adds about 1.2% sigma. If your receiver needs the edge
 closer than that, trim the loop's target once against a measured edge.
