@@ -37,25 +37,20 @@ $(OSDI): model/gm_unit.va
 # draw every block, each script into build/layout/BLOCK.gds, then assemble the macro from them with its
 # LEF; Magic reads no console input here, so a script error leaves no GDS
 ASSEMBLY := layout/gmc_filter.tcl
-LAYOUT_SCRIPTS := $(filter-out $(ASSEMBLY),$(wildcard layout/*.tcl)) $(ASSEMBLY)
-LAYOUT_GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(LAYOUT_SCRIPTS))
+LAYOUT_GDS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 layout:
 	rm -f $(LAYOUT_GDS) build/layout/gmc_filter.lef
-	@for script in $(LAYOUT_SCRIPTS); do \
-		echo "magic $$script"; \
-		magic -dnull -noconsole -rcfile $(MAGICRC) $$script < /dev/null || exit 1; \
-	done
-	@for gds in $(LAYOUT_GDS) build/layout/gmc_filter.lef; do test -s $$gds || { echo "no layout written: $$gds" >&2; exit 1; }; done
+	$(MAKE) build/layout/gmc_filter.gds
 
-# one block's layout when its script is newer, for a planted fault that changes that script alone; the
-# assembly needs every block first
+# one block's layout when its script is newer, which a planted fault that changes one script also uses;
+# the assembly needs every block first
 build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
-	test -s $@
+	test -s $@ || { echo "no layout written: $@" >&2; exit 1; }
 
 build/layout/gmc_filter.gds: $(ASSEMBLY) $(filter-out build/layout/gmc_filter.gds,$(LAYOUT_GDS))
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(ASSEMBLY) < /dev/null
-	test -s $@ && test -s build/layout/gmc_filter.lef
+	test -s $@ && test -s build/layout/gmc_filter.lef || { echo "no layout written: $@" >&2; exit 1; }
 
 # pictures of the drawn core and the whole macro
 png: layout

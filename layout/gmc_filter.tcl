@@ -63,11 +63,6 @@ proc stack {x y from to} {
     }
 }
 
-# an array of via4 cuts over a box shared by metal4 and metal5
-proc via4_array {x1 y1 x2 y2} {
-    rect via4 $x1 $y1 $x2 $y2
-}
-
 # a point given in a block's own coordinates
 proc at {instance x y} {
     lassign $::origin($instance) ox oy
@@ -213,13 +208,11 @@ stack 275 144.93 metal2 metal4
 path metal4 1 {275 144.93 275 190}
 rect via4 274.2 189.2 275.8 190.8
 path metal5 1.6 {275 190 306 190 306 300.4}
-stack 306 300.4 metal3 metal4
-rect via4 305.2 299.6 306.8 301.2
+stack 306 300.4 metal3 metal5
 
 rect via2 207.84 146.23 208.16 146.55
 path metal3 1 {208 146.39 208 181 509.1 181}
-stack 509.1 181 metal3 metal4
-rect via4 508.3 180.2 509.9 181.8
+stack 509.1 181 metal3 metal5
 path metal5 1.6 {509.1 181 509.1 287.8}
 rect via4 508.3 287 509.9 288.6
 
@@ -240,21 +233,17 @@ rect via3 586 217.1 594 218.3
 rect via4 587.4 217.1 592.6 218.3
 path metal5 1.6 {297.1 452.5 297.1 589.2}
 rect via4 296.3 451.7 297.9 453.3
-stack 504 426.93 metal3 metal4
-rect via4 503.2 426.13 504.8 427.73
-stack 578 440.6 metal3 metal4
-rect via4 577.2 439.8 578.8 441.4
+stack 504 426.93 metal3 metal5
+stack 578 440.6 metal3 metal5
 path metal5 1.6 {578 440.6 590 440.6}
-stack 645 394.1 metal3 metal4
-rect via4 644.2 393.3 645.8 394.9
+stack 645 394.1 metal3 metal5
 path metal5 1.6 {645 394.1 645 589.2}
 
 # vss of the buffers and the small blocks, up from the bus
 foreach {x y from} {350 289.6 metal3 670 289.6 metal3 445 384.2 metal3 570 405.5 metal3 641 382.6 metal3} {
-    stack $x $y $from metal4
-    rect via4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    stack $x $y $from metal5
     path metal5 1.6 [list $x $y $x 347]
-    rect via4 [expr {$x - 0.8}] 346.2 [expr {$x + 0.8}] 347.8
+    stack $x 347 metal4 metal5
 }
 path metal4 0.6 {331.4 384 331.4 347}
 
@@ -277,13 +266,9 @@ foreach {net y} $rows {
     set xs {}
     foreach {x yp layer} [dict get $drops $net] {
         lappend xs $x
-        if {$layer ne "metal5"} {
-            if {$layer eq "metal3"} {stack $x $yp metal3 metal4}
-            rect via4 [expr {$x - 0.8}] [expr {$yp - 0.8}] [expr {$x + 0.8}] [expr {$yp + 0.8}]
-        }
+        if {$layer ne "metal5"} {stack $x $yp $layer metal5}
         path metal5 1.6 [list $x $yp $x $y]
-        stack $x $y metal3 metal4
-        rect via4 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+        stack $x $y metal3 metal5
     }
     set row_ends($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
@@ -300,8 +285,7 @@ path metal5 1.6 {627.3 406 631 406}
 # ibias on to osc_buffer and the seed, down over buffer A and under the vddq band on metal4
 path metal3 0.6 {322 361 380 361}
 path metal5 1.6 {322 361 322 178}
-stack 322 361 metal3 metal4
-rect via4 321.2 360.2 322.8 361.8
+stack 322 361 metal3 metal5
 rect via4 321.2 177.2 322.8 178.8
 path metal4 0.6 {322 178 322 91}
 path metal4 0.6 {322 102.35 332.14 102.35}
@@ -317,8 +301,7 @@ stack 687 373 metal3 metal4
 path metal4 0.8 {687 373 687 164 360 164 360 127.6}
 rect via4 359.2 126.8 360.8 128.4
 path metal5 1.6 {360 127.6 360 107.8}
-stack 360 107.8 metal3 metal4
-rect via4 359.2 107 360.8 108.6
+stack 360 107.8 metal3 metal5
 path metal3 0.6 {630.7 375 690 375}
 stack 690 375 metal3 metal4
 path metal4 0.8 {690 375 690 160 388 160 388 130.85}
