@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import rails
 from .macro import RELEASE, STEP_SEARCH, WINDOW
-from .spice import SimulationError, emit, log, macro, run, subcircuit, transistors
+from .spice import SimulationError, emit, log, macro, net, run, subcircuit, transistors
 
 VTUNE = 1.8
 SETTLE = 4e-6
@@ -20,10 +20,6 @@ RESISTOR_MODEL = "sky130_fd_pr__res_"
 GROUPS = ("filter_vdd", "filter_vddq", "master_vddq", "replica_vddq")
 FIGURES = ["vdd_far_minus_sense_mv", "vddq_master_minus_filter_mv", "vddq_replica_minus_filter_mv", "vdd_sense_v",
            "vddq_filter_v"] + [f"{group}_{kind}" for group in GROUPS for kind in ("pieces", "spread_mv")]
-
-
-def net(node):
-    return node.split("__")[0]
 
 
 def resistors(lines):

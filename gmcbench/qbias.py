@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from .spice import SimulationError, emit, log, read_operating_point, subcircuit, transistors
+from .spice import SimulationError, emit, log, net, read_operating_point, subcircuit, transistors
 
 REPLICA_GATES = ("vb_p", "vb_n")
 REPLICA_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
@@ -13,7 +13,7 @@ REPLICA_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 def replica_devices(netlist, cell="qbias"):
     """The replica pair's two nMOS, found by their gate nets, because extraction renumbers devices."""
     devices = [fields[0] for _, fields in transistors(subcircuit(netlist, cell)[1:-1])
-               if fields[5] == REPLICA_MODEL and fields[2].split("__")[0] in REPLICA_GATES]
+               if fields[5] == REPLICA_MODEL and net(fields[2]) in REPLICA_GATES]
     if len(devices) != 2:
         raise SimulationError(f"{cell}: {len(devices)} nMOS on vb_p and vb_n, expected the replica pair's two")
     return devices

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from .spice import SimulationError, emit, log, read_operating_point, subcircuit, transistors
+from .spice import SimulationError, emit, log, net, read_operating_point, subcircuit, transistors
 
 RAILS = ("vdd", "vddq", "vddm", "vss")
 # the core bench ties each rail port to a source node of the same name, and vss to ground
@@ -21,10 +21,10 @@ def rail_terminals(netlist, cell="gmc_core"):
     sources = {rail: set() for rail in RAILS}
     for _, fields in transistors(subcircuit(netlist, cell)[1:-1]):
         drain, gate, source, body = fields[1:5]
-        if gate.split("__")[0] in RAILS:
+        if net(gate) in RAILS:
             continue
         for node, found in ((drain, sources), (source, sources), (body, taps)):
-            rail = node.split("__")[0]
+            rail = net(node)
             if rail in found:
                 found[rail].add(node)
     empty = [rail for rail in RAILS if not taps[rail] or not sources[rail]]

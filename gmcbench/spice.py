@@ -183,6 +183,11 @@ def subcircuit(text, name):
     return lines[start[0]:end + 1]
 
 
+def net(node):
+    """The net of a node of an extraction with wire resistance, whose pieces are named NET__SUFFIX."""
+    return node.split("__")[0]
+
+
 def transistors(lines):
     """(index, lower-case fields) of each transistor instance among netlist lines, its model sixth."""
     for k, line in enumerate(lines):
