@@ -354,23 +354,21 @@ everything that failed is listed in `signoff/pending`, which `make test` prints 
 
 ## Simulation time
 
-The run of `.ci/run` on a clean clone of commit 4b683e1, with an empty HOME, took 32.0 minutes of
-wall time and 155.6 CPU-minutes (9264 s user and 71 s system time of all its processes, from
-`/usr/bin/time`) on 8 cores, over the 150 CPU-minutes that the plan allows. The clean-clone run of
-commit 2ac1908, before the estimated wire loads moved to the benches, took 154.1 CPU-minutes (9174 s
-user and 73 s system) and 31.4 minutes. `signoff run signoff/gmc_macro.toml` takes about 9
-CPU-minutes of it: the whole configuration took 519 CPU-s with DRC, LVS, extraction, the three
+The run of `.ci/run` on a clean clone of commit eb60fbe, with an empty HOME, took 27.4 minutes of
+wall time and 129.7 CPU-minutes (7719 s user and 63 s system time of all its processes, from
+`/usr/bin/time`) on 8 cores, within the 150 CPU-minutes that the plan allows, and printed the same
+key-parameter table as the run of 4b683e1. `signoff run signoff/gmc_filter.toml` took 925 s of wall
+time for its rows and 158 s for its two circuit faults. The clean-clone run of commit 4b683e1, whose
+benches are the same, had taken 155.6 CPU-minutes (9264 s user) and 32.0 minutes, with 1139 s for
+the rows of `signoff/gmc_filter.toml`, so the CPU time of one run varies by about a fifth on this
+machine. The run of 2ac1908, before the estimated wire loads moved to the benches, took 154.1
+CPU-minutes and 31.4 minutes. Eight mismatch samples took 676 CPU-s
+in one run and 778 CPU-s in the next. `signoff run signoff/gmc_macro.toml` takes about 9
+CPU-minutes of the whole: the configuration took 519 CPU-s with DRC, LVS, extraction, the three
 function runs and its fault, and one corner of the whole extracted macro, `signoff sim
 signoff/gmc_macro.toml function --corner tt`, 153 CPU-s with its extraction (tree of commit 87f390d).
-`signoff run signoff/gmc_filter.toml` took 1139 s of wall time for its rows and 152 s for its two
-circuit faults, against 959 s and 147 s at commit cfcd432.
-
-The clean-clone runs of commits cfcd432 and dff938f took 125.3 and 121.2 CPU-minutes. Single runs of
-the macro's benches take the same CPU time now as then: tuned40 at tt took 187 s (190 s at f853598),
-and the wakeup bench at tt and 45 MHz took 243 s on this tree against 236 s on dff938f's tree run
-beside it, as did two mismatch samples at ss_cold (169 s on both trees). The rise beyond the macro
-configuration's 9 CPU-minutes was not traced to a bench. The CPU time of one task varies on this
-machine: eight mismatch samples took 676 CPU-s in one run and 778 CPU-s in the next.
+The clean-clone runs of cfcd432 and dff938f, before the assembly, had taken 125.3 and 121.2
+CPU-minutes.
 
 With every block extracted, single macro runs take 1.4 to 1.6 times as long as on the schematic
 blocks. The table gives the CPU time of single runs on this machine, each from `/usr/bin/time` around
@@ -430,8 +428,9 @@ were made with every leaf extracted on the tree that became that commit.
   about 17 mV above the filter's, and the tuned40 bench read 1.87 dB of ripple at tt. The core's rail
   spread is therefore judged at the units' rail taps (Design failures, Core rails extracted with
   resistance).
-- The clean-clone runs of `.ci/run` took 154.1 and 155.6 CPU-minutes, over the 150 that the plan
-  allows (Simulation time). The whole drawn macro's configuration adds about 9 of them.
+- The CPU time of `.ci/run` varies by about a fifth on this machine: clean-clone runs of 4b683e1 and
+  eb60fbe, with the same benches, took 155.6 and 129.7 CPU-minutes, the first over the 150 that the
+  plan allows (Simulation time). The whole drawn macro's configuration adds about 9.
 - vref overshoots to 1.92 to 2.10 V while it starts, before its ready signal, when neither a clamp nor
   a rail acts on it.
 - The layout scripts of vref, bias and pd_shift repeat one routine that draws a device row with its
