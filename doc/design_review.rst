@@ -291,6 +291,12 @@ they were built, by reading their netlists and the run folders of the corners an
      - The README still described the 0.92 shunt ratio, a 0.1 uA seed and schematic-only figures.
      - The README gives the present design and the figures of the clean-clone run.
      - Read against the netlists and that run's ``values.csv``.
+   * - NR7
+     - medium
+     - ``vtune`` below the 25 MHz setting or open can leave the master stopped, and it pushes charge
+       out at wake-up.
+     - The README and datasheet say so, unlike the plan's Ports section.
+     - None (README, Known issues).
 
 Review of the model, the records and the faults
 -----------------------------------------------

@@ -47,9 +47,9 @@ vtune pin pulled above vpp
 
 With vtune pulled to vpp through 1 GOhm, the pin rose to 4.37 V at tt, because charge coupled from
 buffer B's input pair at wake-up had nowhere to go, and the 0.1 uA pull-down needed about 40 us to
-remove it. The pull-down was raised to about 1 uA, which holds the pin at the bottom of the range
-within a few us. The rails still rise to 1.98 to 2.05 V for a moment at wake-up in that case, because
-the buffer clamp level follows the bias current (see the second review, SR4).
+remove it. The pull-down was raised to about 1 uA, which pulls the pin down within a few us. The
+rails still rise to 1.98 to 2.05 V for a moment at wake-up in that case, because the buffer clamp
+level follows the bias current (see the second review, SR4).
 
 Loop margins from the closed-loop response
 ------------------------------------------
@@ -224,7 +224,7 @@ Reference spread and the pin at wake-up
 * The input limit's clamp started fully on at wake-up and drew 13 to 33 uA from the ``vtune`` pin
   until vref was up. vref now gives a ready signal once it has settled, and until then the limit's
   amplifier holds the clamp off and both followers' gates are held low. Driven from 1.8 V through
-  10 kOhm, the pin then gives up 0.024 to 0.028 pC at wake-up (bench ``vtune_wake`` at tt, ss_cold
+  10 kOhm, the pin then draws 0.024 to 0.028 pC at wake-up (bench ``vtune_wake`` at tt, ss_cold
   and ff_hot).
 * When a rail tripped a buffer clamp, the 20/2 reference device of the clamp comparator lifted vref by
   20 to 30 mV through its gate charge, and a rail woken into a settled vref reached 1.99 V at ff,

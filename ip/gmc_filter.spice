@@ -8,9 +8,10 @@ xbias vpp vss en ibias bias
 xvref vpp vss en vref ready ready_b vref
 
 * vtune pull-down
-* About 1 uA from the bias line takes an open or leaky pin to the bottom of the range within a few us.
-* It is drawn behind the limit's 20 kOhm series resistor, so buffer B sees the pin about 20 mV low and
-* vddq stays below 1.8 V with the pin at 1.8 V. The setting search absorbs the offset.
+* About 1 uA from the bias line pulls an open pin to vss, where the master stops and the filter
+* passes no signal. It is drawn behind the limit's 20 kOhm series resistor, so buffer B sees the pin
+* about 20 mV low and vddq stays below 1.8 V with the pin at 1.8 V. The setting search absorbs the
+* offset.
 xpull vtune_limited ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Vdd' buffer B

@@ -15,7 +15,8 @@ MODEL = "Verilog-A model against the extracted blocks in the schematic top level
 WHOLE = "whole drawn macro, extracted"
 ROWS = [
     ("edge_top", "Passband edge, vtune 1.8 V", "Q loop settled", MACRO),
-    ("edge_bottom", "Lowest passband edge", "vtune stepped down, master oscillating", MACRO),
+    ("edge_bottom", "Passband edge where the downward staircase stopped",
+     "vtune stepped down from a running master until the edge is 24.75 MHz or less", MACRO),
     ("rail_top", "Highest settled rail, vtune 1.8 V", "vdd, vddq, vddm", MACRO),
     ("ripple_40", "Passband ripple", "40 MHz setting", MACRO),
     ("hd3_40", "HD3, 200 mVpp at edge/3", "40 MHz setting", MACRO),

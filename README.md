@@ -64,18 +64,26 @@ constant current Idd = 4 Io from qbias. Io is the supply current of a replica in
 vddq, with its inputs at Vc plus and minus Vb, and Vb is about 0.1 of the overdrive sum from a
 resistor-ladder replica. The master therefore settles vddm where its cells are lossless, and buffer A
 copies vddm onto the filter's vdd rail. A permanent 3 uA sink from the bias line on one master node,
-with an equal device held off on the other, seeds the oscillation at every wake-up and after `vtune`
-returns from below its range. Both buffers are native 5 V followers behind thick-oxide switches, each
-driven by a five-transistor amplifier with a native input pair, and each has a bleeder of 100 uA.
+with an equal device held off on the other, seeds the oscillation at every wake-up at the 25 MHz
+setting or above, and again when `vtune` returns there from below. Both buffers are native 5 V
+followers behind thick-oxide switches, each driven by a five-transistor amplifier with a native input
+pair, and each has a bleeder of 100 uA.
 
 The rails are protected against a `vtune` pin above its range. `vref` is a bandgap from the kit's
 parasitic pnp (1.83 V) with its own start-up from en. Buffer B's input passes through `vtune_limit`,
 a 20 kOhm series resistor and a pMOS clamp that holds the buffer's input at vref. Each buffer also has
 a clamp that pulls its follower gate once the rail passes about 1.87 V. A 1 uA pull-down behind the
-series resistor takes an open pin to the bottom of the range, and leaves vddq about 20 mV below a
-1.8 V pin. vref raises a ready signal 0.1 to 0.5 us after it has settled. Until then the followers'
-gates are held low and the limit's clamp is held off, so that no clamp acts on a reference that is
-still rising and the pin gives up less than 0.03 pC at wake-up.
+series resistor pulls an open pin to vss, where the master stops and the filter passes no signal. It
+leaves vddq about 20 mV below a 1.8 V pin. vref raises a ready signal 0.1 to 0.5 us after it has
+settled. Until then the followers' gates are held low and the limit's clamp is held off, so that no
+clamp acts on a reference that is still rising.
+
+The pin draws less than 0.04 pC when the macro wakes, but just after `pd` falls it pushes a larger
+charge out into its source, so drive `vtune` from a low-impedance source and not from a held
+capacitor. The charge comes from buffer B's native input pair. When the amplifier's supply switch
+closes, it lifts the pair's drains and tail before the bias has started, and the pair's channel
+couples that step onto the limited input, from where the charge leaves through the 20 kOhm series
+resistor.
 
 The master's frequency leaves the macro on `osc_out`, a vccd logic square wave. A continuous-time
 comparator with a native input pair senses osc_p against osc_n, and a copy of its input stage sits on
@@ -100,7 +108,7 @@ holds vddm at its transient mean. That hold is a measuring device of the bench, 
 | vccd | supply | 1.62 to 1.98 V | logic level of `pd`, supply of the oscillator output |
 | vss | ground | 0 V | common ground and substrate |
 | pd | input | vccd logic | high selects power-down |
-| vtune | input | 0.8 to 1.8 V | Vdd' of the filter, sets the edge; a 1 uA pull-down selects the bottom when open, and a pin above the range is clamped near vref |
+| vtune | input | 25 MHz setting to 1.8 V | Vdd' of the filter, sets the edge from the 25 MHz setting up to 1.8 V. From a wake-up below the 25 MHz setting the master can stay stopped, and the filter then passes no signal. An open pin is pulled to vss, where the master stops and the filter passes no signal. A pin above 1.8 V is clamped near vref |
 | inp, inn | input | common mode at `vcm`, 200 mVpp differential full scale | filter input |
 | outp, outn | output | load up to 100 fF per side | filter output |
 | vcm | output | about vdd/2, drives 20 kOhm or more | common-mode level for the stage that drives the input |
@@ -123,7 +131,7 @@ spread are judged at tt only, and the mismatch share (20 fixed-seed samples) at 
 | Parameter | Min | Typ | Max | Unit | Conditions | Netlist |
 |---|---|---|---|---|---|---|
 | Passband edge, vtune 1.8 V | 57.17 | 74.47 | 82.25 | MHz | Q loop settled | extracted blocks in the schematic top level |
-| Lowest passband edge | 18.81 | 19.96 | 24 | MHz | vtune stepped down, master oscillating | extracted blocks in the schematic top level |
+| Passband edge where the downward staircase stopped | 18.81 | 19.96 | 24 | MHz | vtune stepped down from a running master until the edge is 24.75 MHz or less | extracted blocks in the schematic top level |
 | Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted blocks in the schematic top level |
 | Passband ripple | 0.3103 | 0.315 | 0.4044 | dB | 40 MHz setting | extracted blocks in the schematic top level |
 | HD3, 200 mVpp at edge/3 | -53.39 | -50.76 | -47.23 | dBc | 40 MHz setting | extracted blocks in the schematic top level |
@@ -431,6 +439,9 @@ were made with every leaf extracted on the tree that became that commit.
 - The CPU time of `.ci/run` varies by about a fifth on this machine: clean-clone runs of 4b683e1 and
   eb60fbe, with the same benches, took 155.6 and 129.7 CPU-minutes, the first over the 150 that the
   plan allows (Simulation time). The whole drawn macro's configuration adds about 9.
+- No row judges the master's start from a wake-up below the 25 MHz setting (the loop bench wakes the
+  macro at `vtune` 0.8 V for its phase margins only). The `vtune_wake` bench counts only the charge
+  drawn into the pin, so no row holds the charge that the pin pushes out just after `pd` falls.
 - vref overshoots to 1.92 to 2.10 V while it starts, before its ready signal, when neither a clamp nor
   a rail acts on it.
 - The layout scripts of vref, bias and pd_shift repeat one routine that draws a device row with its

@@ -28,7 +28,7 @@ Verilog-A model of the filter.
 | vccd | supply | 1.62 to 1.98 V | logic level of `pd` and supply of the oscillator output | met4, east edge, y 254.6 to 255.4 |
 | vss | ground | 0 V | common ground and substrate | met5, south edge, x 0 to 485 |
 | pd | input | vccd logic | high selects power-down | met5, east edge, y 249.2 to 250.8 |
-| vtune | input | 0.8 to 1.8 V | sets the filter's Vdd' rail and so the edge, high impedance with a 1 uA pull-down | met3, east edge, y 370.7 to 371.3 |
+| vtune | input | 25 MHz setting to 1.8 V | sets the filter's Vdd' rail and so the edge, from the 25 MHz setting up to 1.8 V. From a wake-up below the 25 MHz setting the master can stay stopped, and the filter then passes no signal. High impedance with a 1 uA pull-down to vss | met3, east edge, y 370.7 to 371.3 |
 | inp, inn | input | 200 mVpp differential full scale, common mode at `vcm` | filter input | met3, west edge, y 88.8 and 87.6 |
 | outp, outn | output | load up to 100 fF per side | filter output | met3, west edge, y 78.0 and 76.8 |
 | vcm | output | about vdd/2 | common-mode level for the stage that drives the input | met3, west edge, y 118.69 |
@@ -46,7 +46,7 @@ edge above the supply buffers.
 | vpp | 3.0 | 3.6 | V | |
 | vccd | 1.62 | 1.98 | V | without vccd the macro stays in power-down |
 | Temperature | -40 | 85 | C | |
-| vtune | 0.8 | 1.8 | V | an open pin selects the bottom of the range, a pin above it is clamped near 1.83 V |
+| vtune | 25 MHz setting | 1.8 | V | sets the edge from the 25 MHz setting (Tuning) up to 1.8 V. From a wake-up below the 25 MHz setting the master can stay stopped, and the filter then passes no signal. An open pin is pulled to vss, where the master stops and the filter passes no signal. A pin above 1.8 V is clamped near 1.83 V |
 | Input signal | | 200 | mVpp | differential, common mode at `vcm` |
 | Load on outp and outn | | 100 | fF | each side |
 | Load on osc_out | | 100 | fF | |
@@ -70,7 +70,7 @@ and "extracted block alone" a block in its own testbench.
 | Parameter | Min | Typ | Max | Unit | Conditions | Netlist |
 |---|---|---|---|---|---|---|
 | Passband edge, vtune 1.8 V | 57.17 | 74.47 | 82.25 | MHz | Q loop settled | extracted blocks in the schematic top level |
-| Lowest passband edge | 18.81 | 19.96 | 24 | MHz | vtune stepped down, master oscillating | extracted blocks in the schematic top level |
+| Passband edge where the downward staircase stopped | 18.81 | 19.96 | 24 | MHz | vtune stepped down from a running master until the edge is 24.75 MHz or less | extracted blocks in the schematic top level |
 | Highest settled rail, vtune 1.8 V | 1.762 | 1.775 | 1.785 | V | vdd, vddq, vddm | extracted blocks in the schematic top level |
 | Passband ripple | 0.3103 | 0.315 | 0.4044 | dB | 40 MHz setting | extracted blocks in the schematic top level |
 | HD3, 200 mVpp at edge/3 | -53.39 | -50.76 | -47.23 | dBc | 40 MHz setting | extracted blocks in the schematic top level |
@@ -161,13 +161,16 @@ table has passed.
 
 The plot shows the rails and the envelope of a 50 mV peak tone at the edge, from `pd` release, in
 the 45 MHz run named under Tuning (extracted core with schematic blocks around it, tt). Keep `vtune` steady
-through the wake-up. The pin gives up less than 0.04 pC when the macro wakes.
+through the wake-up. The pin draws less than 0.04 pC when the macro wakes, but just after `pd` falls
+it pushes a larger charge out into its source, so drive `vtune` from a low-impedance source and not
+from a held capacitor. A source that holds `vtune` on a capacitor, as a loop that parks its output in
+power-down may do, keeps that charge as an offset of its setting.
 
 With the input quiet the output stays within 0.08 mV of zero through the wake-up at every corner, so
-the filter does not burst while its Q is high. If `vtune` falls below its range the master stops,
-and it restarts by itself when the pin comes back. After 1 us at 0.5 V its amplitude was back within
-10% in 1.2 to 1.7 us over the four corners at the 45 MHz setting (the clean-clone run named under
-Electrical characteristics).
+the filter does not burst while its Q is high. If `vtune` falls below the 25 MHz setting the master
+can stop, and it restarts by itself when the pin returns to the 25 MHz setting or above. After 1 us
+at 0.5 V its amplitude was back within 10% in 1.2 to 1.7 us over the four corners at the 45 MHz
+setting (the clean-clone run named under Electrical characteristics).
 
 ## Tuning
 
